@@ -1,0 +1,43 @@
+# valence-pipe build and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all setup rtl tables test pytest signoff convert sim clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+rtl: build/rtl/correction.vvp
+
+build/rtl/correction.vvp: rtl/correction.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# sizing tables under doc/tables, made from ngspice sweeps
+tables:
+	$(PYTHON) tools/gmid_tables.py --out doc/tables
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run signoff/adc.toml
+
+test: setup rtl pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# the whole converter on transistors at one corner
+convert: rtl
+	$(SIGNOFF) sim signoff/adc.toml convert --corner $(CORNER)
+
+# any bench at one corner: make sim BENCH=settle CORNER=slow
+sim: rtl
+	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

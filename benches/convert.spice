@@ -1,0 +1,129 @@
+convert: whole converter on transistors, 16 inputs at code centres that change every sample
+.include ../spice/adc.spice
+
+* codes need no tighter tolerance, and it runs 1.8 times faster
+.option reltol=1e-3
+
+* supplies and references from the bench through their source resistance
+* the supplies ramp up in 10 ns and the transient starts from zero, because the
+* operating point of the whole converter does not converge
+Vavdd avdd 0 pwl(0 0 10n {vdd})
+Vdvdd dvdd 0 pwl(0 0 10n {dvdd})
+Vrefp vrefp_s 0 0.75
+Rrefp vrefp_s vrefp 5
+Vrefn vrefn_s 0 0.35
+Rrefn vrefn_s vrefn 5
+Vcm vcm_s 0 0.55
+Rcm vcm_s vcm 5
+
+* thresholds: stage 1 at +-100 mV, stages 2 to 6 at +-100 mV, flash at +-200 mV
+Vt1hp vt1hp_s 0 0.60
+Rt1hp vt1hp_s vt1hp 1k
+Vt1hn vt1hn_s 0 0.50
+Rt1hn vt1hn_s vt1hn 1k
+Vt1lp vt1lp_s 0 0.50
+Rt1lp vt1lp_s vt1lp 1k
+Vt1ln vt1ln_s 0 0.60
+Rt1ln vt1ln_s vt1ln 1k
+Vthp vthp_s 0 0.60
+Rthp vthp_s vthp 1k
+Vthn vthn_s 0 0.50
+Rthn vthn_s vthn 1k
+Vflp vflp_s 0 0.65
+Rflp vflp_s vflp 1k
+Vfln vfln_s 0 0.45
+Rfln vfln_s vfln 1k
+
+* trim word 16
+Vtrim4 trim4 0 {vdd}
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+
+* 10 MHz clock, 0.5 ns edges, 50 ohm
+Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
+Rclk clk_s clk 50
+
+* input: code centres (c - 127.5) x 3.125 mV after four warm-up samples:
+* -0.45 V, +0.45 V, 1, 254, 95, 160, 96, 159, 127, 128, 32, 223, 64, 191, 10, 245
+* each held from 40 ns before its sample phase, changed with 1 ns edges, 50 ohm a side
+Vinp inp_s 0 pwl(0 0.550781 60.000n 0.550781 61.000n 0.550781 160.000n 0.550781 161.000n 0.550781 260.000n
++ 0.550781 261.000n 0.550781 360.000n 0.550781 361.000n 0.325000 460.000n 0.325000 461.000n 0.775000
++ 560.000n 0.775000 561.000n 0.352344 660.000n 0.352344 661.000n 0.747656 760.000n 0.747656 761.000n
++ 0.499219 860.000n 0.499219 861.000n 0.600781 960.000n 0.600781 961.000n 0.500781 1060.000n
++ 0.500781 1061.000n 0.599219 1160.000n 0.599219 1161.000n 0.549219 1260.000n 0.549219 1261.000n
++ 0.550781 1360.000n 0.550781 1361.000n 0.400781 1460.000n 0.400781 1461.000n 0.699219 1560.000n
++ 0.699219 1561.000n 0.450781 1660.000n 0.450781 1661.000n 0.649219 1760.000n 0.649219 1761.000n
++ 0.366406 1860.000n 0.366406 1861.000n 0.733594)
+Vinn inn_s 0 pwl(0 0.549219 60.000n 0.549219 61.000n 0.549219 160.000n 0.549219 161.000n 0.549219 260.000n
++ 0.549219 261.000n 0.549219 360.000n 0.549219 361.000n 0.775000 460.000n 0.775000 461.000n 0.325000
++ 560.000n 0.325000 561.000n 0.747656 660.000n 0.747656 661.000n 0.352344 760.000n 0.352344 761.000n
++ 0.600781 860.000n 0.600781 861.000n 0.499219 960.000n 0.499219 961.000n 0.599219 1060.000n
++ 0.599219 1061.000n 0.500781 1160.000n 0.500781 1161.000n 0.550781 1260.000n 0.550781 1261.000n
++ 0.549219 1360.000n 0.549219 1361.000n 0.699219 1460.000n 0.699219 1461.000n 0.400781 1560.000n
++ 0.400781 1561.000n 0.649219 1660.000n 0.649219 1661.000n 0.450781 1760.000n 0.450781 1761.000n
++ 0.733594 1860.000n 0.733594 1861.000n 0.366406)
+Rinp inp_s vinp 50
+Rinn inn_s vinn 50
+
+Xadc avdd dvdd 0 vinp vinn vrefp vrefn vcm vt1hp vt1hn vt1lp vt1ln vthp vthn vflp vfln clk
++ trim4 trim3 trim2 trim1 trim0 dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4
++ dec3 dec2 dec1 dec0 adc
+
+* pad and logic input load of each decision
+Cdec14 dec14 0 5f
+Cdec13 dec13 0 5f
+Cdec12 dec12 0 5f
+Cdec11 dec11 0 5f
+Cdec10 dec10 0 5f
+Cdec9 dec9 0 5f
+Cdec8 dec8 0 5f
+Cdec7 dec7 0 5f
+Cdec6 dec6 0 5f
+Cdec5 dec5 0 5f
+Cdec4 dec4 0 5f
+Cdec3 dec3 0 5f
+Cdec2 dec2 0 5f
+Cdec1 dec1 0 5f
+Cdec0 dec0 0 5f
+
+* correction logic in Icarus; the bridges are the logic's own input thresholds
+Vrst rst_s 0 pwl(0 0 20n 0 21n {dvdd})
+Abridge [clk rst_s dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0]
++ [clk_d rst_d d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic_in
+.model logic_in adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p)
+Alogic [clk_d rst_d d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [c7 c6 c5 c4 c3 c2 c1 c0] correction
+.model correction d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/correction.vvp"]
+Acode [c7 c6 c5 c4 c3 c2 c1 c0] [a7 a6 a5 a4 a3 a2 a1 a0] logic_out
+.model logic_out dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+Bcode code 0 V=v(a7)*128+v(a6)*64+v(a5)*32+v(a4)*16+v(a3)*8+v(a2)*4+v(a1)*2+v(a0)
+
+* supply power in mW
+Bpower power 0 V=-(i(Vavdd)*{vdd}+i(Vdvdd)*{dvdd})*1000
+
+.control
+set num_threads=1
+save code power
+tran 1n 2.4u 0 1n uic
+
+* codes of samples 4 to 19 come out 4 cycles after their sample phase
+compose expected values 0 255 1 254 95 160 96 159 127 128 32 223 64 191 10 245
+let worst = 0
+let index = 0
+while index < 16
+  let when = 850e-9 + index * 100e-9
+  meas tran got find v(code) at=$&when
+  let miss = abs(got - expected[index])
+  echo "sample $&index code $&got expected $&expected[$&index]"
+  if miss > worst
+    let worst = miss
+  end
+  let index = index + 1
+end
+echo "worst_lsb = $&worst"
+
+meas tran power_mw avg v(power) from=1.2u to=2.2u
+.endc
+.end

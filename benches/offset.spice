@@ -1,0 +1,90 @@
+offset: input-referred offset of stages 1 to 3 at zero input, before trim
+.include ../spice/stage1.spice
+.include ../spice/stage.spice
+.include ../spice/stageload.spice
+.include ../spice/clockgen.spice
+
+* the supplies ramp up in 10 ns and the transient starts from zero
+Vavdd avdd 0 pwl(0 0 10n {vdd})
+Vdvdd dvdd 0 pwl(0 0 10n {dvdd})
+Vrefp vrefp_s 0 0.75
+Rrefp vrefp_s vrefp 5
+Vrefn vrefn_s 0 0.35
+Rrefn vrefn_s vrefn 5
+Vcm vcm_s 0 0.55
+Rcm vcm_s vcm 5
+XCdrefp vrefp 0 cap_cmim w=36u l=36u
+XCdrefn vrefn 0 cap_cmim w=36u l=36u
+XCdvcm vcm 0 cap_cmim w=36u l=36u
+Vthp vthp_s 0 0.60
+Rthp vthp_s vthp 1k
+Vthn vthn_s 0 0.50
+Rthn vthn_s vthn 1k
+Vtrim4 trim4 0 {vdd}
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+
+Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
+Rclk clk_s clk 50
+
+* zero differential input at vcm through 50 ohm a side
+Vin in_s 0 0.55
+Rinp in_s vinp 50
+Rinn in_s vinn 50
+
+Xclock dvdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clockgen
+Xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
+Xs1 avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn r1p r1n vthp vthn vthn vthp
++ ph1 ph1b ph1e ph1eb ph2 ph2b trim4 trim3 trim2 trim1 trim0 d1h d1l stage1
+Xs2 avdd 0 ib2 vcmi vcm vrefp vrefn r1p r1n r2p r2n vthp vthn
++ ph2 ph2b ph2e ph2eb ph1 ph1b d2h d2l stage
+Xs3 avdd 0 ib3 vcmi vcm vrefp vrefn r2p r2n r3p r3n vthp vthn
++ ph1 ph1b ph1e ph1eb ph2 ph2b d3h d3l stage
+Xload avdd 0 vcmi r3p r3n ph2 ph2b ph2e stageload
+
+XMl4 ib4 ib4 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl5 ib5 ib5 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl6 ib6 ib6 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+Xb1h dec1 d1h dvdd 0 sg13g2_buf_1
+Xb1l dec0 d1l dvdd 0 sg13g2_buf_1
+Xb2h dec3 d2h dvdd 0 sg13g2_buf_1
+Xb2l dec2 d2l dvdd 0 sg13g2_buf_1
+Xb3h dec5 d3h dvdd 0 sg13g2_buf_1
+Xb3l dec4 d3l dvdd 0 sg13g2_buf_1
+
+* edge threshold for the control section
+.csparam half = {vdd/2}
+
+.control
+set num_threads=1
+save r1p r1n r3p r3n d1h d1l d2h d2l d3h d3l
+tran 0.5n 800n 0 1n uic
+
+* sample 5, after the warm-up: stage k amplifies it in the half cycle ending at 500 + 100 k ns
+let r3 = v(r3p) - v(r3n)
+let r1 = v(r1p) - v(r1n)
+meas tran residue3 find r3 at=797e-9
+meas tran residue1 find r1 at=597e-9
+meas tran high1 find v(d1h) at=597e-9
+meas tran low1 find v(d1l) at=597e-9
+meas tran high2 find v(d2h) at=697e-9
+meas tran low2 find v(d2l) at=697e-9
+meas tran high3 find v(d3h) at=797e-9
+meas tran low3 find v(d3l) at=797e-9
+
+* undo the DAC steps, in case a comparator decided other than zero
+let decision1 = (high1 gt half) + (low1 gt half) - 1
+let decision2 = (high2 gt half) + (low2 gt half) - 1
+let decision3 = (high3 gt half) + (low3 gt half) - 1
+let offset = (residue3 + 0.4 * (4 * decision1 + 2 * decision2 + decision3)) / 8 * 1000
+let stage1 = (residue1 + 0.4 * decision1) / 2 * 1000
+echo "decision1 = $&decision1"
+echo "decision2 = $&decision2"
+echo "decision3 = $&decision3"
+echo "offset_mv = $&offset"
+echo "stage1_offset_mv = $&stage1"
+.endc
+.end

@@ -1,0 +1,252 @@
+thresh: stage-1 thresholds moved outward by dth, codes and residue peaks against the 1% gain window
+.include ../spice/adc.spice
+
+.param dth=0.07
+.param lsb=3.125m thr={0.1+dth}
+* code centres next to the moved and the nominal decision points, and both ends
+.param chigh={floor(thr/lsb)+128} clow={floor(-thr/lsb)+128}
+.param c0={128} c1={128} c2={128} c3={128} c4={chigh-2} c5={clow+2} c6={chigh+2} c7={clow-2} c8={254} c9={1} c10={158} c11={98} c12={162} c13={94}
+.param v0={(c0-127.5)*lsb/2} v1={(c1-127.5)*lsb/2} v2={(c2-127.5)*lsb/2} v3={(c3-127.5)*lsb/2} v4={(c4-127.5)*lsb/2} v5={(c5-127.5)*lsb/2} v6={(c6-127.5)*lsb/2} v7={(c7-127.5)*lsb/2} v8={(c8-127.5)*lsb/2} v9={(c9-127.5)*lsb/2} v10={(c10-127.5)*lsb/2} v11={(c11-127.5)*lsb/2} v12={(c12-127.5)*lsb/2} v13={(c13-127.5)*lsb/2}
+
+* the supplies ramp up in 10 ns and the transient starts from zero
+Vavdd avdd 0 pwl(0 0 10n {vdd})
+Vdvdd dvdd 0 pwl(0 0 10n {dvdd})
+Vrefp vrefp_s 0 0.75
+Rrefp vrefp_s vrefp 5
+Vrefn vrefn_s 0 0.35
+Rrefn vrefn_s vrefn 5
+Vcm vcm_s 0 0.55
+Rcm vcm_s vcm 5
+
+* stage-1 thresholds at +-(100 mV + dth), moved by dth/2 on both pins of each pair
+Vt1hp vt1hp_s 0 {0.60+dth/2}
+Vt1hn vt1hn_s 0 {0.50-dth/2}
+Vt1lp vt1lp_s 0 {0.50-dth/2}
+Vt1ln vt1ln_s 0 {0.60+dth/2}
+Vthp vthp_s 0 0.6
+Vthn vthn_s 0 0.5
+Vflp vflp_s 0 0.65
+Vfln vfln_s 0 0.45
+Rt1hp vt1hp_s vt1hp 1k
+Rt1hn vt1hn_s vt1hn 1k
+Rt1lp vt1lp_s vt1lp 1k
+Rt1ln vt1ln_s vt1ln 1k
+Rthp vthp_s vthp 1k
+Rthn vthn_s vthn 1k
+Rflp vflp_s vflp 1k
+Rfln vfln_s vfln 1k
+
+Vtrim4 trim4 0 {vdd}
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+
+Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
+Rclk clk_s clk 50
+
+* one input a sample, changed 40 ns before its sample phase with 1 ns edges
+Vinp inp_s 0 pwl(0 {0.55+v0} 60n {0.55+v0} 61n {0.55+v1} 160n {0.55+v1} 161n {0.55+v2} 260n
++ {0.55+v2} 261n {0.55+v3} 360n {0.55+v3} 361n {0.55+v4} 460n {0.55+v4} 461n {0.55+v5} 560n
++ {0.55+v5} 561n {0.55+v6} 660n {0.55+v6} 661n {0.55+v7} 760n {0.55+v7} 761n {0.55+v8} 860n
++ {0.55+v8} 861n {0.55+v9} 960n {0.55+v9} 961n {0.55+v10} 1060n {0.55+v10} 1061n {0.55+v11} 1160n
++ {0.55+v11} 1161n {0.55+v12} 1260n {0.55+v12} 1261n {0.55+v13})
+Vinn inn_s 0 pwl(0 {0.55-v0} 60n {0.55-v0} 61n {0.55-v1} 160n {0.55-v1} 161n {0.55-v2} 260n
++ {0.55-v2} 261n {0.55-v3} 360n {0.55-v3} 361n {0.55-v4} 460n {0.55-v4} 461n {0.55-v5} 560n
++ {0.55-v5} 561n {0.55-v6} 660n {0.55-v6} 661n {0.55-v7} 760n {0.55-v7} 761n {0.55-v8} 860n
++ {0.55-v8} 861n {0.55-v9} 960n {0.55-v9} 961n {0.55-v10} 1060n {0.55-v10} 1061n {0.55-v11} 1160n
++ {0.55-v11} 1161n {0.55-v12} 1260n {0.55-v12} 1261n {0.55-v13})
+Rinp inp_s vinp 50
+Rinn inn_s vinn 50
+
+Xadc avdd dvdd 0 vinp vinn vrefp vrefn vcm vt1hp vt1hn vt1lp vt1ln vthp vthn vflp vfln clk
++ trim4 trim3 trim2 trim1 trim0 dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0 adc
+Cdec14 dec14 0 5f
+Cdec13 dec13 0 5f
+Cdec12 dec12 0 5f
+Cdec11 dec11 0 5f
+Cdec10 dec10 0 5f
+Cdec9 dec9 0 5f
+Cdec8 dec8 0 5f
+Cdec7 dec7 0 5f
+Cdec6 dec6 0 5f
+Cdec5 dec5 0 5f
+Cdec4 dec4 0 5f
+Cdec3 dec3 0 5f
+Cdec2 dec2 0 5f
+Cdec1 dec1 0 5f
+Cdec0 dec0 0 5f
+
+Vrst rst_s 0 pwl(0 0 20n 0 21n {dvdd})
+Abridge [clk rst_s dec14 dec13 dec12 dec11 dec10 dec9 dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0]
++ [clk_d rst_d d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] logic_in
+.model logic_in adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p)
+Alogic [clk_d rst_d d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [c7 c6 c5 c4 c3 c2 c1 c0] correction
+.model correction d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/correction.vvp"]
+Acode [c7 c6 c5 c4 c3 c2 c1 c0] [a7 a6 a5 a4 a3 a2 a1 a0] logic_out
+.model logic_out dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+Bcode code 0 V=v(a7)*128+v(a6)*64+v(a5)*32+v(a4)*16+v(a3)*8+v(a2)*4+v(a1)*2+v(a0)
+
+* closed-loop gain sweeps: each core resets for 100 ns, then amplifies while its Cs plates ramp
+Vsps sps 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+Vspsb spsb 0 pwl(0 0 100n 0 100.5n {vdd})
+Vspse spse 0 pwl(0 {vdd} 99n {vdd} 99.5n 0)
+Vspa spa 0 pwl(0 0 101n 0 101.5n {vdd})
+Vspab spab 0 pwl(0 {vdd} 101n {vdd} 101.5n 0)
+Vsoff soff 0 0
+Vson son 0 {vdd}
+* Cs plates ramp -0.6 V to +0.6 V differential, so the residue sweeps +-0.6 V
+Vcsa csa_s 0 pwl(0 0.55 150n 0.55 450n 0.25 1450n 0.85)
+Vcsb csb_s 0 pwl(0 0.55 150n 0.55 450n 0.85 1450n 0.25)
+Rcs1a csa_s cs1a 50
+Rcs1b csb_s cs1b 50
+Xbf1a avdd 0 sps spsb vcm cf1a bootstrap
+Xbf1b avdd 0 sps spsb vcm cf1b bootstrap
+Xbx1a avdd 0 spa spab cf1a so1p bootstrap
+Xbx1b avdd 0 spa spab cf1b so1n bootstrap
+Xcore1 avdd 0 ibs1 vcmi vcm vrefp vrefn cs1a cs1b cf1a cf1b so1p so1n
++ sps spsb spse spa spab soff son soff son son soff soff soff soff mdac1
+Xnext1 avdd 0 vcmi so1p so1n spa spab spse stageload
+Rcs2a csa_s cs2a 50
+Rcs2b csb_s cs2b 50
+Xbf2a avdd 0 sps spsb vcm cf2a bootstrap
+Xbf2b avdd 0 sps spsb vcm cf2b bootstrap
+Xbx2a avdd 0 spa spab cf2a so2p bootstrap
+Xbx2b avdd 0 spa spab cf2b so2n bootstrap
+Xcore2 avdd 0 ibs2 vcmi vcm vrefp vrefn cs2a cs2b cf2a cf2b so2p so2n
++ sps spsb spse spa spab soff son soff son mdac2
+Xnext2 avdd 0 vcmi so2p so2n spa spab spse stageload
+Xbias2 avdd 0 ibs1 ibs2 ibx3 ibx4 ibx5 ibx6 vcmix bias
+XMl3 ibx3 ibx3 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl4 ibx4 ibx4 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl5 ibx5 ibx5 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl6 ibx6 ibx6 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+.csparam e0={c4} e1={c5} e2={c6} e3={c7} e4={c8} e5={c9} e6={c10} e7={c11} e8={c12} e9={c13}
+
+.control
+set num_threads=1
+save code r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n cs1a cs1b so1p so1n cs2a cs2b so2p so2n
+tran 1n 1.85u 0 1n uic
+
+* codes of samples 4 to 13, after four warm-up samples
+compose expected values 0 0 0 0 0 0 0 0 0 0
+let expected[0] = e0
+let expected[1] = e1
+let expected[2] = e2
+let expected[3] = e3
+let expected[4] = e4
+let expected[5] = e5
+let expected[6] = e6
+let expected[7] = e7
+let expected[8] = e8
+let expected[9] = e9
+let worst = 0
+let index = 0
+while index < 10
+  let when = 850e-9 + index * 100e-9
+  meas tran got find v(code) at=$&when
+  let miss = abs(got - expected[index])
+  echo "sample $&index code $&got expected $&expected[$&index]"
+  if miss > worst
+    let worst = miss
+  end
+  let index = index + 1
+end
+echo "code_error_lsb = $&worst"
+
+* settled residue of each stage at the end of its amplify phase, samples 4 to 13
+let res1 = v(r1p) - v(r1n)
+let res2 = v(r2p) - v(r2n)
+let res3 = v(r3p) - v(r3n)
+let res4 = v(r4p) - v(r4n)
+let res5 = v(r5p) - v(r5n)
+let res6 = v(r6p) - v(r6n)
+let peak = 0
+let sample = 4
+while sample < 14
+  let when = sample * 100e-9 + 97e-9
+  meas tran value find res1 at=$&when
+  if abs(value) > peak
+    let peak = abs(value)
+  end
+  let sample = sample + 1
+end
+let peak_mv = peak * 1000
+echo "peak1_mv = $&peak_mv"
+
+let peak = 0
+let sample = 4
+while sample < 14
+  let when = sample * 100e-9 + 147e-9
+  meas tran value find res2 at=$&when
+  if abs(value) > peak
+    let peak = abs(value)
+  end
+  let sample = sample + 1
+end
+let peak_mv = peak * 1000
+echo "peak2_mv = $&peak_mv"
+
+let peak = 0
+let sample = 4
+while sample < 14
+  let when = sample * 100e-9 + 197e-9
+  meas tran value find res3 at=$&when
+  if abs(value) > peak
+    let peak = abs(value)
+  end
+  let sample = sample + 1
+end
+let peak_mv = peak * 1000
+echo "peak3_mv = $&peak_mv"
+
+let peak = 0
+let sample = 4
+while sample < 14
+  let when = sample * 100e-9 + 247e-9
+  meas tran value find res4 at=$&when
+  if abs(value) > peak
+    let peak = abs(value)
+  end
+  let sample = sample + 1
+end
+let peak_mv = peak * 1000
+echo "peak4_mv = $&peak_mv"
+
+let peak = 0
+let sample = 4
+while sample < 14
+  let when = sample * 100e-9 + 297e-9
+  meas tran value find res5 at=$&when
+  if abs(value) > peak
+    let peak = abs(value)
+  end
+  let sample = sample + 1
+end
+let peak_mv = peak * 1000
+echo "peak5_mv = $&peak_mv"
+
+let peak = 0
+let sample = 4
+while sample < 14
+  let when = sample * 100e-9 + 347e-9
+  meas tran value find res6 at=$&when
+  if abs(value) > peak
+    let peak = abs(value)
+  end
+  let sample = sample + 1
+end
+let peak_mv = peak * 1000
+echo "peak6_mv = $&peak_mv"
+
+* sweeps for the window, read by valence.window_post
+let drive1 = v(cs1a) - v(cs1b)
+let out1 = v(so1p) - v(so1n)
+let drive2 = v(cs2a) - v(cs2b)
+let out2 = v(so2p) - v(so2n)
+wrdata sweep1.txt drive1 out1
+wrdata sweep2.txt drive2 out2
+.endc
+.end

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan of the converter was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a failing case, and the plan carries
+its fix. A second reading of the plan later added cases S1 to S4. The last column names the bench,
+test or run that covers the finding in this project, and says plainly where that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain folded cascode in sg13_lv reaches 53 to 58 dB (gm/gds of 14 to 18 at the cascode
+       bias), below the 66 dB of ota1_gain and ota2_gain, and 1/(A beta) of 0.5% breaks the
+       gain-after-trim budget.
+     - serious
+     - Both OTAs boost their NMOS and PMOS cascodes, with 72 dB as the design target at every
+       corner.
+     - ota bench (gain1_db, gain2_db and the margins) at every corner
+   * - R2
+     - Unboosted switches at 0.55 V are nearly off at ss, 1.08 V, -40 C (183 kohm um for a
+       transmission gate), so a 10 um flip switch gives an 18 ns time constant.
+     - serious
+     - Summing nodes reset to vcmi of about 0.3 V by NMOS switches with a PMOS input pair. Input,
+       flip and DAC vcm switches are bootstrapped and sized at the slow corner.
+     - bootstrap bench (ron_max_ohm at slow); settle bench at slow
+   * - R3
+     - The trim bridge only adds to Cf, so word 16 is not nominal (gain -1.17%, a 1.5 LSB missing
+       code at each stage-1 decision point).
+     - serious
+     - An identical bridged bank on Cs, wired to word 16, balances word 16 and matches the
+       parasitics. The range is then +-16 steps.
+     - mdac1 netlist; convert bench at word 16; trimmed bench (word, gain_error_pct)
+   * - R4
+     - Capturing all 15 decisions on one clock edge races the even-stage strobes and gives code
+       errors of 4 to 64 LSB, which a held-input bench cannot see.
+     - serious
+     - Odd stages and the flash are captured on the rising edge and even stages on the falling
+       edge, half a cycle after each strobe. The convert inputs change every sample.
+     - convert bench (inputs change every sample); rtl/correction.sv
+   * - R5
+     - Stage-1 settling at the slow corner needs 47.5 to 56 ns against 45 ns with an NMOS pair,
+       an 80 um summing switch and unbootstrapped stage-2 inputs.
+     - serious
+     - PMOS pair at vcmi, bootstrapped stage inputs, bandwidth set from the feedback factor and
+       load computed at the slow corner.
+     - settle bench at every corner; ota bench
+   * - R6
+     - ota2 sized for half the load settles with about 1.2 LSB of error at slow, because stages 2
+       to 5 drive the same next-stage input as stage 1.
+     - serious
+     - Both OTAs are sized for the same load, ota2 at about three quarters of ota1's gm.
+     - convert bench at every corner; power row
+   * - R7
+     - A whole-converter transient costs 2.5 to 6 CPU minutes per simulated microsecond, so the
+       planned benches would not fit in CI.
+     - serious
+     - The rate is measured first. Trim, ramp and gain share one trimmed bench, offset runs on
+       stages 1 to 3, and thresh has about ten conversions per dth.
+     - measured rate in the README; CI wall time
+   * - R8
+     - A trim search from a few code differences cannot resolve 0.096 LSB a step, because
+       noise-free transients give integer codes.
+     - moderate
+     - 12 input levels over exactly 1 LSB at each decision point, thresholds alternated every
+       sample, gap per step from two words, a word at 0 or 31 reported.
+     - tests/test_trim.py; trimmed bench
+   * - R9
+     - Moving one threshold pin by 70 mV moves the reference common mode by 35 mV, which shifts a
+       two-pair StrongARM threshold by about 70 mV more.
+     - moderate
+     - Threshold pairs are centred on vcm, and a shift is applied as +-dth/2 on both pins.
+     - thresh bench; comparator bench (cm_shift_mv_per_mv)
+   * - R10
+     - Stage 6 drives only the flash, so its loop crosses higher and has about 36 degrees of
+       margin where stage 3 has 65.
+     - moderate
+     - Stage 6 drives a dummy stage input (stageload) as well.
+     - adc netlist; ota bench (margin2_deg with the full next-stage load)
+   * - R11
+     - A non-overlap of 1.5 to 3 ns cannot hold over corners, and a long one eats the amplify
+       window.
+     - moderate
+     - Non-overlap at least 0.8 ns and early lead at least 0.5 ns at every corner, amplify window
+       at least 45 ns at slow.
+     - clockgen bench; settle bench (amplify_ns)
+   * - R12
+     - "No oxide sees more than vdd" cannot hold in a bootstrap, whose gate reaches vin + vdd.
+     - moderate
+     - Vgs, Vgd and Vds within vdd in magnitude, junctions reverse biased, a PMOS on the boosted
+       node with its well on that node.
+     - bootstrap bench (stress_max_v at fast)
+   * - R13
+     - The gain-after-trim budget blamed ota2's finite gain, which the code gap cancels.
+     - note
+     - Budget corrected to 0.04 + 0.02 + 0.05 + 0.1%.
+     - trimmed bench (gain_error_pct)
+   * - S1
+     - The model has no frequency-dependent term, so a bootstrap whose tracking delay rises towards
+       the signal peaks at slow (1 ns gives a -42 dB third harmonic near Nyquist) passes every
+       held-input row while the real SNDR is below 45 dB.
+     - serious
+     - The model gets a signal-dependent tracking and aperture term, taken at each corner from a
+       transistor run of the bootstraps and the stage-1 sampling network driven through 50 ohm by
+       a full-scale sine near Nyquist.
+     - not built yet: listed in signoff/pending under the model
+   * - S2
+     - With word 16 balanced by construction and no mismatch, the search ends next to word 16 at
+       every corner, so swapped trim bits or too small a range pass unseen.
+     - moderate
+     - The trimmed bench plants a known Cs/Cf error with a different sign and size at each corner
+       (+0.5% at tt, -0.8% at slow, +0.9% at fast), so the search must reach words well away
+       from 16.
+     - trimmed bench (word, gain_error_pct)
+   * - S3
+     - The booster loops have no stability check, and all four main-loop margins can pass with an
+       unstable booster.
+     - moderate
+     - The ota bench breaks each booster loop in place with its real load and reports the least
+       margin of each OTA as a gated row.
+     - ota bench (booster_margin1_deg, booster_margin2_deg), rows booster1_phase_margin and
+       booster2_phase_margin
+   * - S4
+     - The settle row is judged on the schematic, although the specification binds it on the
+       extracted layout.
+     - serious
+     - A configuration of kind analog for the drawn mdac1 runs the settle bench on the extracted
+       netlist at all three corners. The binding row stays pending until it passes there.
+     - not built yet: listed in signoff/pending (the drawn stage-1 MDAC core)

@@ -1,0 +1,41 @@
+* pipeline stage 1: bootstrapped sampling, two comparators, DAC decode and the trimmed MDAC
+.include mdac1.spice
+.subckt stage1 vdd vss ibias vcmi vcm vrefp vrefn inp inn outp outn vt1hp vt1hn vt1lp vt1ln
++ ps psb pse pseb pa pab trim4 trim3 trim2 trim1 trim0 dh dl
+
+* input sampling onto the Cs and Cf bottom plates
+Xbsa vdd vss ps psb inp csa bootstrap
+Xbfa vdd vss ps psb inp cfa bootstrap
+Xbsb vdd vss ps psb inn csb bootstrap
+Xbfb vdd vss ps psb inn cfb bootstrap
+
+* Cf flip to the outputs
+Xbxa vdd vss pa pab cfa outp bootstrap
+Xbxb vdd vss pa pab cfb outn bootstrap
+
+* DAC mid level; vcm at mid-rail needs the bootstrap
+Xbma vdd vss mid midb csa vcm bootstrap
+Xbmb vdd vss mid midb csb vcm bootstrap
+
+* comparators strobed as the early sample phase falls
+Xch vdd vss inp inn vt1hp vt1hn pseb dh dhb comparator
+Xcl vdd vss inp inn vt1lp vt1ln pseb dl dlb comparator
+
+* DAC decode, active only while amplifying
+Xup upb dh pa vdd vss sg13g2_nand2_1
+Xupi up upb vdd vss sg13g2_inv_1
+Xdn dn dl pab vdd vss sg13g2_nor2_1
+Xdni dnb dn vdd vss sg13g2_inv_1
+Xmid midr dlb dh pab vdd vss sg13g2_nor3_1
+Xmidb midb midr vdd vss sg13g2_inv_2
+Xmidd mid midb vdd vss sg13g2_inv_2
+
+Xcore vdd vss ibias vcmi vcm vrefp vrefn csa csb cfa cfb outp outn ps psb pse pa pab
++ up upb dn dnb trim4 trim3 trim2 trim1 trim0 mdac1
+
+* wire estimates
+Cwinp inp vss 15f
+Cwinn inn vss 15f
+Cwmid mid vss 5f
+Cwmidb midb vss 5f
+.ends stage1

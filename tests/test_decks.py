@@ -1,0 +1,52 @@
+import pytest
+
+from valence import decks, trimmed_bench
+
+
+def test_read_codes_in_order():
+    log = "noise\ncode 1 12.0\ncode 0 255.0000\ncode 2 0\n"
+    assert decks.read_codes(log, 3) == [255, 12, 0]
+
+
+@pytest.mark.parametrize("log", ["code 0 12\ncode 2 14\n", "code 0 12\n", ""])
+def test_missing_codes_fail(log):
+    with pytest.raises(decks.SimulationError):
+        decks.read_codes(log, 3)
+
+
+@pytest.mark.parametrize("value", ["12.5", "256", "-1", "0.4"])
+def test_garbled_code_fails(value):
+    with pytest.raises(decks.SimulationError):
+        decks.read_codes(f"code 0 {value}\ncode 1 3\n", 2)
+
+
+def test_ramp_worst_against_the_endpoint_line():
+    codes = [0, 4, 8, 12, 16]
+    assert trimmed_bench.ramp_worst(codes) == pytest.approx(0.0)
+    assert trimmed_bench.ramp_worst([0, 4, 10, 12, 16]) == pytest.approx(2.0)
+    assert trimmed_bench.ramp_worst([0, 4, 7, 12, 16]) == pytest.approx(1.0)
+
+
+def test_ramp_worst_refuses_a_falling_or_short_ramp():
+    with pytest.raises(decks.SimulationError):
+        trimmed_bench.ramp_worst([16, 12, 8])
+    with pytest.raises(decks.SimulationError):
+        trimmed_bench.ramp_worst([3])
+
+
+def test_corner_header_moves_temperature_and_supply():
+    header = ".lib x mos_ss\n.temp -40\n.param vdd=1.08\n.param dvdd=1.08\n"
+    moved = decks.corner_header(header, temp=27, vdd=1.2)
+    assert ".temp 27" in moved and ".temp -40" not in moved
+    assert ".param vdd=1.2" in moved and ".param dvdd=1.2" in moved
+    assert ".lib x mos_ss" in moved
+    with pytest.raises(decks.SimulationError):
+        decks.corner_header(".lib x mos_ss\n", temp=27)
+
+
+def test_planted_error_differs_in_sign_between_corners():
+    assert trimmed_bench.PLANTED["tt"][2] > 0 > trimmed_bench.PLANTED["slow"][2]
+    lines = trimmed_bench.planted_error("slow")
+    assert any("xadc.xs1.xcore.sa xadc.xs1.cfa" in line for line in lines)
+    with pytest.raises(decks.SimulationError):
+        trimmed_bench.planted_error("nokit")

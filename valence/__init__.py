@@ -1,0 +1,1 @@
+"""valence-pipe: error model, trim procedure and measurements of the pipelined ADC."""

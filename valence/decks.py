@@ -1,0 +1,183 @@
+"""ngspice decks of the whole converter for the command benches (trim search, ramp, stage gain)."""
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .pipeline import LSB
+
+PERIOD = 100e-9
+VCM = 0.55
+LATENCY = 4          # code of sample n is valid half a cycle after rising edge n + 4
+WARMUP = 4
+ROOT = Path(__file__).resolve().parent.parent
+
+
+LEAVES = ("bootstrap", "ota1", "ota2", "cmfb1", "cmfb2", "comparator", "bias")
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def leaf_includes(netlist):
+    """The bench's netlist from signoff (one cell), then the other leaves and the kit's cells."""
+    text = Path(netlist).read_text()
+    named = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    lines = [f".include {netlist}"]
+    for leaf in LEAVES:
+        if leaf not in named:
+            lines.append(f".include {ROOT / 'spice' / (leaf + '.spice')}")
+    if not KIT_CELLS.is_file():
+        raise SimulationError(f"no kit cell netlist at {KIT_CELLS}")
+    lines.append(f".include {KIT_CELLS}")
+    return "\n".join(lines)
+
+
+def corner_header(header_text, temp=None, vdd=None):
+    """The signoff header of a corner, optionally moved to another temperature and supply."""
+    lines = []
+    for line in header_text.splitlines():
+        if temp is not None and line.lower().startswith(".temp"):
+            line = f".temp {temp}"
+        if vdd is not None and re.match(r"^\.param\s+(d?vdd)\s*=", line, re.IGNORECASE):
+            name = line.split("=")[0].split()[1]
+            line = f".param {name}={vdd}"
+        lines.append(line)
+    text = "\n".join(lines)
+    if temp is not None and ".temp" not in text.lower():
+        raise SimulationError("the corner header has no .temp line to move")
+    return text + "\n"
+
+
+def pwl(values, edge=1e-9, lead=40e-9):
+    """Piecewise-linear source holding one value a sample, changed `lead` before each sample phase."""
+    points = [f"0 {values[0]:.6f}"]
+    for index in range(1, len(values)):
+        start = index * PERIOD - lead
+        points.append(f"{start * 1e9:.3f}n {values[index - 1]:.6f} {(start + edge) * 1e9:.3f}n {values[index]:.6f}")
+    return wrap("pwl(" + " ".join(points) + ")")
+
+
+def wrap(text, width=100):
+    words, lines, current = text.split(" "), [], ""
+    for word in words:
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines)
+
+
+@dataclass
+class Conversion:
+    """A transient of the whole converter: one differential input and threshold set a sample."""
+    inputs: list
+    word: int = 16
+    thresholds: list = None          # per sample: dict of vt1hp, vt1hn, vt1lp, vt1ln
+    ramp: tuple = None               # (start, stop) V: a continuous ramp over the samples instead
+    extra: list = field(default_factory=list)   # bench elements, such as a planted ratio error
+
+    def samples(self):
+        return len(self.inputs)
+
+    def text(self, header, netlist):
+        count = self.samples()
+        lines = [f"conversion of {count} samples", header.rstrip(),
+                 "* codes need no tighter tolerance, and it runs 1.8 times faster",
+                 ".option reltol=1e-3", leaf_includes(netlist),
+                 f".include {ROOT / 'spice' / 'adc.spice'}", ""]
+        lines += ["Vavdd avdd 0 pwl(0 0 10n {vdd})", "Vdvdd dvdd 0 pwl(0 0 10n {dvdd})"]
+        for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", 0.55)):
+            lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5"]
+        nominal = {"vt1hp": 0.60, "vt1hn": 0.50, "vt1lp": 0.50, "vt1ln": 0.60,
+                   "vthp": 0.60, "vthn": 0.50, "vflp": 0.65, "vfln": 0.45}
+        for name, value in nominal.items():
+            if self.thresholds and name.startswith("vt1"):
+                source = pwl([pins[name] for pins in self.thresholds])
+            else:
+                source = f"{value}"
+            lines += [f"V{name} {name}_s 0 {source}", f"R{name} {name}_s {name} 1k"]
+        for bit in range(5):
+            level = "{vdd}" if (self.word >> bit) & 1 else "0"
+            lines.append(f"Vtrim{bit} trim{bit} 0 {level}")
+        lines += ["Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)", "Rclk clk_s clk 50"]
+        if self.ramp:
+            start, stop = self.ramp
+            begin, end = WARMUP * PERIOD, count * PERIOD
+            for side, sign in (("p", 1), ("n", -1)):
+                lines.append(f"Vin{side} in{side}_s 0 pwl(0 {VCM + sign * start / 2:.6f} {begin * 1e9:.1f}n "
+                             f"{VCM + sign * start / 2:.6f} {end * 1e9:.1f}n {VCM + sign * stop / 2:.6f})")
+        else:
+            lines.append("Vinp inp_s 0 " + pwl([VCM + value / 2 for value in self.inputs]))
+            lines.append("Vinn inn_s 0 " + pwl([VCM - value / 2 for value in self.inputs]))
+        lines += ["Rinp inp_s vinp 50", "Rinn inn_s vinn 50", ""]
+        decisions = " ".join(f"dec{bit}" for bit in range(14, -1, -1))
+        digital = " ".join(f"d{bit}" for bit in range(14, -1, -1))
+        lines += [
+            "Xadc avdd dvdd 0 vinp vinn vrefp vrefn vcm vt1hp vt1hn vt1lp vt1ln vthp vthn vflp vfln clk",
+            f"+ trim4 trim3 trim2 trim1 trim0 {decisions} adc",
+        ]
+        lines += [f"Cdec{bit} dec{bit} 0 5f" for bit in range(15)]
+        lines += self.extra
+        lines += [
+            "Vrst rst_s 0 pwl(0 0 20n 0 21n {dvdd})",
+            f"Abridge [clk rst_s {decisions}] [clk_d rst_d {digital}] logic_in",
+            ".model logic_in adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p)",
+            f"Alogic [clk_d rst_d {digital}] [c7 c6 c5 c4 c3 c2 c1 c0] correction",
+            f'.model correction d_cosim simulation="ivlng" sim_args=["{ROOT / "build" / "rtl" / "correction.vvp"}"]',
+            "Acode [c7 c6 c5 c4 c3 c2 c1 c0] [a7 a6 a5 a4 a3 a2 a1 a0] logic_out",
+            ".model logic_out dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
+            "Bcode code 0 V=v(a7)*128+v(a6)*64+v(a5)*32+v(a4)*16+v(a3)*8+v(a2)*4+v(a1)*2+v(a0)",
+            "",
+            ".control",
+            "set num_threads=1",
+            "save code",
+            f"tran 1n {(count + LATENCY + 0.6) * PERIOD * 1e9:.0f}n 0 1n uic",
+            "let index = 0",
+            f"while index < {count}",
+            f"  let when = {(LATENCY + 0.5) * PERIOD:.4e} + index * {PERIOD:.4e}",
+            "  meas tran got find v(code) at=$&when",
+            '  echo "code $&index $&got"',
+            "  let index = index + 1",
+            "end",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name, timeout=3600):
+    """Run one deck in its own folder, single-threaded; returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+        raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
+    return text
+
+
+def read_codes(log_text, count):
+    """Codes printed as 'code INDEX VALUE', one a sample; anything missing or odd fails."""
+    codes = {}
+    for index, value in re.findall(r"^code (\d+) ([-+0-9.eE]+)\s*$", log_text, re.MULTILINE):
+        number = float(value)
+        if abs(number - round(number)) > 0.01 or not 0 <= round(number) <= 255:
+            raise SimulationError(f"code {index} reads {value}, not a code")
+        codes[int(index)] = int(round(number))
+    if sorted(codes) != list(range(count)):
+        raise SimulationError(f"{len(codes)} codes printed for {count} samples")
+    return [codes[index] for index in range(count)]
+
+
+def code_input(code):
+    return (code - 127.5) * LSB

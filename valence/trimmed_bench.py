@@ -1,0 +1,151 @@
+"""Trimmed bench: trim word at 27 C and 1.2 V, then the 64-sample ramp and stage-1 gain at the corner."""
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import decks, trim
+from .pipeline import LSB, VREF
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+RAMP_SAMPLES = 64
+SEARCH_WORDS = (8, 24)
+
+# Cs/Cf error planted per corner in the bench, so the search must leave word 16: a cap_cmim
+# across Cs (ratio up) or across Cf (ratio down) on both sides of the stage-1 core.
+PLANTED = {
+    "tt": ("cs", 1.14, +0.5),
+    "slow": ("cf", 1.40, -0.8),
+    "fast": ("cs", 1.53, +0.9),
+}
+
+
+def planted_error(corner):
+    if corner not in PLANTED:
+        raise decks.SimulationError(f"no planted ratio error for corner {corner!r}")
+    plate, side_um, percent = PLANTED[corner]
+    lines = [f"* planted Cs/Cf error of about {percent:+.1f}% at this corner"]
+    for side in ("a", "b"):
+        node = f"xadc.xs1.xcore.s{side}"
+        other = f"xadc.xs1.c{'s' if plate == 'cs' else 'f'}{side}"
+        lines.append(f"XCplant{side} {node} {other} cap_cmim w={side_um}u l={side_um}u")
+    return lines
+
+
+def ramp_worst(codes):
+    """Largest distance of a code from the line through the first and last codes, LSB."""
+    if len(codes) < 2:
+        raise decks.SimulationError("a ramp needs at least two codes")
+    first, last = codes[0], codes[-1]
+    if last <= first:
+        raise decks.SimulationError(f"ramp codes do not rise ({first} to {last})")
+    count = len(codes) - 1
+    return max(abs(code - (first + (last - first) * index / count)) for index, code in enumerate(codes))
+
+
+def gain_deck(header, netlist, word, extra):
+    """Stage 1 with stage 2 as load, converting -50 mV and +50 mV in turn."""
+    root = decks.ROOT / "spice"
+    low, high = -0.05, 0.05
+    inputs = [0.0] * 4 + [low, high] * 3
+    lines = ["stage-1 gain", header.rstrip(), decks.leaf_includes(netlist),
+             f".include {root / 'stage1.spice'}", f".include {root / 'stage.spice'}",
+             f".include {root / 'stageload.spice'}", f".include {root / 'clockgen.spice'}",
+             "Vavdd avdd 0 pwl(0 0 10n {vdd})", "Vdvdd dvdd 0 pwl(0 0 10n {dvdd})"]
+    for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", 0.55)):
+        lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5",
+                  f"XCd{name} {name} 0 cap_cmim w=36u l=36u"]
+    lines += ["Vthp vthp_s 0 0.60", "Rthp vthp_s vthp 1k", "Vthn vthn_s 0 0.50", "Rthn vthn_s vthn 1k"]
+    for bit in range(5):
+        lines.append(f"Vtrim{bit} trim{bit} 0 {'{vdd}' if (word >> bit) & 1 else '0'}")
+    lines += ["Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)", "Rclk clk_s clk 50",
+              "Vinp inp_s 0 " + decks.pwl([0.55 + value / 2 for value in inputs]),
+              "Vinn inn_s 0 " + decks.pwl([0.55 - value / 2 for value in inputs]),
+              "Rinp inp_s vinp 50", "Rinn inn_s vinn 50",
+              "Xclock dvdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clockgen",
+              "Xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias",
+              "Xs1 avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn r1p r1n vthp vthn vthn vthp",
+              "+ ph1 ph1b ph1e ph1eb ph2 ph2b trim4 trim3 trim2 trim1 trim0 d1h d1l stage1",
+              "Xs2 avdd 0 ib2 vcmi vcm vrefp vrefn r1p r1n r2p r2n vthp vthn",
+              "+ ph2 ph2b ph2e ph2eb ph1 ph1b d2h d2l stage",
+              "Xload avdd 0 vcmi r2p r2n ph1 ph1b ph1e stageload"]
+    for index in range(3, 7):
+        lines.append(f"XMl{index} ib{index} ib{index} avdd avdd sg13_lv_pmos w=4u l=1u "
+                     "ad=1.36p as=1.36p pd=8.68u ps=8.68u")
+    lines += ["Xb1h dec1 d1h dvdd 0 sg13g2_buf_1", "Xb1l dec0 d1l dvdd 0 sg13g2_buf_1"]
+    lines += [line.replace("xadc.", "") for line in extra]
+    lines += [".control", "set num_threads=1", "save r1p r1n", "tran 0.5n 1000n 0 1n uic", "let r1 = v(r1p) - v(r1n)"]
+    for index in range(4, len(inputs)):
+        lines.append(f"meas tran res{index} find r1 at={(index * 100 + 97) * 1e-9:.4e}")
+    lows = " + ".join(f"res{index}" for index in range(4, len(inputs), 2))
+    highs = " + ".join(f"res{index}" for index in range(5, len(inputs), 2))
+    lines += [f"let gain = (({highs}) - ({lows})) / 3 / {high - low}",
+              'echo "stage_gain = $&gain"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    extra = planted_error(corner)
+
+    # trim search at 27 C and 1.2 V on this corner's process
+    trim_header = decks.corner_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    plan = trim.plan()
+    warm = [trim.Sample("high", 0.0, +1)] * decks.WARMUP
+    samples = warm + plan
+    nominal = trim.threshold_pins(trim.Sample("high", 0.0, 0))
+
+    def search(word):
+        conversion = decks.Conversion(
+            inputs=[sample.vin for sample in samples], word=word, extra=extra,
+            thresholds=[nominal] * decks.WARMUP + [trim.threshold_pins(sample) for sample in plan])
+        log = decks.run(conversion.text(trim_header, netlist), folder, f"trim_word{word}")
+        return decks.read_codes(log, len(samples))[decks.WARMUP:]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        codes = dict(zip(SEARCH_WORDS, pool.map(search, SEARCH_WORDS)))
+    measured = {}
+    for word, word_codes in codes.items():
+        gaps = trim.gaps(plan, word_codes)
+        measured[word] = (gaps["high"] + gaps["low"]) / 2
+        print(f"gap_high_word{word}_lsb = {gaps['high']:.3f}")
+        print(f"gap_low_word{word}_lsb = {gaps['low']:.3f}")
+    result = trim.choose(measured)
+    print(f"word = {result.word}")
+    print(f"gap_per_step_lsb = {result.gap_per_step:.4f}")
+    if result.at_limit:
+        print(f"note: trim word {result.word} is at the end of its range", file=sys.stderr)
+
+    # ramp and stage gain at this corner with that word
+    header = header_text
+    start, stop = -VREF + 2 * LSB, VREF - 2 * LSB
+    ramp = decks.Conversion(inputs=[0.0] * (RAMP_SAMPLES + decks.WARMUP), word=result.word,
+                            ramp=(start, stop), extra=extra)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ramp_job = pool.submit(decks.run, ramp.text(header, netlist), folder, "ramp")
+        gain_job = pool.submit(decks.run, gain_deck(header, netlist, result.word, extra), folder, "gain")
+        ramp_log, gain_log = ramp_job.result(), gain_job.result()
+    ramp_codes = decks.read_codes(ramp_log, RAMP_SAMPLES + decks.WARMUP)[decks.WARMUP:]
+    print("ramp_codes " + " ".join(str(code) for code in ramp_codes))
+    print(f"ramp_worst_lsb = {ramp_worst(ramp_codes):.3f}")
+
+    found = re.findall(r"^stage_gain = ([-+0-9.eE]+)\s*$", gain_log, re.MULTILINE)
+    if len(found) != 1:
+        raise decks.SimulationError("the gain run printed no stage_gain")
+    gain = float(found[0])
+    print(f"stage_gain = {gain:.5f}")
+    print(f"gain_error_pct = {(gain / 2 - 1) * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (decks.SimulationError, trim.TrimError, KeyError) as error:
+        print(f"trimmed bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,93 @@
+# Design of the converter
+
+## Signal levels
+
+All levels are differential unless stated. The reference is Vref = vrefp - vrefn = 0.4 V
+(vrefp 0.75 V, vrefn 0.35 V), so the full-scale input is +-0.4 V and 1 LSB is 3.125 mV. The signal
+common mode vcm is 0.55 V, which is also the CMFB target of every amplifier output. The amplifier
+input common mode vcmi, about 0.3 V, comes from the bias generator, which makes it from a replica
+of the PMOS input pair so that it tracks the corners. The summing nodes are reset to vcmi by NMOS
+switches.
+
+A 1.5-bit stage gives Vres = 2 Vin - D Vref with D in {-1, 0, +1}, deciding at +-Vref/4. The code
+is
+
+    code = sum over k = 1..6 of b_k 2^(7-k) + f,    b_k = D_k + 1,    f = flash thermometer count
+
+clamped to 0..255. Code c covers inputs from (c - 128) to (c - 127) LSB, so the centre of code c is
+at (c - 127.5) x 3.125 mV.
+
+## Windows
+
+Each stage is set from three windows on its transfer curve, following the over-range scheme of
+Yu Lin's dissertation (Yield and performance enhancement of analog and mixed signal circuits,
+chapter 6). `python3 -m valence.windows` computes them:
+
+| Window | Value |
+|---|---|
+| reference window | +-400 mV |
+| boundary critical point (full-scale input) | +-400 mV |
+| threshold error held (70 mV shift, 25 mV comparator offset, 5 mV common-mode error) | 100 mV |
+| internal critical point, Vref/2 + 2 x error | +-400 mV |
+| redundancy of the +-Vref/4 thresholds | +-100 mV |
+| saturation window needed (critical point + 50 mV) | +-450 mV |
+| amplifier output range per side at vcm 0.55 V | 0.325 to 0.775 V |
+
+The thresholds sit at +-Vref/4 because that leaves exactly the 100 mV of threshold error that the
+specification's 70 mV shift needs. The amplifier swing follows from the saturation window: each
+side must stay within 1% of its mid-scale incremental gain from 0.325 to 0.775 V at every corner.
+We designed for +-500 mV at slow. The thresh bench measures the window in closed loop with the real
+feedback network (the 1% point of the incremental gain of each MDAC core during a slow ramp of its
+Cs plates) and the settled residue peaks of all six stages with the stage-1 thresholds moved by
++-70 mV.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| bootstrap | spice/bootstrap.spice | constant-Vgs NMOS switch, 40 um, 300 fF boost capacitor |
+| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | PMOS-input folded cascode with boosted NMOS and PMOS cascodes |
+| cmfb1, cmfb2 | spice/cmfb1.spice, spice/cmfb2.spice | switched-capacitor CMFB, 50 fF cap_cmim, transmission gates |
+| comparator | spice/comparator.spice | StrongARM with signal and threshold pairs, NOR latch |
+| mdac1 | spice/mdac1.spice | stage-1 core: ota1, cmfb1, Cs = Cf = 4 x 100 fF, reset, short and reference switches, trim banks |
+| mdac2 | spice/mdac2.spice | core of stages 2 to 6: ota2, cmfb2, Cs = Cf = 2 x 100 fF |
+| stage1, stage | spice/stage1.spice, spice/stage.spice | bootstraps, two comparators, DAC decode and the core |
+| stageload | spice/stageload.spice | dummy stage input behind stage 6 |
+| flash | spice/flash.spice | three comparators at -Vref/2, 0, +Vref/2 |
+| clockgen | spice/clockgen.spice | kit standard cells: non-overlapping ph1, ph2, early phases and complements |
+| bias | spice/bias.spice | constant-gm generator with rppd and start-up, six 10 uA outputs, vcmi buffer |
+| adc | spice/adc.spice | the macro: stages, flash, bias, clockgen, decision buffers, decoupling |
+| correction | rtl/correction.sv | alignment and overlapping add |
+
+## Clocking
+
+One 10 MHz clock comes in, high for ph1. Odd stages sample on ph1 and amplify on ph2, even stages
+the reverse. The early phase opens the summing-node switches first and strobes that stage's
+comparators as it falls. Stage k strobes (k - 1)/2 cycles after the sample, and the flash 3.0
+cycles after it. The logic captures each stage half a cycle after its strobe, odd stages and the
+flash on the rising edge and even stages on the falling edge, and the code comes out on the rising
+edge 3.5 cycles after the sample.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | 10 MHz, high for ph1 |
+| rst_n | in | asynchronous reset, active low |
+| dec[2k-1:2k-2] | in | high and low comparator of stage k |
+| dec[14:12] | in | flash thermometer |
+| code[7:0] | out | corrected code |
+
+## Trim
+
+Stage 1 carries a 5-bit trim on Cf. On each side five binary groups of 2.13 fF units (1 to 16
+units) connect through a 30 fF bridge to the summing node. A set bit ties its far plates to the Cf
+bottom plate and a clear bit to vcm, so the added capacitance is linear in the word, about 0.53 fF
+(0.13%) a step. Cs carries the same bank wired to word 16, so word 16 balances Cs and Cf and both
+banks see the same parasitics.
+
+The production procedure (`valence/trim.py`) converts 12 inputs spread over exactly 1 LSB around
+each stage-1 decision point, each once with that comparator's threshold moved 50 mV above the input
+and once 50 mV below, alternating every sample. The mean code difference is the gap at that point,
+which is 64 (Cs/Cf - 1) LSB for an ideal back end. It measures the gap at words 8 and 24, takes the
+gap per step from the two, and picks the word where the gap crosses zero. A word at 0 or 31 is
+reported. The procedure runs at 27 C and 1.2 V, and the word is then held at every corner. Offset
+is never trimmed.

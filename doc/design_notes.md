@@ -1,0 +1,83 @@
+# Design notes
+
+Failures met while designing the blocks, each with its cause and the fix that went in.
+
+## Bootstrapped switch
+
+**Top plate drained at turn-on.** The pull-down of the gate-PMOS control node was gated by clk
+alone, so while clkb still held the discharge stack on, the gate PMOS tied the charged top plate to
+a grounded gate. The bottom plate went to -0.4 V and the boost capacitor lost its charge. The
+pull-down now waits for an inverter on clkb to fall (Mcarm), and ctl is lifted as soon as clk falls.
+
+**Stress on the gate discharge.** A two-high NMOS stack with its upper gate at vdd sees vin + Vth
+across the upper device while the gate is boosted. A holding device keeps the middle node at vdd
+during the on phase. This clears the steady state, but a turn-off spike of 20 to 50 ps remains
+(the bootstrap_stress row).
+
+**Delayed discharge made turn-on worse.** Delaying the gate discharge by two inverters on both
+edges let the turn-on fight longer, and the bottom plate fell to -0.41 V with Vgs down to 0.80 V
+at tt. The delay was removed and the bottom-plate pull-down widened to 8 um.
+
+## Comparator
+
+**Threshold 7% high on the bench.** The measured threshold was 107 mV for pins at vcm +- 50 mV.
+The two pairs are exactly symmetric, and the error came from kickback through unequal source
+impedances on the signal and threshold pins. With 50 ohm on both sides the threshold is exactly
+200.0 mV for +-100 mV pins. The threshold pins of the macro are decoupled on chip for this reason.
+
+## Residue amplifiers
+
+**Wide PMOS fingers.** A single 100 um PMOS finger showed a threshold of 0.60 V against 0.35 V and
+nearly cut off the tail and the pair. The kit model gives PMOS fingers wider than about 15 um far
+too little current (25 times too little at 40 um), so every PMOS is split into fingers of 10 um or
+less with ng.
+
+**Leakage-driven operating point.** About 2 nA of pair gate leakage at slow, through the 100 Mohm
+DC path of an early ota bench, lifted the summing nodes to 0.54 V and put the tail in triode. The
+bench's DC servos now use 1 Mohm, which is negligible at the loop crossover.
+
+**Low first-cut gain.** The first cut reached only 64 dB, because the NMOS booster with a plain
+mirror has a gain of about 9 (NMOS gm/gds near 25). A cascoded mirror with a PMOS pair at L = 1 um
+raised the OTA gain to 73 to 76 dB.
+
+**Booster instability.** The PMOS booster had 37 degrees of margin, with its two mirror poles near
+its crossover. 100 fF on the PMOS booster outputs and 50 fF on the NMOS booster outputs lifted the
+booster margins to 59 to 64 degrees without slowing the settling.
+
+**Common-mode offset from the bias replicas.** Replica diodes at Vgs (about 0.28 V) against fold
+sinks at 0.2 V gave 6 to 11 mV of output common-mode offset. Cascoding the replicas down to 0.2 V
+cut it to about 2 mV. The replicas got their own cascode bias, because loading the booster bias
+cost 5 degrees of booster margin.
+
+## Bias generator
+
+**Mirror ratio lost on wide fingers.** A PMOS mirror meant to give 16 times its reference gave 4
+times, because the model's current per um falls on wide single fingers. Every mirror device of
+the bias generator is drawn in 5 um fingers.
+
+**vcmi followed the supply.** A vcmi made as vdd - |Vgs| of a pair replica swings 0.3 V over the
+corners, twice the 0.25 to 0.40 V that the amplifiers accept. It is now a resistive mix, 0.37 of
+the replica level and 0.16 of an NMOS diode level that moves the other way, which holds 0.26 to
+0.35 V.
+
+**Weak start-up pull-down.** At slow the start-up node sat at 0.25 V, because its pull-down was
+too weak with nb at 0.37 V. The pull-down was widened to 4 um and the injector lengthened to 1 um,
+which cut the start-up current left in the core to 39 nA at fast.
+
+**The supply ramp hides a dead start-up.** A supply ramp couples into the PMOS gates and starts
+the core even with the start-up device removed, so the startup bench alone does not show that the
+start-up is needed. A hold-and-release run (core held at zero, released at 2 us) showed that the
+core stays at 6.6 pA without it at slow and reaches 5.6 uA with it.
+
+## Clock generator
+
+**No operating point at slow.** The cross-coupled gates' operating point failed at slow with
+"timestep too small". The clock bench ramps dvdd from zero and starts from all-zero node voltages,
+with the measurements taken two cycles later.
+
+## Whole converter
+
+**No operating point for the whole converter.** The operating point of the converter fails
+through gmin and source stepping, and the transient operating point ends with "timestep too
+small". Every converter-level bench therefore ramps its supplies in 10 ns from a zero start
+(`uic`) and discards four warm-up samples, which also lets the switched-capacitor CMFB settle.
