@@ -3,12 +3,15 @@ convert: whole converter on transistors, 16 inputs at code centres that change e
 
 * codes need no tighter tolerance, and it runs 1.8 times faster
 .option reltol=1e-3
+* XSPICE cuts trtol to 1 when bridges are present; the logic only reads the converter,
+* so the analog step control stays at its usual value
+.option xtrtol=7
 
 * supplies and references from the bench through their source resistance
-* the supplies ramp up in 10 ns and the transient starts from zero, because the
+* the supplies ramp up in 30 ns and the transient starts from zero, because the
 * operating point of the whole converter does not converge
-Vavdd avdd 0 pwl(0 0 10n {vdd})
-Vdvdd dvdd 0 pwl(0 0 10n {dvdd})
+Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
 Vrefp vrefp_s 0 0.75
 Rrefp vrefp_s vrefp 5
 Vrefn vrefn_s 0 0.35

@@ -4,9 +4,9 @@ offset: input-referred offset of stages 1 to 3 at zero input, before trim
 .include ../spice/stageload.spice
 .include ../spice/clockgen.spice
 
-* the supplies ramp up in 10 ns and the transient starts from zero
-Vavdd avdd 0 pwl(0 0 10n {vdd})
-Vdvdd dvdd 0 pwl(0 0 10n {dvdd})
+* the supplies ramp up in 30 ns and the transient starts from zero
+Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
 Vrefp vrefp_s 0 0.75
 Rrefp vrefp_s vrefp 5
 Vrefn vrefn_s 0 0.35

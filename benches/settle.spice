@@ -4,9 +4,9 @@ settle: stage-1 residue after a full-scale step, 45 ns into the amplify phase
 .include ../spice/stageload.spice
 .include ../spice/clockgen.spice
 
-* the supplies ramp up in 10 ns and the transient starts from zero
-Vavdd avdd 0 pwl(0 0 10n {vdd})
-Vdvdd dvdd 0 pwl(0 0 10n {dvdd})
+* the supplies ramp up in 30 ns and the transient starts from zero
+Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
 Vrefp vrefp_s 0 0.75
 Rrefp vrefp_s vrefp 5
 Vrefn vrefn_s 0 0.35

@@ -1,6 +1,10 @@
 thresh: stage-1 thresholds moved outward by dth, codes and residue peaks against the 1% gain window
 .include ../spice/adc.spice
 
+* XSPICE cuts trtol to 1 when bridges are present; the logic only reads the converter,
+* so the analog step control stays at its usual value
+.option xtrtol=7
+
 .param dth=0.07
 .param lsb=3.125m thr={0.1+dth}
 * code centres next to the moved and the nominal decision points, and both ends
@@ -8,9 +12,9 @@ thresh: stage-1 thresholds moved outward by dth, codes and residue peaks against
 .param c0={128} c1={128} c2={128} c3={128} c4={chigh-2} c5={clow+2} c6={chigh+2} c7={clow-2} c8={254} c9={1} c10={158} c11={98} c12={162} c13={94}
 .param v0={(c0-127.5)*lsb/2} v1={(c1-127.5)*lsb/2} v2={(c2-127.5)*lsb/2} v3={(c3-127.5)*lsb/2} v4={(c4-127.5)*lsb/2} v5={(c5-127.5)*lsb/2} v6={(c6-127.5)*lsb/2} v7={(c7-127.5)*lsb/2} v8={(c8-127.5)*lsb/2} v9={(c9-127.5)*lsb/2} v10={(c10-127.5)*lsb/2} v11={(c11-127.5)*lsb/2} v12={(c12-127.5)*lsb/2} v13={(c13-127.5)*lsb/2}
 
-* the supplies ramp up in 10 ns and the transient starts from zero
-Vavdd avdd 0 pwl(0 0 10n {vdd})
-Vdvdd dvdd 0 pwl(0 0 10n {dvdd})
+* the supplies ramp up in 30 ns and the transient starts from zero
+Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
 Vrefp vrefp_s 0 0.75
 Rrefp vrefp_s vrefp 5
 Vrefn vrefn_s 0 0.35

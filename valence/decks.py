@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -89,9 +90,11 @@ class Conversion:
         count = self.samples()
         lines = [f"conversion of {count} samples", header.rstrip(),
                  "* codes need no tighter tolerance, and it runs 1.8 times faster",
-                 ".option reltol=1e-3", leaf_includes(netlist),
+                 ".option reltol=1e-3",
+                 "* the logic only reads the converter, so XSPICE need not cut trtol to 1",
+                 ".option xtrtol=7", leaf_includes(netlist),
                  f".include {ROOT / 'spice' / 'adc.spice'}", ""]
-        lines += ["Vavdd avdd 0 pwl(0 0 10n {vdd})", "Vdvdd dvdd 0 pwl(0 0 10n {dvdd})"]
+        lines += ["Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})", "Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})"]
         for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", 0.55)):
             lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5"]
         nominal = {"vt1hp": 0.60, "vt1hn": 0.50, "vt1lp": 0.50, "vt1ln": 0.60,
@@ -152,17 +155,32 @@ class Conversion:
 
 
 def run(deck_text, folder, name, timeout=3600):
-    """Run one deck in its own folder, single-threaded; returns the log text."""
+    """Run one deck in its own folder, single-threaded; returns the log text.
+
+    A run that stops on "timestep too small" at reltol 1e-3 is run once more at 1e-4.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    text = _run_once(deck_text, folder, name, timeout)
+    if "Timestep too small" in text and ".option reltol=1e-3" in deck_text:
+        print(f"note: {name} stopped on a too-small timestep at reltol 1e-3; run again at 1e-4",
+              file=sys.stderr)
+        tighter = deck_text.replace(".option reltol=1e-3", ".option reltol=1e-4")
+        text = _run_once(tighter, folder, f"{name}_tight", timeout)
+    if "Timestep too small" in text or re.search(r"^\s*Error", text, re.MULTILINE):
+        raise SimulationError(f"ngspice failed on {name}; see {name}.log in {folder}")
+    return text
+
+
+def _run_once(deck_text, folder, name, timeout):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=timeout)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise SimulationError(f"ngspice failed on {deck}; see {name}.log")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}")
     return text
 
 

@@ -53,7 +53,7 @@ def gain_deck(header, netlist, word, extra):
     lines = ["stage-1 gain", header.rstrip(), decks.leaf_includes(netlist),
              f".include {root / 'stage1.spice'}", f".include {root / 'stage.spice'}",
              f".include {root / 'stageload.spice'}", f".include {root / 'clockgen.spice'}",
-             "Vavdd avdd 0 pwl(0 0 10n {vdd})", "Vdvdd dvdd 0 pwl(0 0 10n {dvdd})"]
+             "Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})", "Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})"]
     for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", 0.55)):
         lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5",
                   f"XCd{name} {name} 0 cap_cmim w=36u l=36u"]
@@ -93,24 +93,31 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     extra = planted_error(corner)
 
-    # trim search at 27 C and 1.2 V on this corner's process
+    # trim search at 27 C and 1.2 V on this corner's process; each word and decision point
+    # is its own transient after the warm-up, so the four run side by side
     trim_header = decks.corner_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD)
     plan = trim.plan()
-    warm = [trim.Sample("high", 0.0, +1)] * decks.WARMUP
-    samples = warm + plan
     nominal = trim.threshold_pins(trim.Sample("high", 0.0, 0))
+    warm = [0.0] * decks.WARMUP
 
-    def search(word):
+    def search(job):
+        word, point = job
+        part = [sample for sample in plan if sample.point == point]
         conversion = decks.Conversion(
-            inputs=[sample.vin for sample in samples], word=word, extra=extra,
-            thresholds=[nominal] * decks.WARMUP + [trim.threshold_pins(sample) for sample in plan])
-        log = decks.run(conversion.text(trim_header, netlist), folder, f"trim_word{word}")
-        return decks.read_codes(log, len(samples))[decks.WARMUP:]
+            inputs=warm + [sample.vin for sample in part], word=word, extra=extra,
+            thresholds=[nominal] * decks.WARMUP + [trim.threshold_pins(sample) for sample in part])
+        log = decks.run(conversion.text(trim_header, netlist), folder, f"trim_word{word}_{point}")
+        return decks.read_codes(log, len(conversion.inputs))[decks.WARMUP:]
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        codes = dict(zip(SEARCH_WORDS, pool.map(search, SEARCH_WORDS)))
+    jobs = [(word, point) for word in SEARCH_WORDS for point in trim.POINTS]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = dict(zip(jobs, pool.map(search, jobs)))
     measured = {}
-    for word, word_codes in codes.items():
+    for word in SEARCH_WORDS:
+        word_codes, index = [], {point: 0 for point in trim.POINTS}
+        for sample in plan:
+            word_codes.append(results[(word, sample.point)][index[sample.point]])
+            index[sample.point] += 1
         gaps = trim.gaps(plan, word_codes)
         measured[word] = (gaps["high"] + gaps["low"]) / 2
         print(f"gap_high_word{word}_lsb = {gaps['high']:.3f}")
@@ -121,16 +128,24 @@ def main():
     if result.at_limit:
         print(f"note: trim word {result.word} is at the end of its range", file=sys.stderr)
 
-    # ramp and stage gain at this corner with that word
-    header = header_text
+    # ramp and stage gain at this corner with that word; the ramp runs as two halves of
+    # 32 samples, each after its own warm-up, with the input continuing across the halves
     start, stop = -VREF + 2 * LSB, VREF - 2 * LSB
-    ramp = decks.Conversion(inputs=[0.0] * (RAMP_SAMPLES + decks.WARMUP), word=result.word,
-                            ramp=(start, stop), extra=extra)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ramp_job = pool.submit(decks.run, ramp.text(header, netlist), folder, "ramp")
-        gain_job = pool.submit(decks.run, gain_deck(header, netlist, result.word, extra), folder, "gain")
-        ramp_log, gain_log = ramp_job.result(), gain_job.result()
-    ramp_codes = decks.read_codes(ramp_log, RAMP_SAMPLES + decks.WARMUP)[decks.WARMUP:]
+    half = RAMP_SAMPLES // 2
+    span = stop - start
+
+    def ramp_half(part):
+        conversion = decks.Conversion(
+            inputs=[0.0] * (half + decks.WARMUP), word=result.word, extra=extra,
+            ramp=(start + span * part / 2, start + span * (part + 1) / 2))
+        log = decks.run(conversion.text(header_text, netlist), folder, f"ramp{part}")
+        return decks.read_codes(log, half + decks.WARMUP)[decks.WARMUP:]
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        halves = [pool.submit(ramp_half, part) for part in (0, 1)]
+        gain_job = pool.submit(decks.run, gain_deck(header_text, netlist, result.word, extra), folder, "gain")
+        ramp_codes = halves[0].result() + halves[1].result()
+        gain_log = gain_job.result()
     print("ramp_codes " + " ".join(str(code) for code in ramp_codes))
     print(f"ramp_worst_lsb = {ramp_worst(ramp_codes):.3f}")
 

@@ -79,5 +79,15 @@ with the measurements taken two cycles later.
 
 **No operating point for the whole converter.** The operating point of the converter fails
 through gmin and source stepping, and the transient operating point ends with "timestep too
-small". Every converter-level bench therefore ramps its supplies in 10 ns from a zero start
+small". Every converter-level bench therefore ramps its supplies in 30 ns from a zero start
 (`uic`) and discards four warm-up samples, which also lets the switched-capacitor CMFB settle.
+
+## Simulation time
+
+**The first whole-converter run did not finish in 40 minutes.** At 2,091 transistors the convert
+bench ran more than 16 CPU minutes per simulated microsecond, because XSPICE cuts the transient
+tolerance trtol from 7 to 1 as soon as a bridge or d_cosim instance is present, and reltol was
+1e-4. On the settle deck trtol = 1 alone cost 2.15 times the run time (6 min 40 s against
+3 min 6 s), and reltol = 1e-3 saved 1.8 times with the settled residue 4 uV away. The correction
+logic only reads the converter, so the code benches set `xtrtol=7` and `reltol=1e-3`, while the
+benches that measure millivolts (settle, offset, thresh) keep reltol = 1e-4.
