@@ -118,8 +118,9 @@ let index = 0
 while index < 16
   let when = 850e-9 + index * 100e-9
   meas tran got find v(code) at=$&when
-  let miss = abs(got - expected[index])
-  echo "sample $&index code $&got expected $&expected[$&index]"
+  let want = expected[index]
+  let miss = abs(got - want)
+  echo "sample $&index code $&got expected $&want"
   if miss > worst
     let worst = miss
   end
