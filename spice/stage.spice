@@ -18,8 +18,11 @@ Xbma vdd vss mid midb csa vcm bootstrap
 Xbmb vdd vss mid midb csb vcm bootstrap
 
 * comparators strobed as the early sample phase falls
-Xch vdd vss inp inn vthp vthn pseb dh dhb comparator
-Xcl vdd vss inp inn vthn vthp pseb dl dlb comparator
+* The strobe is an inverter on pse, not the clock generator's pseb, so that the comparators
+* kick back into the input only after the summing nodes are isolated.
+Xstrobe strobe pse vdd vss sg13g2_inv_2
+Xch vdd vss inp inn vthp vthn strobe dh dhb comparator
+Xcl vdd vss inp inn vthn vthp strobe dl dlb comparator
 
 * DAC decode, active only while amplifying
 Xup upb dh pa vdd vss sg13g2_nand2_1

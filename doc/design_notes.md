@@ -91,3 +91,13 @@ tolerance trtol from 7 to 1 as soon as a bridge or d_cosim instance is present, 
 3 min 6 s), and reltol = 1e-3 saved 1.8 times with the settled residue 4 uV away. The correction
 logic only reads the converter, so the code benches set `xtrtol=7` and `reltol=1e-3`, while the
 benches that measure millivolts (settle, offset, thresh) keep reltol = 1e-4.
+
+## Stage timing
+
+**Comparator kickback sampled onto the capacitors.** The first converter showed a stage-1 residue
+of 0.3756 V for a 0.39 V input, 4.4 mV short of 0.38 V, with the sign of the error following the
+decision. The comparators were strobed by the clock generator's ph1eb, which rises one inverter
+before ph1e falls, so their kickback (about 2.3 mV at tt) reached the input while the summing
+nodes were still tied to vcmi and was sampled. Each stage now strobes its comparators from a kit
+inverter on its own pse, so the kick comes after the summing nodes are isolated. The settled
+residue became 0.37984 V.
