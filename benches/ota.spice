@@ -52,7 +52,8 @@ Rcmset cmset cmfb 1e6
 .subckt amp1 vdd vss vcm vcmi samp sampb amp ampb vd=0 jd=0 vc=0 jc=0
 Xota vdd vss gp gn outp outn cy vbcm ib ota1
 Xloop vdd vss outp outn sp sn cx vbcm vcm vcmi samp sampb amp ampb loop1
-Ibias ib vss 10u
+* ota1 takes 20 uA from the bias generator
+Ibias ib vss 20u
 Vdp sp gp dc 0 ac {vd}
 Idp vss sp dc 0 ac {jd}
 Vdn sn gn dc 0 ac {-vd}
@@ -82,7 +83,8 @@ Xbnn vdd vss foldn vrn gnn ib vbc ota1_boostn
 Xbpp vdd vss srcp vrp px vbn ota1_boostp
 Xbpn vdd vss srcn vrp gpn vbn ota1_boostp
 Xloop vdd vss outp outn gp gn cmfb vbcm vcm vcmi samp sampb amp ampb loop1
-Ibias ib vss 10u
+* ota1 takes 20 uA from the bias generator
+Ibias ib vss 20u
 Vn nx ny dc 0 ac {vn}
 In vss nx dc 0 ac {jn}
 Vp px py dc 0 ac {vp}

@@ -10,7 +10,7 @@ Xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
 
 * OTA ibias pins
 Vsense ld1 ib1 0
-XL1 ld1 ld1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XL1 ld1 ld1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 XL2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL3 ib3 ib3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XL4 ib4 ib4 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -11,7 +11,7 @@ pins. Clock and references come from outside the macro.
  vinp/vinn -50R-> [bootstrap] -> [stage 1 + trim] -> [stage 2] -> ... -> [stage 6] -> [flash 2b]
                                       | 2b              | 2b               | 2b          | 3
  clk -> [clockgen] - ph1 ph1e ph2 ph2e -> all stages    v                  v             v
- [bias] - 6 x 10 uA, vcmi -> OTAs              [correction.sv: align + add] -> code[7:0]
+ [bias] - 20 + 5 x 10 uA, vcmi -> OTAs         [correction.sv: align + add] -> code[7:0]
 ```
 
 The design is described in `doc/design.md`, the findings of its design review in

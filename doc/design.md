@@ -46,7 +46,7 @@ Cs plates) and the settled residue peaks of all six stages with the stage-1 thre
 | Block | File | Contents |
 |---|---|---|
 | bootstrap | spice/bootstrap.spice | constant-Vgs NMOS switch, 40 um, 300 fF boost capacitor |
-| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | PMOS-input folded cascode with boosted NMOS and PMOS cascodes |
+| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | PMOS-input folded cascode with boosted NMOS and PMOS cascodes; ota1 is ota2 at twice the width and current |
 | cmfb1, cmfb2 | spice/cmfb1.spice, spice/cmfb2.spice | switched-capacitor CMFB, 50 fF cap_cmim, transmission gates |
 | comparator | spice/comparator.spice | StrongARM with signal and threshold pairs, NOR latch |
 | mdac1 | spice/mdac1.spice | stage-1 core: ota1, cmfb1, Cs = Cf = 4 x 100 fF, reset, short and reference switches, trim banks |
@@ -55,7 +55,7 @@ Cs plates) and the settled residue peaks of all six stages with the stage-1 thre
 | stageload | spice/stageload.spice | dummy stage input behind stage 6 |
 | flash | spice/flash.spice | three comparators at -Vref/2, 0, +Vref/2 |
 | clockgen | spice/clockgen.spice | kit standard cells: non-overlapping ph1, ph2, early phases and complements |
-| bias | spice/bias.spice | constant-gm generator with rppd and start-up, six 10 uA outputs, vcmi buffer |
+| bias | spice/bias.spice | constant-gm generator with rppd and start-up, 20 uA for ota1 and five 10 uA outputs, vcmi buffer |
 | adc | spice/adc.spice | the macro: stages, flash, bias, clockgen, decision buffers, decoupling |
 | correction | rtl/correction.sv | alignment and overlapping add |
 

@@ -101,3 +101,16 @@ before ph1e falls, so their kickback (about 2.3 mV at tt) reached the input whil
 nodes were still tied to vcmi and was sampled. Each stage now strobes its comparators from a kit
 inverter on its own pse, so the kick comes after the summing nodes are isolated. The settled
 residue became 0.37984 V.
+
+## Stage-1 settling at slow
+
+**The residue slewed and rang out at slow.** The settle bench gave 0.39 LSB at slow against 0.25
+LSB, with 0.008 LSB at tt. The residue trace of the slow run rose at about 20 mV/ns for 20 ns,
+overshot by 63 mV and decayed with a time constant of 6.7 ns, so 2.5 mV was left at 45 ns. The
+constant-gm bias gives 5.6 uA at slow against 10 uA at tt (rppd high and mobility high when cold),
+which cut both the slew rate and the loop bandwidth of ota1. ota1 is now ota2 at twice every
+width, every current and every compensation capacitor, with booster references of half the
+resistance, fed 20 uA from two 5 um fingers of the bias mirror. The same settle deck at slow then
+gave 0.0045 LSB, and the ota bench at slow kept every margin (main 80 degrees, common mode 69,
+booster 66). ota2 keeps 10 uA: the settle row binds stage 1 only, and stage 2 works at twice the
+LSB size.
