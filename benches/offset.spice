@@ -20,6 +20,17 @@ Vthp vthp_s 0 0.60
 Rthp vthp_s vthp 1k
 Vthn vthn_s 0 0.50
 Rthn vthn_s vthn 1k
+* stage-1 threshold pins as the macro has them: 1 kohm each from the source, 0.2 pF on chip
+Rt1hp vthp_s vt1hp 1k
+Rt1ln vthp_s vt1ln 1k
+Rt1hn vthn_s vt1hn 1k
+Rt1lp vthn_s vt1lp 1k
+XCt1hp vt1hp 0 cap_cmim w=11.5u l=11.5u
+XCt1hn vt1hn 0 cap_cmim w=11.5u l=11.5u
+XCt1lp vt1lp 0 cap_cmim w=11.5u l=11.5u
+XCt1ln vt1ln 0 cap_cmim w=11.5u l=11.5u
+XCthp vthp 0 cap_cmim w=11.5u l=11.5u
+XCthn vthn 0 cap_cmim w=11.5u l=11.5u
 Vtrim4 trim4 0 {vdd}
 Vtrim3 trim3 0 0
 Vtrim2 trim2 0 0
@@ -36,7 +47,7 @@ Rinn in_s vinn 50
 
 Xclock dvdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clockgen
 Xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
-Xs1 avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn r1p r1n vthp vthn vthn vthp
+Xs1 avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn r1p r1n vt1hp vt1hn vt1lp vt1ln
 + ph1 ph1b ph1e ph1eb ph2 ph2b trim4 trim3 trim2 trim1 trim0 d1h d1l stage1
 Xs2 avdd 0 ib2 vcmi vcm vrefp vrefn r1p r1n r2p r2n vthp vthn
 + ph2 ph2b ph2e ph2eb ph1 ph1b d2h d2l stage

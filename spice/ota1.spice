@@ -1,6 +1,7 @@
 * ota1: gain-boosted folded-cascode residue amplifier of stage 1
-* Every device is twice its ota2 counterpart and ibias is 20 uA: at 10 uA the residue slewed for
-* 20 ns and rang out with 6.7 ns at slow, where the bias gives 56% of its typical current.
+* Every width, current and compensation capacitor is twice the first cut's, with ibias at 20 uA:
+* at 10 uA the residue slewed for 20 ns and rang out with 6.7 ns at slow, where the bias gives
+* 56% of its typical current.
 
 .subckt ota1_boostn vdd vss in ref out vbp vbc
 * tail, 20 uA at 1 uA/um and L 1u

@@ -50,3 +50,27 @@ def test_planted_error_differs_in_sign_between_corners():
     assert any("xadc.xs1.xcore.sa xadc.xs1.cfa" in line for line in lines)
     with pytest.raises(decks.SimulationError):
         trimmed_bench.planted_error("nokit")
+
+
+def test_run_retries_a_failed_timestep_at_tighter_tolerance(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(deck_text, folder, name, timeout):
+        calls.append((name, deck_text))
+        if len(calls) == 1:
+            return "doAnalyses: TRAN:  Timestep too small; time = 1.5e-07\n", 1
+        return "code 0 12\n", 0
+
+    monkeypatch.setattr(decks, "_run_once", fake)
+    text = decks.run(".option reltol=1e-3\n", tmp_path, "ramp1")
+    assert text == "code 0 12\n"
+    assert [name for name, _ in calls] == ["ramp1", "ramp1_tight"]
+    assert ".option reltol=1e-4" in calls[1][1]
+
+
+@pytest.mark.parametrize("log, code", [("Error: no such vector\n", 0), ("fine\n", 1),
+                                       ("Timestep too small\n", 1)])
+def test_run_fails_on_an_error_an_exit_code_or_a_second_timestep(tmp_path, monkeypatch, log, code):
+    monkeypatch.setattr(decks, "_run_once", lambda deck_text, folder, name, timeout: (log, code))
+    with pytest.raises(decks.SimulationError):
+        decks.run(".option reltol=1e-3\n", tmp_path, "gain")

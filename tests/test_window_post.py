@@ -36,9 +36,9 @@ def test_margins_pick_each_core():
 
 
 def write_sweep(path):
-    """Drive ramps -0.6 V to +0.6 V from 0.45 us to 1.45 us, as in the thresh bench."""
-    time = np.linspace(0.1e-6, 1.5e-6, 3000)
-    drive = np.interp(time, [0.45e-6, 1.45e-6], [-0.6, 0.6])
+    """Drive ramps -0.6 V to +0.6 V from 0.61 us to 1.61 us, as in the thresh bench."""
+    time = np.linspace(0.1e-6, 1.7e-6, 3200)
+    drive = np.interp(time, [0.61e-6, 1.61e-6], [-0.6, 0.6])
     np.savetxt(path, np.column_stack([time, drive, time, saturating(drive)]))
 
 
@@ -72,3 +72,14 @@ def test_garbled_sweep_fails(tmp_path):
 def test_missing_peak_fails():
     with pytest.raises(post.MeasureError, match="peak3_mv"):
         post.read_peaks("peak1_mv = 1\npeak2_mv = 2\npeak4_mv = 4\npeak5_mv = 5\npeak6_mv = 6\n")
+
+
+def test_zero_peak_fails():
+    with pytest.raises(post.MeasureError, match="peak2_mv is 0"):
+        post.read_peaks(log_text({1: 300, 2: 0, 3: 200, 4: 200, 5: 200, 6: 200}))
+
+
+def test_failed_measurement_fails():
+    text = "Error: no such vector as res1.\n meas tran value find res1 at=4.97e-07 failed!\n"
+    with pytest.raises(post.MeasureError, match="failed measurements"):
+        post.read_peaks(text + log_text({k: 300 for k in range(1, 7)}))

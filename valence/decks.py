@@ -161,27 +161,28 @@ def run(deck_text, folder, name, timeout=3600):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = _run_once(deck_text, folder, name, timeout)
+    text, code = _run_once(deck_text, folder, name, timeout)
     if "Timestep too small" in text and ".option reltol=1e-3" in deck_text:
         print(f"note: {name} stopped on a too-small timestep at reltol 1e-3; run again at 1e-4",
               file=sys.stderr)
         tighter = deck_text.replace(".option reltol=1e-3", ".option reltol=1e-4")
-        text = _run_once(tighter, folder, f"{name}_tight", timeout)
+        name = f"{name}_tight"
+        text, code = _run_once(tighter, folder, name, timeout)
     if "Timestep too small" in text or re.search(r"^\s*Error", text, re.MULTILINE):
         raise SimulationError(f"ngspice failed on {name}; see {name}.log in {folder}")
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} on {name}; see {name}.log in {folder}")
     return text
 
 
 def _run_once(deck_text, folder, name, timeout):
+    """One ngspice run; returns its log text and exit code, which run() judges."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=timeout)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}")
-    return text
+    return (folder / f"{name}.log").read_text(errors="replace"), result.returncode
 
 
 def read_codes(log_text, count):

@@ -58,6 +58,11 @@ def gain_deck(header, netlist, word, extra):
         lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5",
                   f"XCd{name} {name} 0 cap_cmim w=36u l=36u"]
     lines += ["Vthp vthp_s 0 0.60", "Rthp vthp_s vthp 1k", "Vthn vthn_s 0 0.50", "Rthn vthn_s vthn 1k"]
+    # stage-1 threshold pins as the macro has them: 1 kohm each from the source and 0.2 pF on
+    # chip; without the capacitors the comparator kickback moved the thresholds to about zero
+    for pin, source in (("vt1hp", "vthp_s"), ("vt1ln", "vthp_s"), ("vt1hn", "vthn_s"), ("vt1lp", "vthn_s")):
+        lines += [f"R{pin} {source} {pin} 1k", f"XC{pin} {pin} 0 cap_cmim w=11.5u l=11.5u"]
+    lines += ["XCvthp vthp 0 cap_cmim w=11.5u l=11.5u", "XCvthn vthn 0 cap_cmim w=11.5u l=11.5u"]
     for bit in range(5):
         lines.append(f"Vtrim{bit} trim{bit} 0 {'{vdd}' if (word >> bit) & 1 else '0'}")
     lines += ["Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)", "Rclk clk_s clk 50",
@@ -66,7 +71,7 @@ def gain_deck(header, netlist, word, extra):
               "Rinp inp_s vinp 50", "Rinn inn_s vinn 50",
               "Xclock dvdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clockgen",
               "Xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias",
-              "Xs1 avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn r1p r1n vthp vthn vthn vthp",
+              "Xs1 avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn r1p r1n vt1hp vt1hn vt1lp vt1ln",
               "+ ph1 ph1b ph1e ph1eb ph2 ph2b trim4 trim3 trim2 trim1 trim0 d1h d1l stage1",
               "Xs2 avdd 0 ib2 vcmi vcm vrefp vrefn r1p r1n r2p r2n vthp vthn",
               "+ ph2 ph2b ph2e ph2eb ph1 ph1b d2h d2l stage",

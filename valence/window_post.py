@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 DROP = 0.01
-RAMP = (0.47e-6, 1.43e-6)
+RAMP = (0.63e-6, 1.59e-6)
 STAGES = 6
 
 
@@ -59,12 +59,22 @@ def gain_window(drive, residue, drop=DROP, span=0.02):
 
 
 def read_peaks(log_text):
+    """Residue peak of each stage, mV, from the thresh run log.
+
+    A measurement that ngspice reports as failed, or a peak that is not above zero (no residue
+    was read), is an error: a working stage always leaves some residue over ten samples.
+    """
+    failed = re.findall(r"^.*\bfailed!\s*$|^Error: .*$", log_text, re.MULTILINE)
+    if failed:
+        raise MeasureError(f"the run log reports {len(failed)} failed measurements, first: {failed[0].strip()}")
     peaks = {}
     for stage in range(1, STAGES + 1):
         found = re.findall(rf"^peak{stage}_mv = ([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
         if len(found) != 1:
             raise MeasureError(f"peak{stage}_mv printed {len(found)} times in the run log")
         peaks[stage] = float(found[0])
+        if not peaks[stage] > 0:
+            raise MeasureError(f"peak{stage}_mv is {peaks[stage]}: no residue was read for stage {stage}")
     return peaks
 
 

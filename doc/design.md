@@ -46,7 +46,7 @@ Cs plates) and the settled residue peaks of all six stages with the stage-1 thre
 | Block | File | Contents |
 |---|---|---|
 | bootstrap | spice/bootstrap.spice | constant-Vgs NMOS switch, 40 um, 300 fF boost capacitor |
-| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | PMOS-input folded cascode with boosted NMOS and PMOS cascodes; ota1 is ota2 at twice the width and current |
+| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | PMOS-input folded cascode with boosted NMOS and PMOS cascodes; ota1 runs at 20 uA of bias, ota2 at 10 uA |
 | cmfb1, cmfb2 | spice/cmfb1.spice, spice/cmfb2.spice | switched-capacitor CMFB, 50 fF cap_cmim, transmission gates |
 | comparator | spice/comparator.spice | StrongARM with signal and threshold pairs, NOR latch |
 | mdac1 | spice/mdac1.spice | stage-1 core: ota1, cmfb1, Cs = Cf = 4 x 100 fF, reset, short and reference switches, trim banks |

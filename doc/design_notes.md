@@ -108,9 +108,34 @@ residue became 0.37984 V.
 LSB, with 0.008 LSB at tt. The residue trace of the slow run rose at about 20 mV/ns for 20 ns,
 overshot by 63 mV and decayed with a time constant of 6.7 ns, so 2.5 mV was left at 45 ns. The
 constant-gm bias gives 5.6 uA at slow against 10 uA at tt (rppd high and mobility high when cold),
-which cut both the slew rate and the loop bandwidth of ota1. ota1 is now ota2 at twice every
-width, every current and every compensation capacitor, with booster references of half the
+which cut both the slew rate and the loop bandwidth of ota1. ota1 now has twice its first-cut
+width, current and compensation capacitance everywhere, with booster references of half the
 resistance, fed 20 uA from two 5 um fingers of the bias mirror. The same settle deck at slow then
 gave 0.0045 LSB, and the ota bench at slow kept every margin (main 80 degrees, common mode 69,
 booster 66). ota2 keeps 10 uA: the settle row binds stage 1 only, and stage 2 works at twice the
 LSB size.
+
+## Benches
+
+**Comparator kickback moved the thresholds of the stage-level benches.** The gain run of the
+trimmed bench read residues of +-0.301 V for inputs of -+50 mV at tt and fast: stage 1 decided
+-1 and +1 where its thresholds at +-100 mV call for 0. Its threshold pins came through 1 kohm with
+no capacitance, while the macro decouples each threshold pin with 0.2 pF on chip, and the kickback
+of the strobed comparators moved them. With the macro's decoupling on four separate pins the same
+deck decided 0 and gave a stage gain of 2.00247 at tt. The settle, offset and gain decks now drive
+the stage-1 threshold pins as the macro does.
+
+**The gain sweep started with an unsettled common mode.** The thresh bench's closed-loop sweep
+reset each core once for 100 ns and then amplified for 1.3 us. The switched-capacitor CMFB moves
+half its error per cycle, so one reset left the output common mode of mdac1 at 0.87 V, and the
+1% window read 18 mV at tt. The sweep cores now run 15 cycles of 20 ns before the ramp; the
+output common mode then sat at 0.53 to 0.56 V.
+
+**The residue peaks read nothing.** The thresh bench asked for r1p to r6p at the top level,
+where they are nets of the adc instance, and every peak printed 0. The measurement now reads
+xadc.r1p and so on, and the post-processing fails on a failed ngspice measurement or a zero peak.
+
+**A too-small timestep was never run again.** ngspice exits with 1 when a transient stops on a
+too-small timestep, and the deck runner raised on the exit code before it looked for the message,
+so the retry at reltol 1e-4 never ran (the ramp at tt stopped at 150 ns). The runner now retries
+first and judges the exit code after.
