@@ -139,3 +139,19 @@ xadc.r1p and so on, and the post-processing fails on a failed ngspice measuremen
 too-small timestep, and the deck runner raised on the exit code before it looked for the message,
 so the retry at reltol 1e-4 never ran (the ramp at tt stopped at 150 ns). The runner now retries
 first and judges the exit code after.
+
+## Output swing at fast
+
+**Codes compress near both ends at fast.** The convert bench gave 3 LSB at fast (codes 3, 251,
+12 and 243 for 1, 254, 10 and 245), against 1 LSB at tt and slow. At fast the bias current is
+about 1.7 times its typical value and the devices are hot, so every saturation voltage grows: the
+booster references put the fold nodes at 0.33 V (0.20 V at tt, 0.13 V at slow), and the NMOS
+cascodes leave the triode edge only above about 0.42 V on each output. A closed-loop sweep of
+mdac1 and mdac2 alone (the thresh bench's sweep cores, with the CMFB settled first) gave a 1% gain
+window of 240 and 217 mV at fast, against 562 and 560 mV at tt and slow.
+
+Attempt 1: booster references of 0.7 times their resistance in both amplifiers, with the NMOS
+cascodes twice as wide, widened the window at fast to 436 mV in mdac1 and 338 mV in mdac2, but
+the ota bench then gave 63.7 and 63.2 dB of gain at fast against 66 dB, because its ideal bias
+current does not rise at fast the way the converter's does, and the sinks left saturation. It
+was not taken; the function, ramp and window rows stay open at fast.
