@@ -110,6 +110,8 @@ Bpower power 0 V=-(i(Vavdd)*{vdd}+i(Vdvdd)*{dvdd})*1000
 set num_threads=1
 save code power
 tran 1n 2.4u 0 1n uic
+* CPU seconds of the transient, for the simulation rate in the README
+rusage time trantime
 
 * codes of samples 4 to 19 come out 4 cycles after their sample phase
 compose expected values 0 255 1 254 95 160 96 159 127 128 32 223 64 191 10 245
