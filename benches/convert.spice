@@ -12,11 +12,13 @@ convert: whole converter on transistors, 16 inputs at code centres that change e
 * operating point of the whole converter does not converge
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
-Vrefp vrefp_s 0 0.75
+* the references ramp with the supplies: held at full value over an unpowered macro, the
+* slow converter stopped on a too-small timestep at vrefp 28 ns into the ramp
+Vrefp vrefp_s 0 pwl(0 0 1n 0 31n 0.75)
 Rrefp vrefp_s vrefp 5
-Vrefn vrefn_s 0 0.35
+Vrefn vrefn_s 0 pwl(0 0 1n 0 31n 0.35)
 Rrefn vrefn_s vrefn 5
-Vcm vcm_s 0 0.55
+Vcm vcm_s 0 pwl(0 0 1n 0 31n 0.55)
 Rcm vcm_s vcm 5
 
 * thresholds: stage 1 at +-100 mV, stages 2 to 6 at +-100 mV, flash at +-200 mV
@@ -115,7 +117,13 @@ rusage time trantime
 
 * codes of samples 4 to 19 come out 4 cycles after their sample phase
 compose expected values 0 255 1 254 95 160 96 159 127 128 32 223 64 191 10 245
+* a transient that stopped early has no codes to judge, so it reads as a huge error
+let tend = time[length(time) - 1]
 let worst = 0
+if tend < 2.4e-6 - 1e-9
+  let worst = 1000
+  echo "note: the transient stopped at $&tend"
+end
 let index = 0
 while index < 16
   let when = 850e-9 + index * 100e-9

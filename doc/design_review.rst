@@ -55,7 +55,8 @@ test or run that covers the finding in this project, and says plainly where that
      - ota2 sized for half the load settles with about 1.2 LSB of error at slow, because stages 2
        to 5 drive the same next-stage input as stage 1.
      - serious
-     - Both OTAs are sized for the same load, ota2 at about three quarters of ota1's gm.
+     - Both OTAs are sized for the same load, ota2 at about three quarters of the first-cut
+       ota1's gm. ota1 was later doubled in width and current for stage-1 settling at slow.
      - convert bench at every corner; power row
    * - R7
      - A whole-converter transient costs 2.5 to 6 CPU minutes per simulated microsecond, so the
@@ -95,7 +96,8 @@ test or run that covers the finding in this project, and says plainly where that
      - moderate
      - Vgs, Vgd and Vds within vdd in magnitude, junctions reverse biased, a PMOS on the boosted
        node with its well on that node.
-     - bootstrap bench (stress_max_v at fast)
+     - bootstrap bench (stress_margin_v and junction_margin_v, rows bootstrap_stress and
+       bootstrap_junctions); both rows are not met yet and stand in signoff/pending
    * - R13
      - The gain-after-trim budget blamed ota2's finite gain, which the code gap cancels.
      - note
