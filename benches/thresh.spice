@@ -15,13 +15,11 @@ thresh: stage-1 thresholds moved outward by dth, codes and residue peaks against
 * the supplies ramp up in 30 ns and the transient starts from zero
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
-* the references ramp with the supplies: held at full value over an unpowered macro, the
-* slow converter stopped on a too-small timestep at vrefp 28 ns into the ramp
-Vrefp vrefp_s 0 pwl(0 0 1n 0 31n 0.75)
+Vrefp vrefp_s 0 0.75
 Rrefp vrefp_s vrefp 5
-Vrefn vrefn_s 0 pwl(0 0 1n 0 31n 0.35)
+Vrefn vrefn_s 0 0.35
 Rrefn vrefn_s vrefn 5
-Vcm vcm_s 0 pwl(0 0 1n 0 31n 0.55)
+Vcm vcm_s 0 0.55
 Rcm vcm_s vcm 5
 
 * stage-1 thresholds at +-(100 mV + dth), moved by dth/2 on both pins of each pair

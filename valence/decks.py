@@ -95,10 +95,8 @@ class Conversion:
                  ".option xtrtol=7", leaf_includes(netlist),
                  f".include {ROOT / 'spice' / 'adc.spice'}", ""]
         lines += ["Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})", "Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})"]
-        # the references ramp with the supplies, as a held reference over an unpowered macro
-        # stopped the slow converter on a too-small timestep
         for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", 0.55)):
-            lines += [f"V{name} {name}_s 0 pwl(0 0 1n 0 31n {value})", f"R{name} {name}_s {name} 5"]
+            lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5"]
         nominal = {"vt1hp": 0.60, "vt1hn": 0.50, "vt1lp": 0.50, "vt1ln": 0.60,
                    "vthp": 0.60, "vthn": 0.50, "vflp": 0.65, "vfln": 0.45}
         for name, value in nominal.items():
