@@ -155,3 +155,12 @@ cascodes twice as wide, widened the window at fast to 436 mV in mdac1 and 338 mV
 the ota bench then gave 63.7 and 63.2 dB of gain at fast against 66 dB, because its ideal bias
 current does not rise at fast the way the converter's does, and the sinks left saturation. It
 was not taken; the function, ramp and window rows stay open at fast.
+
+**The slow converter stopped 28 ns into the supply ramp.** After ota1 was doubled, the convert
+run at slow stopped on a too-small timestep with the trouble at vrefp, 28 ns into the supply
+ramp: the references were held at 0.75, 0.35 and 0.55 V over a macro that was not yet powered.
+The deck printed a worst error of 0 from the codes it never read, which the sign-off refused
+because of the failed measurements. The convert bench now ramps its references with the supplies
+(the slow run then completed with a worst error of 1 LSB), and the code loops of convert and
+thresh read a transient that stopped early as an error of 1000 LSB. The thresh and trimmed decks
+keep held references, with which they start at every corner.
