@@ -19,7 +19,39 @@ The design is described in `doc/design.md`, the findings of its design review in
 
 ## Results
 
-RESULTS
+Figures from the full sign-off run of 2026-12-22 (`make test`, every bench at tt, slow and fast
+on the schematic with junction areas and estimated wire loads; no layout is extracted yet), except
+the function row at slow, taken from `signoff sim signoff/adc.toml convert --corner slow` on the
+same design after the convert bench was given references that ramp with the supplies (the full
+run's slow converter stopped 28 ns into the supply ramp). Met rows are marked yes; every row
+marked no stands in `signoff/pending` with its reason.
+
+| Row | Bench | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|---|
+| function_tt, function (worst code error, LSB) | convert | <= 1 | 0 | 1 | 2 | tt yes, fast no |
+| power (mW) | convert | <= 6 at tt | 2.51 | (1.33) | (4.67) | yes |
+| settle (input-referred, LSB) | settle | <= 0.25 | 0.0001 | 0.0045 | 0.029 | yes |
+| amplify_window (ns) | settle | >= 45 | 48.1 | 47.4 | 48.3 | yes |
+| ramp_inl (LSB) | trimmed | <= 1 | 0.84 | 1.57 | 1.56 | no |
+| gain_trimmed (%) | trimmed | +-0.3 | +0.134 (word 17) | -0.116 (word 12) | -0.030 (word 20) | yes |
+| threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 2 | 2 | no |
+| threshold_window (mV) | thresh | >= 50 | 171.4 | -184.9 | -154.6 | no |
+| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -7.00 to +8.02 | | | no |
+| ota1_gain, ota2_gain (dB) | ota | >= 66 | 76.0, 76.0 | 74.9, 75.0 | 73.2, 73.0 | yes |
+| ota1/ota2_phase_margin (deg) | ota | >= 60 | 79.1, 83.6 | 80.1, 85.8 | 76.7, 81.8 | yes |
+| cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 79.1, 77.2 | 69.3, 68.6 | 80.1, 78.0 | yes |
+| booster1/booster2_phase_margin (deg) | ota | >= 45 | 62.8, 60.3 | 66.0, 63.8 | 61.3, 58.6 | yes |
+| bias_startup (us, both ramps) | startup | <= 10 | 0 | 0 | 0 | yes |
+| comparator_decision (ns) | comparator | <= 2 | 0.53 | 1.11 | 0.35 | yes |
+| bootstrap_ron (ohm) | bootstrap | <= 100 | 40.3 | 72.3 | 32.8 | yes |
+| bootstrap_stress (V) | bootstrap | >= 0 | -0.111 | -0.217 | -0.083 | no |
+| bootstrap_junctions (V) | bootstrap | >= 0 | -0.301 | -0.260 | -0.330 | no |
+| clock_nonoverlap (ns) | clockgen | >= 0.8 | 1.46 | 2.15 | 1.16 | yes |
+| clock_lead (ns) | clockgen | >= 0.5 | 0.73 | 0.95 | 0.67 | yes |
+
+The model rows (model_sndr, model_agreement and the stretch rows), the logic bench, the reset test
+and the flow rows have no bench yet. The planted fault `ota1_booster_uncompensated` was caught in
+the same run (the booster1_phase_margin row failed with the patch applied).
 
 ## Windows
 
@@ -29,7 +61,9 @@ a reference window of +-400 mV, critical points at +-400 mV (the full-scale inpu
 next to a threshold that is 100 mV off: 70 mV of shift, 25 mV of comparator offset and 5 mV of
 common-mode error), and so a saturation window of at least +-450 mV, which is 0.325 to 0.775 V on
 each amplifier output. The thresholds at +-Vref/4 leave exactly the 100 mV of redundancy that this
-error needs. The amplifiers keep their 1% gain window beyond +-580 mV in the OTA block runs.
+error needs. The thresh bench measures the 1% gain window of each core in closed loop: 562 and
+560 mV (mdac1, mdac2) at tt and slow, but only 241 and 218 mV at fast, where the output swing is
+short (see the design notes).
 
 ## Commands
 
@@ -57,4 +91,12 @@ figure, and every part not built yet.
 
 ## Simulation time
 
-SIMULATION_TIME
+The whole converter (2,091 transistors, 16 conversions and 4 warm-up samples in 2.4 us) took
+about 12 CPU minutes at tt in the full sign-off run of 2026-12-22 (11.7 minutes of cumulative CPU
+time read from its ngspice process at most 30 s before it ended), one thread, with 16 other runs
+sharing 8 cores: about 5 CPU minutes per simulated microsecond, at reltol 1e-3 and xtrtol 7. The
+convert bench now prints ngspice's own analysis time. At slow the same bench took 1380 s of
+ngspice analysis time (9.6 CPU minutes per microsecond). Bench lengths and time limits follow from
+these rates. The full `make test` took 89 minutes on 8 cores (5249 s for the benches, with a few
+other runs on the machine), over the aim of 60 minutes: the thresh runs, at reltol 1e-4 for their
+millivolt readings, take about 55 minutes each on a loaded machine.
