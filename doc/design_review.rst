@@ -119,7 +119,8 @@ test or run that covers the finding in this project, and says plainly where that
      - The trimmed bench plants a known Cs/Cf error with a different sign and size at each corner
        (+0.5% at tt, -0.8% at slow, +0.9% at fast), so the search must reach words well away
        from 16.
-     - trimmed bench (word, gain_error_pct)
+     - trimmed bench (word, gain_error_pct): the full run of 2026-12-22 chose words 17 (tt), 12
+       (slow) and 20 (fast) and left gain errors of +0.134, -0.116 and -0.030%
    * - S3
      - The booster loops have no stability check, and all four main-loop margins can pass with an
        unstable booster.

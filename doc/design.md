@@ -36,10 +36,13 @@ chapter 6). `python3 -m valence.windows` computes them:
 The thresholds sit at +-Vref/4 because that leaves exactly the 100 mV of threshold error that the
 specification's 70 mV shift needs. The amplifier swing follows from the saturation window: each
 side must stay within 1% of its mid-scale incremental gain from 0.325 to 0.775 V at every corner.
-We designed for +-500 mV at slow. The thresh bench measures the window in closed loop with the real
-feedback network (the 1% point of the incremental gain of each MDAC core during a slow ramp of its
-Cs plates) and the settled residue peaks of all six stages with the stage-1 thresholds moved by
-+-70 mV.
+The sizing aimed at +-500 mV at slow. The thresh bench measures the window in closed loop with the
+real feedback network (the 1% point of the incremental gain of each MDAC core during a slow ramp
+of its Cs plates, after 15 cycles that settle its CMFB) and the settled residue peaks of all six
+stages with the stage-1 thresholds moved by +-70 mV. The full run of 2026-12-22 (schematic) gave
+562 and 560 mV (mdac1, mdac2) at tt and slow but 241 and 218 mV at fast, and residue peaks that
+grow from 390 mV at stage 1 to 662 to 745 mV at stage 6 at slow, so the threshold_window row is
+open at slow and fast.
 
 ## Blocks
 
