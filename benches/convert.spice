@@ -112,7 +112,8 @@ Bpower power 0 V=-(i(Vavdd)*{vdd}+i(Vdvdd)*{dvdd})*1000
 set num_threads=1
 save code power
 tran 1n 2.4u 0 1n uic
-* CPU seconds of the transient, for the simulation rate in the README
+* elapsed seconds of the analysis (ngspice has no CPU-time reading); on a loaded machine
+* they exceed the CPU time
 rusage time trantime
 
 * codes of samples 4 to 19 come out 4 cycles after their sample phase

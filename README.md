@@ -95,8 +95,8 @@ The whole converter (2,091 transistors, 16 conversions and 4 warm-up samples in 
 about 12 CPU minutes at tt in the full sign-off run of 2026-12-22 (11.7 minutes of cumulative CPU
 time read from its ngspice process at most 30 s before it ended), one thread, with 16 other runs
 sharing 8 cores: about 5 CPU minutes per simulated microsecond, at reltol 1e-3 and xtrtol 7. The
-convert bench now prints ngspice's own analysis time. At slow the same bench took 1380 s of
-ngspice analysis time (9.6 CPU minutes per microsecond). Bench lengths and time limits follow from
-these rates. The full `make test` took 89 minutes on 8 cores (5249 s for the benches, with a few
+convert bench also prints ngspice's analysis time, which is elapsed time, not CPU time: in the
+last full run it read 1321 s at tt, 1289 s at slow and 1332 s at fast, with the machine shared
+by about 16 runs. Bench lengths and time limits follow from these figures. The full `make test` took 89 minutes on 8 cores (5249 s for the benches, with a few
 other runs on the machine), over the aim of 60 minutes: the thresh runs, at reltol 1e-4 for their
 millivolt readings, take about 55 minutes each on a loaded machine.
