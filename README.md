@@ -19,12 +19,11 @@ The design is described in `doc/design.md`, the findings of its design review in
 
 ## Results
 
-Figures from the full sign-off run of 2026-12-22 (`make test`, every bench at tt, slow and fast
-on the schematic with junction areas and estimated wire loads; no layout is extracted yet), except
-the function row at slow, taken from `signoff sim signoff/adc.toml convert --corner slow` on the
-same design after the convert bench was given references that ramp with the supplies (the full
-run's slow converter stopped 28 ns into the supply ramp). Met rows are marked yes; every row
-marked no stands in `signoff/pending` with its reason.
+Figures from the full sign-off run of 2026-12-22 on a clean clone (`make test` through `.ci/run`,
+which ended in SIGNOFF OPEN: every bench at tt, slow and fast on the schematic with junction areas
+and estimated wire loads; no layout is extracted yet). Met rows are marked yes; every row marked
+no stands in `signoff/pending` with its reason. Power is judged at tt only; the slow and fast
+figures in brackets are from the same runs.
 
 | Row | Bench | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|---|
@@ -92,11 +91,11 @@ figure, and every part not built yet.
 ## Simulation time
 
 The whole converter (2,091 transistors, 16 conversions and 4 warm-up samples in 2.4 us) took
-about 12 CPU minutes at tt in the full sign-off run of 2026-12-22 (11.7 minutes of cumulative CPU
+about 12 CPU minutes at tt in the full run before the last, on 2026-12-22 (11.7 minutes of CPU
 time read from its ngspice process at most 30 s before it ended), one thread, with 16 other runs
 sharing 8 cores: about 5 CPU minutes per simulated microsecond, at reltol 1e-3 and xtrtol 7. The
 convert bench also prints ngspice's analysis time, which is elapsed time, not CPU time: in the
 last full run it read 1321 s at tt, 1289 s at slow and 1332 s at fast, with the machine shared
-by about 16 runs. Bench lengths and time limits follow from these figures. The full `make test` took 89 minutes on 8 cores (5249 s for the benches, with a few
-other runs on the machine), over the aim of 60 minutes: the thresh runs, at reltol 1e-4 for their
+by about 16 runs. Bench lengths and time limits follow from these figures. The full `make test` took about 85 minutes on 8 cores (4964 s for the benches),
+over the aim of 60 minutes: the thresh runs, at reltol 1e-4 for their
 millivolt readings, take about 55 minutes each on a loaded machine.
