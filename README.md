@@ -90,12 +90,12 @@ figure, and every part not built yet.
 
 ## Simulation time
 
-The whole converter (2,091 transistors, 16 conversions and 4 warm-up samples in 2.4 us) took
-about 12 CPU minutes at tt in the full run before the last, on 2026-12-22 (11.7 minutes of CPU
-time read from its ngspice process at most 30 s before it ended), one thread, with 16 other runs
-sharing 8 cores: about 5 CPU minutes per simulated microsecond, at reltol 1e-3 and xtrtol 7. The
-convert bench also prints ngspice's analysis time, which is elapsed time, not CPU time: in the
-last full run it read 1321 s at tt, 1289 s at slow and 1332 s at fast, with the machine shared
-by about 16 runs. Bench lengths and time limits follow from these figures. The full `make test` took about 85 minutes on 8 cores (4964 s for the benches),
-over the aim of 60 minutes: the thresh runs, at reltol 1e-4 for their
-millivolt readings, take about 55 minutes each on a loaded machine.
+The whole converter (2,091 transistors, 16 conversions and 4 warm-up samples in 2.4 us) took about
+12 CPU minutes at tt in the full run before the last, on 2026-12-22 (11.7 minutes of CPU time read
+from its ngspice process at most 30 s before it ended), one thread, with 16 other runs sharing 8
+cores: about 5 CPU minutes per simulated microsecond, at reltol 1e-3 and xtrtol 7. The convert bench
+also prints ngspice's analysis time, which is elapsed time, not CPU time: in the last full run it
+read 1321 s at tt, 1289 s at slow and 1332 s at fast, with the machine shared by about 16 runs.
+Bench lengths and time limits follow from these figures. The full `make test` took about 85 minutes
+on 8 cores (4964 s for the benches), over the aim of 60 minutes: the thresh runs, at reltol 1e-4 for
+their millivolt readings, take about 55 minutes each on a loaded machine.
