@@ -136,3 +136,123 @@ test or run that covers the finding in this project, and says plainly where that
      - A configuration of kind analog for the drawn mdac1 runs the settle bench on the extracted
        netlist at all three corners. The binding row stays pending until it passes there.
      - not built yet: listed in signoff/pending (the drawn stage-1 MDAC core)
+
+The first converter on transistors was reviewed in the same way, from its netlists, its benches
+and a full sign-off run, with transients of the stage residues at slow and fast. A review of the
+work plan against the simulation budget followed (W1 to W5). Rows V1 to V11, W1, W3 and W5 are
+listed here with the bench that covers each. Where the repair has not landed yet, the last column
+says so, and the rows that it touches stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At fast (ff, 1.32 V, 125 C) the constant-gm bias gives about 1.7 times its typical current
+       and the fold nodes sit at 0.33 V, so the 1% window of the residue amplifiers is 241 mV
+       (mdac1) and 218 mV (mdac2) against +-450 mV. function, ramp_inl and both threshold rows
+       fail at fast.
+     - serious
+     - Output stacks sized for the fast corner in weak to moderate inversion, 0.28 V for the top
+       PMOS and its cascode at 125 C, booster references from replicas of the guarded devices,
+       and a window of at least +-500 mV at every corner and at the crossings ff/125 C/1.08 V
+       and ss/-40 C/1.08 V.
+     - thresh bench (window_margin_mv), convert and trimmed at fast; not repaired yet, rows in
+       signoff/pending
+   * - V2
+     - At slow the residue peaks grow from 390 mV (stage 1) to 662 mV (stage 6), because stage 2
+       slews at about 25 mV/ns for the whole amplify phase and ends 52 mV past its target. ota2
+       still runs at its first-cut 10 uA (5.6 uA at slow).
+     - serious
+     - ota2 sized at the slow corner for its real load (slew current, gm, booster recovery), and a
+       stage-cell bench with decisions forced to -1, 0 and +1 and a project row (error referred
+       to the input at most 0.25 LSB).
+     - stage-cell bench; not built yet, listed in signoff/pending
+   * - V3
+     - The sign-off run took 85 minutes on 8 cores, and a convert run at tt alone took 8.2 CPU
+       minutes a simulated microsecond, so the transients that the specification requires do not
+       fit in CI on a smaller machine.
+     - serious
+     - Simulation speed first (ngspice's accounting on the convert deck, at most 3 CPU minutes a
+       simulated microsecond with the extracted core), then a table of CPU minutes a bench, the
+       whole run within 45 minutes on 8 cores and 200 CPU minutes as the aim.
+     - README time table from a full run; not met yet, listed in signoff/pending
+   * - V4
+     - Offset mean plus three sigma is +8.02 mV against 8 mV in 20 samples.
+     - moderate
+     - Find the devices that give the sigma and size for 6.5 mV.
+     - offset bench (20 samples); not repaired yet, row in signoff/pending
+   * - V5
+     - The bootstrapped switch overstresses (stress margin -0.217 V at slow, a 20 to 50 ps
+       turn-off spike) and forward-biases (bottom plate -0.33 V at fast at turn-on).
+     - moderate
+     - Mend both, or show with the waveform why a row measures the wrong thing and define it
+       right. Neither row is deleted.
+     - bootstrap bench (rows bootstrap_stress and bootstrap_junctions); not repaired yet, both
+       rows in signoff/pending
+   * - V6
+     - The ota bench biases the amplifiers from an ideal current that does not follow the
+       corners, so its rows judge another circuit than the converter's.
+     - moderate
+     - Bias the ota bench from the bias block at the same corner.
+     - ota bench; not changed yet, listed in signoff/pending
+   * - V7
+     - The windows allow 25 mV of comparator offset and no mismatch run shows it, nor the trim
+       step against mismatch.
+     - moderate
+     - Fixed-seed mismatch runs of the comparator (3 sigma within 25 mV) and of the trim step.
+     - comparator and trim-step mismatch benches; not built yet, listed in signoff/pending
+   * - V8
+     - At tt the chosen word leaves +0.134%, about two steps from the best word, because the
+       code gap holds the back end's own gain too.
+     - note
+     - Run the stage-1 gain at the words around the chosen one at 27 C and 1.2 V once and
+       explain the difference.
+     - recorded make target; not run yet, listed in signoff/pending
+   * - V9
+     - The output common mode takes about eight cycles to settle after start-up (stage 1 at
+       0.754 V in cycle 3 at slow), so the first judged samples carry 30 to 60 mV of
+       common-mode error.
+     - moderate
+     - A CMFB that starts at its operating point, with the common mode within 10 mV at the first
+       judged sample, then shorter warm-ups.
+     - convert and stage-cell benches; not repaired yet, listed in signoff/pending
+   * - V10
+     - The deck runner of the command benches stopped each ngspice run after 3600 s of wall
+       time, so the trim search at fast failed on a loaded machine.
+     - moderate
+     - Runs are bounded by what they simulate. The runner has no wall-clock limit, and the
+       bench's minutes in the sign-off bound the command.
+     - trimmed bench in the full run
+   * - V11
+     - With another set of 16 code centres, the convert deck at slow stopped at 2.10 us on a
+       too-small timestep, 1.6 ns after a clock edge.
+     - serious
+     - Find the event and node that stop the transient, make the circuit or the settings robust,
+       and add a second seeded set of 16 code centres to the convert bench.
+     - convert bench (both sets); not done yet, listed in signoff/pending
+   * - W1
+     - The converter transients that the specification requires (about 43 us) cost about 350 CPU
+       minutes at 8.2 CPU minutes a microsecond, before the trim search, mismatch, settle, model
+       or flow.
+     - serious
+     - Simulation speed is the first gate, as for V3.
+     - as V3
+   * - W3
+     - The 20-sample offset run costs about 100 CPU minutes, which no budget named.
+     - moderate
+     - Judge an earlier sample once the CMFB starts at its operating point (V9), and reltol 1e-3
+       once three seeds show the offset moving less than 0.05 mV. All 20 samples stay.
+     - offset bench; not done yet, listed in signoff/pending
+   * - W5
+     - V1 closed at the fast corner alone still fails at ff, 125 C, 1.08 V, where a booster
+       reference of vdd less I R leaves about +-100 mV of window.
+     - serious
+     - Close V1 at that crossing, with booster references from replicas and the window sweep
+       run at ff/125 C/1.08 V and ss/-40 C/1.08 V.
+     - window sweep at both crossings; not run yet, listed in signoff/pending

@@ -154,10 +154,12 @@ class Conversion:
         return "\n".join(lines) + "\n"
 
 
-def run(deck_text, folder, name, timeout=3600):
+def run(deck_text, folder, name, timeout=None):
     """Run one deck in its own folder, single-threaded; returns the log text.
 
     A run that stops on "timestep too small" at reltol 1e-3 is run once more at 1e-4.
+    No wall-clock limit by default: a busy machine stretched a fast run past an hour, and the
+    bench's own minutes in the sign-off bound the whole command.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
