@@ -92,6 +92,17 @@ tolerance trtol from 7 to 1 as soon as a bridge or d_cosim instance is present, 
 logic only reads the converter, so the code benches set `xtrtol=7` and `reltol=1e-3`, while the
 benches that measure millivolts (settle, offset, thresh) keep reltol = 1e-4.
 
+**Where the converter's time goes.** The convert deck at tt, run alone with `rusage all` in place
+of its elapsed-time line (`signoff sim signoff/adc.toml convert --corner tt`, schematic, on the
+8-core machine with two other simulations running), took 16.7 CPU minutes for 2.4 us, about
+7 CPU minutes a simulated microsecond. ngspice counted 9,816 timepoints, of which 2,157 (22%) were
+rejected, and 40,223 Newton iterations, about 4.1 a point. Of the 996 s of analysis, device
+evaluation took 866 s (87%), factoring 76 s and solving 24 s. An iteration costs about 22 ms, or
+10 us a transistor. A faster sparse solver therefore cannot buy much, because the matrix is under
+a tenth of the time. What pays is fewer iterations: fewer rejected points, fewer points at the
+1 ns maximum step (7,659 accepted points is one every 0.31 ns), and fewer sharp edges that force
+small steps. This is open (signoff/pending, simulation_speed).
+
 ## Stage timing
 
 **Comparator kickback sampled onto the capacitors.** The first converter showed a stage-1 residue
