@@ -18,12 +18,26 @@ during the on phase. This clears the steady state, but a turn-off spike of 20 to
 edges let the turn-on fight longer, and the bottom plate fell to -0.41 V with Vgs down to 0.80 V
 at tt. The delay was removed and the bottom-plate pull-down widened to 8 um.
 
+**Where the stress and junction rows break (open).** Node traces of the bootstrap bench at tt and
+fast show that the worst forward bias is not at turn-on but at turn-off. The boost capacitor holds
+only about 0.92 V at tt after sharing its charge with the gate, so when Mbot pulls the bottom plate
+to ground the top plate falls to about 0.95 V, 0.30 V below vdd, before Mtop conducts (Mtop's drain
+junction at vdd against its well on top). The worst stress at tt is the middle node of the
+discharge stack, kicked to 1.31 V by the rising clkb edge while Mhold turns off, and at fast the
+ctl node against the bottom plate (1.40 V) at turn-on. The bottom plate itself dips only 76 mV
+below ground at turn-on at tt. The circuit has not been changed yet.
+
 ## Comparator
 
 **Threshold 7% high on the bench.** The measured threshold was 107 mV for pins at vcm +- 50 mV.
 The two pairs are exactly symmetric, and the error came from kickback through unequal source
 impedances on the signal and threshold pins. With 50 ohm on both sides the threshold is exactly
 200.0 mV for +-100 mV pins. The threshold pins of the macro are decoupled on chip for this reason.
+
+**Offset larger than the sizing estimate.** The compoffset bench (1 mV a strobe, thresholds at
+vcm through the macro's decoupling) gave a sigma of 7.3 mV over 20 mismatch samples at tt, against
+the 4.4 mV that the pair sizing predicted, with a mean of 2.1 mV. Mean plus three sigma is 24.0 mV,
+just inside the 25 mV that the windows allow, so the comparator was left as it is.
 
 ## Residue amplifiers
 
