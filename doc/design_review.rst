@@ -206,7 +206,9 @@ says so, and the rows that it touches stand in signoff/pending.
        step against mismatch.
      - moderate
      - Fixed-seed mismatch runs of the comparator (3 sigma within 25 mV) and of the trim step.
-     - comparator and trim-step mismatch benches; not built yet, listed in signoff/pending
+     - compoffset bench (row comparator_offset, 20 samples: -19.8 to +24.0 mV at tt) and trimstep
+       bench (row trim_step, 20 samples: 0.144 to 0.170%), both from `signoff sim` on the
+       schematic at tt
    * - V8
      - At tt the chosen word leaves +0.134%, about two steps from the best word, because the
        code gap holds the back end's own gain too.
