@@ -52,8 +52,15 @@ Rcmset cmset cmfb 1e6
 .subckt amp1 vdd vss vcm vcmi samp sampb amp ampb vd=0 jd=0 vc=0 jc=0
 Xota vdd vss gp gn outp outn cy vbcm ib ota1
 Xloop vdd vss outp outn sp sn cx vbcm vcm vcmi samp sampb amp ampb loop1
-* ota1 takes 20 uA from the bias generator
-Ibias ib vss 20u
+* bias from the macro's own generator at this corner; its other outputs feed diode loads as
+* the other OTAs would
+Xbias vdd vss ib u2 u3 u4 u5 u6 uc bias
+XMl2 u2 u2 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl3 u3 u3 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl4 u4 u4 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl5 u5 u5 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl6 u6 u6 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cwuc uc vss 20f
 Vdp sp gp dc 0 ac {vd}
 Idp vss sp dc 0 ac {jd}
 Vdn sn gn dc 0 ac {-vd}
@@ -65,7 +72,15 @@ Ic vss cx dc 0 ac {jc}
 .subckt amp2 vdd vss vcm vcmi samp sampb amp ampb vd=0 jd=0 vc=0 jc=0
 Xota vdd vss gp gn outp outn cy vbcm ib ota2
 Xloop vdd vss outp outn sp sn cx vbcm vcm vcmi samp sampb amp ampb loop2
-Ibias ib vss 10u
+* bias from the macro's own generator at this corner; its other outputs feed diode loads as
+* the other OTAs would
+Xbias vdd vss u1 ib u3 u4 u5 u6 uc bias
+XMl1 u1 u1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMl3 u3 u3 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl4 u4 u4 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl5 u5 u5 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl6 u6 u6 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cwuc uc vss 20f
 Vdp sp gp dc 0 ac {vd}
 Idp vss sp dc 0 ac {jd}
 Vdn sn gn dc 0 ac {-vd}
@@ -83,8 +98,15 @@ Xbnn vdd vss foldn vrn gnn ib vbc ota1_boostn
 Xbpp vdd vss srcp vrp px vbn ota1_boostp
 Xbpn vdd vss srcn vrp gpn vbn ota1_boostp
 Xloop vdd vss outp outn gp gn cmfb vbcm vcm vcmi samp sampb amp ampb loop1
-* ota1 takes 20 uA from the bias generator
-Ibias ib vss 20u
+* bias from the macro's own generator at this corner; its other outputs feed diode loads as
+* the other OTAs would
+Xbias vdd vss ib u2 u3 u4 u5 u6 uc bias
+XMl2 u2 u2 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl3 u3 u3 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl4 u4 u4 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl5 u5 u5 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl6 u6 u6 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cwuc uc vss 20f
 Vn nx ny dc 0 ac {vn}
 In vss nx dc 0 ac {jn}
 Vp px py dc 0 ac {vp}
@@ -98,7 +120,15 @@ Xbnn vdd vss foldn vrn gnn ib vbc ota2_boostn
 Xbpp vdd vss srcp vrp px vbn ota2_boostp
 Xbpn vdd vss srcn vrp gpn vbn ota2_boostp
 Xloop vdd vss outp outn gp gn cmfb vbcm vcm vcmi samp sampb amp ampb loop2
-Ibias ib vss 10u
+* bias from the macro's own generator at this corner; its other outputs feed diode loads as
+* the other OTAs would
+Xbias vdd vss u1 ib u3 u4 u5 u6 uc bias
+XMl1 u1 u1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMl3 u3 u3 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl4 u4 u4 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl5 u5 u5 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl6 u6 u6 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cwuc uc vss 20f
 Vn nx ny dc 0 ac {vn}
 In vss nx dc 0 ac {jn}
 Vp px py dc 0 ac {vp}
@@ -110,8 +140,16 @@ Ip vss px dc 0 ac {jp}
 Vdd vdd 0 {vdd}
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
+* vcm stays ideal: a source resistance shared by every copy couples their injections
 Vcm vcm 0 0.55
-Vcmi vcmi 0 0.3
+* summing-node level from a generator of its own
+Xbiascm vdd 0 t1 t2 t3 t4 t5 t6 vcmi bias
+XMt1 t1 t1 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMt2 t2 t2 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMt3 t3 t3 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMt4 t4 t4 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMt5 t5 t5 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMt6 t6 t6 vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * phases held in the amplify state
 Vamp amp 0 {vdd}

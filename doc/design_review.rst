@@ -181,7 +181,10 @@ says so, and the rows that it touches stand in signoff/pending.
      - Simulation speed first (ngspice's accounting on the convert deck, at most 3 CPU minutes a
        simulated microsecond with the extracted core), then a table of CPU minutes a bench, the
        whole run within 45 minutes on 8 cores and 200 CPU minutes as the aim.
-     - README time table from a full run; not met yet, listed in signoff/pending
+     - README time table from a full run. The trapezoidal rule brought the converter to about
+       3.2 CPU minutes a simulated microsecond on the schematic, and the thresh bench runs its
+       converter and its window sweep apart (design notes, Simulation time). Not met yet,
+       listed in signoff/pending
    * - V4
      - Offset mean plus three sigma is +8.02 mV against 8 mV in 20 samples.
      - moderate
@@ -200,7 +203,8 @@ says so, and the rows that it touches stand in signoff/pending.
        corners, so its rows judge another circuit than the converter's.
      - moderate
      - Bias the ota bench from the bias block at the same corner.
-     - ota bench; not changed yet, listed in signoff/pending
+     - ota bench, each copy biased by its own bias generator; every ota row met at tt, slow and
+       fast (`signoff sim`, schematic)
    * - V7
      - The windows allow 25 mV of comparator offset and no mismatch run shows it, nor the trim
        step against mismatch.
@@ -250,7 +254,9 @@ says so, and the rows that it touches stand in signoff/pending.
      - moderate
      - Judge an earlier sample once the CMFB starts at its operating point (V9), and reltol 1e-3
        once three seeds show the offset moving less than 0.05 mV. All 20 samples stay.
-     - offset bench; not done yet, listed in signoff/pending
+     - offset bench: three seeds moved by at most 0.018 mV, so it runs at reltol 1e-3 with the
+       trapezoidal rule in half the time (design notes, Simulation time); the earlier sample
+       waits for V9 and is listed in signoff/pending
    * - W5
      - V1 closed at the fast corner alone still fails at ff, 125 C, 1.08 V, where a booster
        reference of vdd less I R leaves about +-100 mV of window.

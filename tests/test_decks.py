@@ -62,10 +62,11 @@ def test_run_retries_a_failed_timestep_at_tighter_tolerance(tmp_path, monkeypatc
         return "code 0 12\n", 0
 
     monkeypatch.setattr(decks, "_run_once", fake)
-    text = decks.run(".option reltol=1e-3\n", tmp_path, "ramp1")
+    text = decks.run("* deck\n.option reltol=1e-3 method=trap\nR1 a 0 1k\n", tmp_path, "ramp1")
     assert text == "code 0 12\n"
     assert [name for name, _ in calls] == ["ramp1", "ramp1_tight"]
-    assert ".option reltol=1e-4" in calls[1][1]
+    assert ".option reltol=1e-4 method=gear\n" in calls[1][1]
+    assert "trap" not in calls[1][1] and "R1 a 0 1k" in calls[1][1]
 
 
 @pytest.mark.parametrize("log, code", [("Error: no such vector\n", 0), ("fine\n", 1),

@@ -117,6 +117,43 @@ a tenth of the time. What pays is fewer iterations: fewer rejected points, fewer
 1 ns maximum step (7,659 accepted points is one every 0.31 ns), and fewer sharp edges that force
 small steps. This is open (signoff/pending, simulation_speed).
 
+**Integration method and tolerances.** We ran the convert deck cut to 1.6 us (8 judged codes) with
+`rusage all` at tt, one option changed at a time, seven runs side by side on the 8-core machine
+(`signoff sim signoff/adc.toml VARIANT --corner tt`, schematic, in a scratch clone). The reference
+run took 406 s of analysis, 6,579 timepoints and 26,970 iterations, about 4.2 CPU minutes a
+simulated microsecond on the quieter machine.
+
+| Change | Analysis (s) | Timepoints | Iterations | Result |
+|---|---|---|---|---|
+| none (gear, reltol 1e-3, xtrtol 7) | 406 | 6,579 | 26,970 | every code right, 2.509 mW |
+| vntol 1e-5, abstol 1e-10 | 377 | 6,541 | 26,001 | same codes |
+| method=trap | 297 | 4,481 | 19,934 | same codes, 2.510 mW |
+| xtrtol 15 | 392 | 6,579 | 26,970 | no change in the step count |
+| chgtol 1e-13 | 302 | 3,142 | 19,780 | same codes at tt, but a too-small timestep at slow (at 14 ns) and at fast |
+| maximum step 2 ns | | | | too-small timestep at 14 ns |
+| trap with chgtol 1e-13 or 1e-12 | | | | too-small timestep in the first 100 ns |
+
+The trapezoidal rule is the one change that held: the same deck at slow and at fast ran through
+with the same codes as gear (worst 1 LSB at slow and 2 LSB at fast, as before) and power within
+0.1% (1.328 and 4.676 mW), in 316 s and 310 s. The converter decks (convert, thresh, the trim and
+ramp runs) and the offset deck now use `method=trap` with reltol 1e-3, about 3.2 CPU minutes a
+simulated microsecond. A command-bench run that still stops on a too-small timestep is run once
+more at reltol 1e-4 with gear. The benches that read fractions of a millivolt from one stage
+(settle, the window sweep, the stage gain of the trimmed bench) stay at reltol 1e-4 and gear.
+
+The offset deck moved by at most 0.018 mV against reltol 1e-4 and gear on three seeds (-1.9225,
+-1.7074 and -3.7683 mV against -1.9235, -1.7251 and -3.7712 mV, `signoff sim signoff/adc.toml
+offset --corner tt --samples 3` on both versions), in 117 s a sample instead of 239 s.
+
+**The threshold bench in two runs.** The thresh bench ran the whole converter and both cores'
+closed-loop window sweeps in one transient at reltol 1e-4, about 30 CPU minutes a run. It is now a
+command bench (`valence/thresh_bench.py`) that runs the converter deck (`benches/thresh.spice`,
+reltol 1e-3, trap) and the window sweep (`benches/window.spice`, reltol 1e-4) side by side and
+judges the residue peaks against the windows as before. At tt a converter run took 360 s and a
+sweep 92 s, with the same codes, windows (562.1 and 560.4 mV) and margin (171.6 mV) as the single
+deck gave. The sweep's summing-node reset level (vcmi) was left floating in the single deck,
+because its bias block's output had another name. It is now driven, and the windows did not move.
+
 ## Stage timing
 
 **Comparator kickback sampled onto the capacitors.** The first converter showed a stage-1 residue
@@ -164,6 +201,17 @@ xadc.r1p and so on, and the post-processing fails on a failed ngspice measuremen
 too-small timestep, and the deck runner raised on the exit code before it looked for the message,
 so the retry at reltol 1e-4 never ran (the ramp at tt stopped at 150 ns). The runner now retries
 first and judges the exit code after.
+
+**The ota bench now takes its bias from the bias block.** Each copy of the amplifier in the ota
+bench has its own bias generator at the bench's corner, with diode loads on the outputs that it
+does not use, and the summing-node level comes from a generator of its own instead of a fixed
+0.3 V (it gives 0.304 V at tt). At slow the generator gives less current than the fixed 20 uA
+(gain 78.9 and 78.7 dB), and at fast about 1.7 times more (gain 69.2 and 69.3 dB, against 73.2 and
+73.0 dB with the fixed current). Every ota row still holds at tt, slow and fast (`signoff sim
+signoff/adc.toml ota --corner X`). A first try also gave vcm a 5 ohm source resistance, and every
+loop read a crossover near 350 kHz: the copies share vcm, so each copy's injection reached the
+others through it, and Tian's method needs the copies independent. vcm stays an ideal source in
+this bench.
 
 ## Output swing at fast
 
