@@ -39,25 +39,31 @@ XCc out vss cap_cmim w=11.46u l=11.46u
 .subckt ota1_core vdd vss inp inn outp outn cmfb vbcm ibias foldp foldn srcp srcn gnp gnn gpp gpn vrn vrp vbn vbc
 * Pmos fingers stay at 10 um or less, because the kit model gives a far higher threshold on wider ones.
 
-* pmos mirrors at 1 uA/um, L 1u: Vdsat 0.14 V at slow (table) under the 0.2 V the boosters leave
+* pmos mirrors at 1 uA/um, L 1u
 XMdiode ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 XMtail tail ibias vdd vdd sg13_lv_pmos w=200u l=1u ng=20 ad=68p as=68p pd=401.4u ps=401.4u
-XMtopp srcp ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
-XMtopn srcn ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
 XMbiasn vbn ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 XMrefn vbc ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMrefr vbr ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMbcm vbcm ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+
+* top sources, 80 uA at 0.33 uA/um from their own diode
+* The low density keeps Vdsat near 0.18 V at fast, where the bias gives 1.7 times its current,
+* against 0.24 V for a copy of the 1 uA/um mirror.
+XMtopd vtop vtop vdd vdd sg13_lv_pmos w=30u l=1u ng=3 ad=10.2p as=10.2p pd=61.36u ps=61.36u
+XMtopp srcp vtop vdd vdd sg13_lv_pmos w=240u l=1u ng=24 ad=81.6p as=81.6p pd=481.36u ps=481.36u
+XMtopn srcn vtop vdd vdd sg13_lv_pmos w=240u l=1u ng=24 ad=81.6p as=81.6p pd=481.36u ps=481.36u
 
 * input pair, 100 uA at 2 uA/um and L 0.5u: gm/ID 12.3 at slow (table), 1.2 mS
 XMinp foldn inp tail vdd sg13_lv_pmos w=50u l=0.5u ng=6 ad=17p as=17p pd=101.36u ps=101.36u
 XMinn foldp inn tail vdd sg13_lv_pmos w=50u l=0.5u ng=6 ad=17p as=17p pd=101.36u ps=101.36u
 
 * nmos mirrors at 1 uA/um, L 1u: Vdsat 0.13 V (table)
-* The diodes are cascoded so that they copy at the 0.2 V of the fold nodes.
+* The diodes are cascoded down to vrn so that they copy at the fold-node voltage.
 XMnref nd vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMnrefc vbn vbr nd vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
-XMrefp vrp vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMnrefc vbn vbr nd vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+XMtopr vtop vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMrefp vgp vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 
 * sinks, half fixed and half on cmfb
 XMsinkp foldp vbn vss vss sg13_lv_nmos w=90u l=1u ng=10 ad=30.6p as=30.6p pd=181.36u ps=181.36u
@@ -67,23 +73,38 @@ XMcmn foldn cmfb vss vss sg13_lv_nmos w=90u l=1u ng=10 ad=30.6p as=30.6p pd=181.
 
 * replica of the cmfb sinks for the refresh level
 XMvbcm vd vbcm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMvbcmc vbcm vbr vd vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XMvbcmc vbcm vbr vd vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
 
-* cascodes, 80 uA at 1 uA/um and L 0.5u: Vdsat 0.12 V nmos and 0.15 V pmos (table) for the swing
-XMncp outp gnp foldp vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
-XMncn outn gnn foldn vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
-XMpcp outp gpp srcp vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
-XMpcn outn gpn srcn vdd sg13_lv_pmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+* cascodes, 80 uA at L 0.5u, nmos at 0.5 uA/um and pmos at 0.33 uA/um
+* Vdsat 0.16 and 0.17 V at fast (table), which leaves the +-500 mV window at 1.08 V.
+XMncp outp gnp foldp vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=54.4p as=54.4p pd=321.36u ps=321.36u
+XMncn outn gnn foldn vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=54.4p as=54.4p pd=321.36u ps=321.36u
+XMpcp outp gpp srcp vdd sg13_lv_pmos w=240u l=0.5u ng=24 ad=81.6p as=81.6p pd=481.36u ps=481.36u
+XMpcn outn gpn srcn vdd sg13_lv_pmos w=240u l=0.5u ng=24 ad=81.6p as=81.6p pd=481.36u ps=481.36u
 
-* booster references, 20 kohm at 10 uA
-XRrefn vrn vss vss rppd w=0.5u l=38u b=0
-XRrefp vdd vrp vss rppd w=0.5u l=38u b=0
+* fold-node reference
+* A sink replica at three times the sinks' current per square sits under a wide diode on the same
+* gate, so its drain settles where it just saturates. vrn then follows the sinks' saturation voltage
+* over process, current and temperature (0.08, 0.13 and 0.20 V at slow, tt and fast), where I*R of
+* the constant-gm bias put the fold nodes at 0.33 V at fast.
+XMgn vgn ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMrnt vgn vgn vrn vss sg13_lv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XMrnb vrn vgn vss vss sg13_lv_nmos w=5u l=1.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* cascode biases, one diode above 0.2 V
+* top-source reference
+* The same replica for the top sources, at 0.6 times their density, puts vrp 0.11 V under a
+* 1.08 V supply at fast. A denser replica costs window there, and a sparser one costs gain.
+XMrpt vgp vgp vrp vdd sg13_lv_pmos w=120u l=0.5u ng=12 ad=40.8p as=40.8p pd=241.36u ps=241.36u
+XMrpb vrp vgp vdd vdd sg13_lv_pmos w=50u l=1u ng=5 ad=17p as=17p pd=101.36u ps=101.36u
+
+* booster mirror cascode bias, one diode above 0.2 V
+XRrefc vrc vss vss rppd w=0.5u l=38u b=0
+XMvbc vbc vbc vrc vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+
+* replica cascode bias, a copy of the fold-node reference
 * The replica diodes get their own bias, because their gate load on vbc costs the nmos boosters 5 degrees.
-XMvbc vbc vbc vrn vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMvbr vbr vbr vrr vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XRrefr vrr vss vss rppd w=0.5u l=38u b=0
+XMvbr vbr vbr vrr vss sg13_lv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XMrrb vrr vbr vss vss sg13_lv_nmos w=5u l=1.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends
 
 .subckt ota1 vdd vss inp inn outp outn cmfb vbcm ibias

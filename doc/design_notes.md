@@ -181,6 +181,39 @@ the ota bench then gave 63.7 and 63.2 dB of gain at fast against 66 dB, because 
 current does not rise at fast the way the converter's does, and the sinks left saturation. It
 was not taken; the function, ramp and window rows stay open at fast.
 
+**The booster references overshot the devices they guard.** The fold nodes were held at I*R of
+the constant-gm bias, 0.20 V at tt and 0.32 V at fast, while the sinks saturate near 0.13 and 0.18 V
+there. I*R follows the overdrive of the bias core, and at fast it grows faster than the saturation
+voltage of the sinks. The PMOS side had the same fault, with the top sources 0.38 V under the
+supply at fast. We now make each reference from a replica of the guarded device, a short stack of
+two devices on one gate fed 10 uA: the bottom one at the guarded device's current density (three
+times it for the sinks, 0.6 times for the top sources) and a wide diode above it, so the middle
+node sits where the bottom device just saturates. The top sources moved to 0.33 uA/um on their own
+diode (240 um, still 80 uA), and the cascodes widened to 160 um (NMOS) and 240 um (PMOS). The
+replica cascode level vrr is a copy of the fold-node reference, so the diode replicas copy at the
+fold-node voltage.
+
+The window1 bench (the stage-1 core of the thresh sweep with the bias block) then gave these 1%
+windows. At tt and slow the window reaches the end of the ramp, so it reads about 560 mV at most.
+
+| Case | Fold node (V) | Top source (V) | Window (mV) |
+|---|---|---|---|
+| tt | 0.126 | 1.114 | 561.2 |
+| slow (ss, -40 C, 1.08 V) | 0.081 | 1.024 | 560.2 |
+| fast (ff, 125 C, 1.32 V) | 0.197 | 1.196 | 522.5 |
+| ff, 125 C, 1.08 V | 0.187 | 0.967 | 502.5 |
+| ss, -40 C, 1.32 V | 0.089 | 1.253 | 561.2 |
+
+Before the change the same bench gave 240 mV at fast and 274 mV at ff, 125 C, 1.08 V. The binding
+case is ff, 125 C, 1.08 V, with both halves near their limits at -0.50 V (the low output 0.31 V over
+a 0.19 V fold node, the high one 0.81 V under a 0.97 V top source). The reference density is a
+trade: the first replica sinks at 2 uA/um and L 1u held the fold nodes at 0.14 V in the ota bench
+at fast and cost 6.5 dB of gain (66.7 dB), and a PMOS replica at twice the top density left about 450 mV
+at 1.08 V. The ota bench now gives 72.1, 70.2 and 69.5 dB at tt, slow and fast with 85, 86 and 84
+degrees, and the settle bench at slow gives 0.026 LSB, up from 0.0045 LSB, because the wider
+cascodes load the output and the fold nodes. The mdac2 window, the offset run and the converter
+benches (convert, thresh, trimmed) have not been run with this change.
+
 **The slow converter stopped 28 ns into the supply ramp.** After ota1 was doubled, the convert
 run at slow stopped on a too-small timestep with the trouble at vrefp, 28 ns into the supply
 ramp: the references were held at 0.75, 0.35 and 0.55 V over a macro that was not yet powered.
