@@ -210,7 +210,8 @@ a 0.19 V fold node, the high one 0.81 V under a 0.97 V top source). The referenc
 trade: the first replica sinks at 2 uA/um and L 1u held the fold nodes at 0.14 V in the ota bench
 at fast and cost 6.5 dB of gain (66.7 dB), and a PMOS replica at twice the top density left about 450 mV
 at 1.08 V. The ota bench now gives 72.1, 70.2 and 69.5 dB at tt, slow and fast with 85, 86 and 84
-degrees, and the settle bench at slow gives 0.026 LSB, up from 0.0045 LSB, because the wider
+degrees (68.1 dB and 84.7 degrees at ff, 125 C, 1.08 V, and 73.1 dB and 84.5 degrees at ss, -40 C,
+1.32 V), and the settle bench at slow gives 0.026 LSB, up from 0.0045 LSB, because the wider
 cascodes load the output and the fold nodes. The mdac2 window, the offset run and the converter
 benches (convert, thresh, trimmed) have not been run with this change.
 
