@@ -1,4 +1,4 @@
-convert: whole converter on transistors, 16 inputs at code centres that change every sample
+convert: whole converter on transistors, 32 inputs at code centres that change every sample
 .include ../spice/adc.spice
 
 * codes need no tighter tolerance, and it runs 1.8 times faster; the trapezoidal rule takes
@@ -51,25 +51,41 @@ Vtrim0 trim0 0 0
 Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Rclk clk_s clk 50
 
-* input: code centres (c - 127.5) x 3.125 mV after four warm-up samples:
-* -0.45 V, +0.45 V, 1, 254, 95, 160, 96, 159, 127, 128, 32, 223, 64, 191, 10, 245
+* input: code centres (c - 127.5) x 3.125 mV after four warm-up samples: first
+* -0.45 V, +0.45 V, 1, 254, 95, 160, 96, 159, 127, 128, 32, 223, 64, 191, 10, 245,
+* then 16 codes drawn with seed 11
 * each held from 40 ns before its sample phase, changed with 1 ns edges, 50 ohm a side
-Vinp inp_s 0 pwl(0 0.550781 60.000n 0.550781 61.000n 0.550781 160.000n 0.550781 161.000n 0.550781 260.000n
-+ 0.550781 261.000n 0.550781 360.000n 0.550781 361.000n 0.325000 460.000n 0.325000 461.000n 0.775000
-+ 560.000n 0.775000 561.000n 0.352344 660.000n 0.352344 661.000n 0.747656 760.000n 0.747656 761.000n
-+ 0.499219 860.000n 0.499219 861.000n 0.600781 960.000n 0.600781 961.000n 0.500781 1060.000n
-+ 0.500781 1061.000n 0.599219 1160.000n 0.599219 1161.000n 0.549219 1260.000n 0.549219 1261.000n
-+ 0.550781 1360.000n 0.550781 1361.000n 0.400781 1460.000n 0.400781 1461.000n 0.699219 1560.000n
-+ 0.699219 1561.000n 0.450781 1660.000n 0.450781 1661.000n 0.649219 1760.000n 0.649219 1761.000n
-+ 0.366406 1860.000n 0.366406 1861.000n 0.733594)
-Vinn inn_s 0 pwl(0 0.549219 60.000n 0.549219 61.000n 0.549219 160.000n 0.549219 161.000n 0.549219 260.000n
-+ 0.549219 261.000n 0.549219 360.000n 0.549219 361.000n 0.775000 460.000n 0.775000 461.000n 0.325000
-+ 560.000n 0.325000 561.000n 0.747656 660.000n 0.747656 661.000n 0.352344 760.000n 0.352344 761.000n
-+ 0.600781 860.000n 0.600781 861.000n 0.499219 960.000n 0.499219 961.000n 0.599219 1060.000n
-+ 0.599219 1061.000n 0.500781 1160.000n 0.500781 1161.000n 0.550781 1260.000n 0.550781 1261.000n
-+ 0.549219 1360.000n 0.549219 1361.000n 0.699219 1460.000n 0.699219 1461.000n 0.400781 1560.000n
-+ 0.400781 1561.000n 0.649219 1660.000n 0.649219 1661.000n 0.450781 1760.000n 0.450781 1761.000n
-+ 0.733594 1860.000n 0.733594 1861.000n 0.366406)
+* The two sources below are written by tools/convert_inputs.py --seed 11.
+Vinp inp_s 0 pwl(0 0.550781 60.000n 0.550781 61.000n 0.550781 160.000n 0.550781 161.000n 0.550781
++ 260.000n 0.550781 261.000n 0.550781 360.000n 0.550781 361.000n 0.325000 460.000n 0.325000
++ 461.000n 0.775000 560.000n 0.775000 561.000n 0.352344 660.000n 0.352344 661.000n 0.747656
++ 760.000n 0.747656 761.000n 0.499219 860.000n 0.499219 861.000n 0.600781 960.000n 0.600781
++ 961.000n 0.500781 1060.000n 0.500781 1061.000n 0.599219 1160.000n 0.599219 1161.000n 0.549219
++ 1260.000n 0.549219 1261.000n 0.550781 1360.000n 0.550781 1361.000n 0.400781 1460.000n 0.400781
++ 1461.000n 0.699219 1560.000n 0.699219 1561.000n 0.450781 1660.000n 0.450781 1661.000n 0.649219
++ 1760.000n 0.649219 1761.000n 0.366406 1860.000n 0.366406 1861.000n 0.733594 1960.000n 0.733594
++ 1961.000n 0.403906 2060.000n 0.403906 2061.000n 0.400781 2160.000n 0.400781 2161.000n 0.669531
++ 2260.000n 0.669531 2261.000n 0.549219 2360.000n 0.549219 2361.000n 0.586719 2460.000n 0.586719
++ 2461.000n 0.589844 2560.000n 0.589844 2561.000n 0.635156 2660.000n 0.635156 2661.000n 0.361719
++ 2760.000n 0.361719 2761.000n 0.544531 2860.000n 0.544531 2861.000n 0.408594 2960.000n 0.408594
++ 2961.000n 0.510156 3060.000n 0.510156 3061.000n 0.721094 3160.000n 0.721094 3161.000n 0.569531
++ 3260.000n 0.569531 3261.000n 0.378906 3360.000n 0.378906 3361.000n 0.566406 3460.000n 0.566406
++ 3461.000n 0.402344)
+Vinn inn_s 0 pwl(0 0.549219 60.000n 0.549219 61.000n 0.549219 160.000n 0.549219 161.000n 0.549219
++ 260.000n 0.549219 261.000n 0.549219 360.000n 0.549219 361.000n 0.775000 460.000n 0.775000
++ 461.000n 0.325000 560.000n 0.325000 561.000n 0.747656 660.000n 0.747656 661.000n 0.352344
++ 760.000n 0.352344 761.000n 0.600781 860.000n 0.600781 861.000n 0.499219 960.000n 0.499219
++ 961.000n 0.599219 1060.000n 0.599219 1061.000n 0.500781 1160.000n 0.500781 1161.000n 0.550781
++ 1260.000n 0.550781 1261.000n 0.549219 1360.000n 0.549219 1361.000n 0.699219 1460.000n 0.699219
++ 1461.000n 0.400781 1560.000n 0.400781 1561.000n 0.649219 1660.000n 0.649219 1661.000n 0.450781
++ 1760.000n 0.450781 1761.000n 0.733594 1860.000n 0.733594 1861.000n 0.366406 1960.000n 0.366406
++ 1961.000n 0.696094 2060.000n 0.696094 2061.000n 0.699219 2160.000n 0.699219 2161.000n 0.430469
++ 2260.000n 0.430469 2261.000n 0.550781 2360.000n 0.550781 2361.000n 0.513281 2460.000n 0.513281
++ 2461.000n 0.510156 2560.000n 0.510156 2561.000n 0.464844 2660.000n 0.464844 2661.000n 0.738281
++ 2760.000n 0.738281 2761.000n 0.555469 2860.000n 0.555469 2861.000n 0.691406 2960.000n 0.691406
++ 2961.000n 0.589844 3060.000n 0.589844 3061.000n 0.378906 3160.000n 0.378906 3161.000n 0.530469
++ 3260.000n 0.530469 3261.000n 0.721094 3360.000n 0.721094 3361.000n 0.533594 3460.000n 0.533594
++ 3461.000n 0.697656)
 Rinp inp_s vinp 50
 Rinn inn_s vinn 50
 
@@ -112,22 +128,22 @@ Bpower power 0 V=-(i(Vavdd)*{vdd}+i(Vdvdd)*{dvdd})*1000
 .control
 set num_threads=1
 save code power
-tran 1n 2.4u 0 1n uic
+tran 1n 4.0u 0 1n uic
 * elapsed seconds of the analysis (ngspice has no CPU-time reading); on a loaded machine
 * they exceed the CPU time
 rusage time trantime
 
-* codes of samples 4 to 19 come out 4 cycles after their sample phase
-compose expected values 0 255 1 254 95 160 96 159 127 128 32 223 64 191 10 245
+* codes of samples 4 to 35 come out 4 cycles after their sample phase
+compose expected values 0 255 1 254 95 160 96 159 127 128 32 223 64 191 10 245 34 32 204 127 151 153 182 7 124 37 102 237 140 18 138 33
 * a transient that stopped early has no codes to judge, so it reads as a huge error
 let tend = time[length(time) - 1]
 let worst = 0
-if tend < 2.4e-6 - 1e-9
+if tend < 4.0e-6 - 1e-9
   let worst = 1000
   echo "note: the transient stopped at $&tend"
 end
 let index = 0
-while index < 16
+while index < 32
   let when = 850e-9 + index * 100e-9
   meas tran got find v(code) at=$&when
   let want = expected[index]

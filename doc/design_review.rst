@@ -241,7 +241,11 @@ says so, and the rows that it touches stand in signoff/pending.
      - serious
      - Find the event and node that stop the transient, make the circuit or the settings robust,
        and add a second seeded set of 16 code centres to the convert bench.
-     - convert bench (both sets); not done yet, listed in signoff/pending
+     - convert bench, now 32 inputs in one run: the 16 fixed centres, then 16 drawn with seed 11
+       (written by tools/convert_inputs.py). With the trapezoidal rule the run went through at
+       tt, slow and fast (worst 0, 1 and 2 LSB, `signoff sim`, schematic). The set that stopped
+       at slow is kept outside the project and was not rerun, so the event that stopped it is
+       not found yet, listed in signoff/pending
    * - W1
      - The converter transients that the specification requires (about 43 us) cost about 350 CPU
        minutes at 8.2 CPU minutes a microsecond, before the trim search, mismatch, settle, model

@@ -154,6 +154,13 @@ sweep 92 s, with the same codes, windows (562.1 and 560.4 mV) and margin (171.6 
 deck gave. The sweep's summing-node reset level (vcmi) was left floating in the single deck,
 because its bias block's output had another name. It is now driven, and the windows did not move.
 
+**Both input sets in one convert run.** The convert bench now converts the 16 fixed code centres
+and then 16 centres drawn with seed 11 (`tools/convert_inputs.py`), 4.0 us in one run instead of
+two runs with their own warm-ups. Before the ota1 change of the next section was merged, it gave
+0, 1 and 2 LSB at tt, slow and fast (the misses at slow and fast are at the ends of the range and
+next to the stage-1 decisions, as with the first set alone), and about 630 s a run with the machine
+shared by about ten simulations.
+
 ## Stage timing
 
 **Comparator kickback sampled onto the capacitors.** The first converter showed a stage-1 residue
