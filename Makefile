@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all setup rtl tables test pytest signoff convert sim clean
+.PHONY: all setup rtl tables test pytest signoff convert sim trimwords clean
 
 all: rtl
 
@@ -38,6 +38,10 @@ convert: rtl
 # any bench at one corner: make sim BENCH=settle CORNER=slow
 sim: rtl
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)
+
+# recorded sweep outside CI: stage-1 gain at the trim words around the chosen one, 27 C and 1.2 V
+trimwords: rtl
+	$(SIGNOFF) sim sweeps/trimwords.toml trimwords --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -156,7 +156,7 @@ because its bias block's output had another name. It is now driven, and the wind
 
 **Both input sets in one convert run.** The convert bench now converts the 16 fixed code centres
 and then 16 centres drawn with seed 11 (`tools/convert_inputs.py`), 4.0 us in one run instead of
-two runs with their own warm-ups. Before the ota1 change of the next section was merged, it gave
+two runs with their own warm-ups. Before the ota1 change (Output swing at fast) was merged, it gave
 0, 1 and 2 LSB at tt, slow and fast (the misses at slow and fast are at the ends of the range and
 next to the stage-1 decisions, as with the first set alone), and about 630 s a run with the machine
 shared by about ten simulations.
@@ -287,3 +287,21 @@ peaks were 390, 408, 425, 458, 531 and 662 mV for stages 1 to 6 (dth = -70 mV), 
 stage subtracts less than its reference step or amplifies by more than 2. The cause has not been
 found yet: neither the reference and vcm switches of stages 2 to 6 nor the slewing of ota2, which
 still runs at 10 uA and so at 5.6 uA at slow, has been simulated on its own.
+
+## Where the trim lands
+
+The trim procedure picks its word from the code gaps at the two stage-1 decision points. `make
+trimwords` runs the stage-1 gain deck of the trimmed bench at words 14 to 22, at 27 C and 1.2 V on
+the tt process with the bench's planted +0.5% Cs error (schematic, with the ota1 of Output swing
+at fast). The gain error falls by 0.0785% a word:
+
+| Word | 14 | 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 |
+|---|---|---|---|---|---|---|---|---|---|
+| Gain error (%) | +0.347 | +0.268 | +0.189 | +0.110 | +0.031 | -0.047 | -0.125 | -0.203 | -0.281 |
+
+The best word is 18. The last full sign-off run, with the earlier ota1, chose word 17 and read
++0.134% there. A code gap holds more than the stage-1 gain: the back end (stages 2 to 6 and the
+flash) converts the residue with its own gain, so an error in that gain moves the code on both
+sides of a decision point and adds to the gap that the procedure reads. The procedure therefore
+lands where the gap, not the stage-1 gain alone, is smallest, about one word away here. Both
+words leave the gain well within +-0.3%.
