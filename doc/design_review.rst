@@ -219,7 +219,9 @@ says so, and the rows that it touches stand in signoff/pending.
      - note
      - Run the stage-1 gain at the words around the chosen one at 27 C and 1.2 V once and
        explain the difference.
-     - recorded make target; not run yet, listed in signoff/pending
+     - `make trimwords` (sweeps/trimwords.toml), run once at tt on the schematic: best word 18
+       (+0.031%), word 17 at +0.110%; the explanation is in the design notes (Where the trim
+       lands)
    * - V9
      - The output common mode takes about eight cycles to settle after start-up (stage 1 at
        0.754 V in cycle 3 at slow), so the first judged samples carry 30 to 60 mV of
