@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all setup rtl tables test pytest signoff convert sim trimwords clean
+.PHONY: all setup rtl tables test pytest signoff convert sim trimwords crossings clean
 
 all: rtl
 
@@ -42,6 +42,17 @@ sim: rtl
 # recorded sweep outside CI: stage-1 gain at the trim words around the chosen one, 27 C and 1.2 V
 trimwords: rtl
 	$(SIGNOFF) sim sweeps/trimwords.toml trimwords --corner $(CORNER)
+
+# recorded sweep outside CI: the shortest bench of each block at the crossings of the corner box
+CROSSINGS ?= fast_low fast_low_bcs slow_high slow_hot fast_cold
+CROSS_BENCHES ?= ota comparator bootstrap clockgen startup window settle
+crossings: rtl
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 & \
+	done; wait; done
+	@grep -h -v '^row\|^Not a sign-off' build/crossings/*.log
 
 clean:
 	rm -rf build

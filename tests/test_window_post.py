@@ -83,3 +83,15 @@ def test_failed_measurement_fails():
     text = "Error: no such vector as res1.\n meas tran value find res1 at=4.97e-07 failed!\n"
     with pytest.raises(post.MeasureError, match="failed measurements"):
         post.read_peaks(text + log_text({k: 300 for k in range(1, 7)}))
+
+
+def test_windows_only_needs_no_run_log(tmp_path, capsys):
+    for core in (1, 2):
+        write_sweep(tmp_path / f"sweep{core}.txt")
+    assert post.main(tmp_path, windows_only=True) == 0
+    output = capsys.readouterr().out
+    assert "window1_mv = " in output and "window2_mv = " in output
+    assert "window_margin" not in output
+    (tmp_path / "sweep2.txt").unlink()
+    with pytest.raises(post.MeasureError, match="no sweep file"):
+        post.main(tmp_path, windows_only=True)

@@ -87,9 +87,18 @@ def margins(windows_mv, peaks_mv):
     return result
 
 
-def main(folder=None):
+def read_windows(folder):
+    """1% windows of both cores, mV, from the sweep files in folder."""
+    return {core: 1000 * gain_window(*read_sweep(Path(folder) / f"sweep{core}.txt")) for core in (1, 2)}
+
+
+def main(folder=None, windows_only=False):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    windows = {core: 1000 * gain_window(*read_sweep(folder / f"sweep{core}.txt")) for core in (1, 2)}
+    windows = read_windows(folder)
+    if windows_only:
+        print(f"window1_mv = {windows[1]:.1f}")
+        print(f"window2_mv = {windows[2]:.1f}")
+        return 0
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"no run log in {folder}")
@@ -104,7 +113,8 @@ def main(folder=None):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else None))
+        arguments = [argument for argument in sys.argv[1:] if argument != "--windows"]
+        sys.exit(main(arguments[0] if arguments else None, windows_only="--windows" in sys.argv[1:]))
     except MeasureError as error:
         print(f"window_post: {error}", file=sys.stderr)
         sys.exit(1)
