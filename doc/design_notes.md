@@ -198,3 +198,25 @@ peaks were 390, 408, 425, 458, 531 and 662 mV for stages 1 to 6 (dth = -70 mV), 
 stage subtracts less than its reference step or amplifies by more than 2. The cause has not been
 found yet: neither the reference and vcm switches of stages 2 to 6 nor the slewing of ota2, which
 still runs at 10 uA and so at 5.6 uA at slow, has been simulated on its own.
+
+## Stage 2 to 6 settling at slow
+
+**ota2 slewed through the amplify phase at slow.** With ota2 at its first cut (10 uA of ibias,
+about 5.6 uA at slow) the stage-2 residue of the slow converter slewed at about 25 mV/ns for the
+whole amplify phase and ended past its target, and stage 3 did the same. On the stage-cell bench
+at slow the first cut left 15.1 mV of error on a -0.4 V residue (-0.4151 V), with a gain of 2.038
+and a DAC step of 0.408 V, which is 1.21 LSB at the converter input. ota2 now has twice its
+first-cut width, current and compensation capacitance everywhere, as ota1 does, but ibias stays
+at 10 uA, so the bias block is unchanged and the mirrors copy it at twice the ratio. The booster
+references are 20 kohm at 10 uA, so the fold nodes sit where they did (0.2 V at tt, near 0.33 V at
+fast). On the same bench the error is now 0.028, 0.023 and 0.125 LSB at tt, slow and fast, and the
+ota bench keeps 75.0 dB of gain and 82, 69 and 64 degrees of main, common-mode and booster margin
+at slow. At fast the error is the compressed swing of V1 (residues about 1.5 mV short at +-0.4 V),
+not settling, and the first cut gave 0.132 LSB there. Each copy takes 0.58 mW at tt on the ota
+bench, against 0.30 mW before, and the whole converter 3.96 mW at tt.
+
+**The stage-cell decisions cannot be set one comparator at a time.** The two comparators of a
+stage share the threshold pins with opposite signs, so a threshold of -0.4 V on one is +0.4 V on
+the other, and both cannot be pushed below every input. The stage-cell bench therefore forces 0
+with thresholds of +-0.8 V (pins at 0.95 and 0.15 V), and +1 or -1 with both pins at 0.55 V and
+inputs of one sign only, at least 0.1 V from the shared zero threshold.
