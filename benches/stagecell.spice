@@ -98,9 +98,9 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 * The error is taken against the ideal residue 2 vin - d (vrefp - vrefn), so it holds the
-* static gain error and charge injection as well as the settling error. It is referred to the
-* converter input through the gain of 4 of stages 1 and 2 ahead of it, in LSB of
-* 3.125 mV. A wrong decision or a missed edge reads as 1000 LSB.
+* static gain error and charge injection as well as the settling error. The cell stands for
+* stage 2, so its output error is divided by 4, the gain of stages 1 and 2, and given in input LSB
+* of 3.125 mV. A wrong decision or a missed edge reads as 1000 LSB.
 let error = worst / 4 / 3.125m + 1000 * (wrong gt 0)
 let gain = (res[4] - res[5]) / 0.4
 let dac_step = ((res[6] - res[1]) + (res[3] - res[7])) / 2
