@@ -213,8 +213,9 @@ fast). On the same bench the error is now 0.028, 0.023 and 0.125 LSB at tt, slow
 ota bench keeps 75.0 dB of gain and 82, 69 and 64 degrees of main, common-mode and booster margin
 at slow. At fast the error is the compressed swing described under Output swing at fast
 (residues about 1.5 mV short at +-0.4 V), not settling, and the first cut gave 0.132 LSB there.
-Each copy takes 0.58 mW at tt on the ota bench, against 0.30 mW before, and the whole converter
-3.96 mW at tt.
+Each copy takes 0.58 mW at tt on the ota bench, against 0.30 mW before. The convert bench then
+gave a worst error of 0 LSB at tt and slow and 1 LSB at fast, with 3.96 mW at tt (7.42 mW at
+fast, where the bias gives about 1.7 times its current).
 
 **The stage-cell decisions cannot be set one comparator at a time.** The two comparators of a
 stage share the threshold pins with opposite signs, so a threshold of -0.4 V on one is +0.4 V on
