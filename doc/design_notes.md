@@ -217,6 +217,16 @@ Each copy takes 0.58 mW at tt on the ota bench, against 0.30 mW before. The conv
 gave a worst error of 0 LSB at tt and slow and 1 LSB at fast, with 3.96 mW at tt (7.42 mW at
 fast, where the bias gives about 1.7 times its current).
 
+**The stage cell misses its row at fast and 1.08 V.** At the crossing of the fast corner with the
+low supply the stage-cell bench gives 0.338 LSB (0.353 with the first cut), with residues 4 mV
+short at +-0.4 V and a gain of 1.981. This is the swing limit described under Output swing at fast,
+and the settling at slow does not change it. Attempt 2: booster references of 16 kohm (0.8 times)
+in ota2 alone gave 0.208 LSB at that crossing and 0.028, 0.029 and 0.076 LSB at tt, slow and fast,
+and the convert bench kept 0 LSB at tt and 1 LSB at fast. The ota bench then gave 67.8 dB of gain
+at fast and only 66.3 dB at fast and 1.08 V, because its fixed 10 uA does not rise at fast and the
+sinks come near triode. It was not taken, so the crossing stays open until the ota bench is biased
+from the bias block.
+
 **The stage-cell decisions cannot be set one comparator at a time.** The two comparators of a
 stage share the threshold pins with opposite signs, so a threshold of -0.4 V on one is +0.4 V on
 the other, and both cannot be pushed below every input. The stage-cell bench therefore forces 0
