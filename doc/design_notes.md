@@ -288,6 +288,40 @@ stage subtracts less than its reference step or amplifies by more than 2. The ca
 found yet: neither the reference and vcm switches of stages 2 to 6 nor the slewing of ota2, which
 still runs at 10 uA and so at 5.6 uA at slow, has been simulated on its own.
 
+## Stage 2 to 6 settling at slow
+
+**ota2 slewed through the amplify phase at slow.** With ota2 at its first cut (10 uA of ibias,
+about 5.6 uA at slow) the stage-2 residue of the slow converter slewed at about 25 mV/ns for the
+whole amplify phase and ended past its target, and stage 3 did the same. On the stage-cell bench
+at slow the first cut left 15.1 mV of error on a -0.4 V residue (-0.4151 V), with a gain of 2.038
+and a DAC step of 0.408 V, which is 1.21 LSB at the converter input. ota2 now has twice its
+first-cut width, current and compensation capacitance everywhere, as ota1 does, but ibias stays
+at 10 uA, so the bias block is unchanged and the mirrors copy it at twice the ratio. The booster
+references are 20 kohm at 10 uA, so the fold nodes sit where they did (0.2 V at tt, near 0.33 V at
+fast). On the same bench the error is now 0.028, 0.023 and 0.125 LSB at tt, slow and fast, and the
+ota bench keeps 75.0 dB of gain and 82, 69 and 64 degrees of main, common-mode and booster margin
+at slow. At fast the error is the compressed swing described under Output swing at fast
+(residues about 1.5 mV short at +-0.4 V), not settling, and the first cut gave 0.132 LSB there.
+Each copy takes 0.58 mW at tt on the ota bench, against 0.30 mW before. The convert bench then
+gave a worst error of 0 LSB at tt and slow and 1 LSB at fast, with 3.96 mW at tt (7.42 mW at
+fast, where the bias gives about 1.7 times its current).
+
+**The stage cell misses its row at fast and 1.08 V.** At the crossing of the fast corner with the
+low supply the stage-cell bench gives 0.338 LSB (0.353 with the first cut), with residues 4 mV
+short at +-0.4 V and a gain of 1.981. This is the swing limit described under Output swing at fast,
+and the settling at slow does not change it. Attempt 2: booster references of 16 kohm (0.8 times)
+in ota2 alone gave 0.208 LSB at that crossing and 0.028, 0.029 and 0.076 LSB at tt, slow and fast,
+and the convert bench kept 0 LSB at tt and 1 LSB at fast. The ota bench then gave 67.8 dB of gain
+at fast and only 66.3 dB at fast and 1.08 V, because its fixed 10 uA does not rise at fast and the
+sinks come near triode. It was not taken, so the crossing stays open until the ota bench is biased
+from the bias block.
+
+**The stage-cell decisions cannot be set one comparator at a time.** The two comparators of a
+stage share the threshold pins with opposite signs, so a threshold of -0.4 V on one is +0.4 V on
+the other, and both cannot be pushed below every input. The stage-cell bench therefore forces 0
+with thresholds of +-0.8 V (pins at 0.95 and 0.15 V), and +1 or -1 with both pins at 0.55 V and
+inputs of one sign only, at least 0.1 V from the shared zero threshold.
+
 ## Where the trim lands
 
 The trim procedure picks its word from the code gaps at the two stage-1 decision points. `make
