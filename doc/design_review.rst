@@ -172,7 +172,10 @@ says so, and the rows that it touches stand in signoff/pending.
      - ota2 sized at the slow corner for its real load (slew current, gm, booster recovery), and a
        stage-cell bench with decisions forced to -1, 0 and +1 and a project row (error referred
        to the input at most 0.25 LSB).
-     - stage-cell bench; not built yet, listed in signoff/pending
+     - stagecell bench (row stagecell_error): 0.028, 0.023 and 0.125 LSB at tt, slow and fast
+       with ota2 at twice its first cut, against 1.21 LSB at slow with the first cut (`signoff
+       sim`, schematic). At the crossing ff, 125 C, 1.08 V it reads 0.338 LSB, the swing fault of
+       V1, recorded by `make crossings`
    * - V3
      - The sign-off run took 85 minutes on 8 cores, and a convert run at tt alone took 8.2 CPU
        minutes a simulated microsecond, so the transients that the specification requires do not

@@ -279,14 +279,14 @@ because of the failed measurements. The convert bench now ramps its references w
 thresh read a transient that stopped early as an error of 1000 LSB. The thresh and trimmed decks
 keep held references, with which they start at every corner.
 
-## Residues at slow (open)
+## Residues at slow
 
 **The residue peaks grow from stage to stage at slow.** In the thresh runs at slow the residue
 peaks were 390, 408, 425, 458, 531 and 662 mV for stages 1 to 6 (dth = -70 mV), against 390, 380,
 358, 313, 252 and 105 mV at tt, and two codes were 2 LSB off. A residue that grows means that a
-stage subtracts less than its reference step or amplifies by more than 2. The cause has not been
-found yet: neither the reference and vcm switches of stages 2 to 6 nor the slewing of ota2, which
-still runs at 10 uA and so at 5.6 uA at slow, has been simulated on its own.
+stage subtracts less than its reference step or amplifies by more than 2. The cause was ota2
+slewing through the amplify phase at its first cut, as the next section shows on the stage-cell
+bench.
 
 ## Stage 2 to 6 settling at slow
 
