@@ -198,3 +198,49 @@ peaks were 390, 408, 425, 458, 531 and 662 mV for stages 1 to 6 (dth = -70 mV), 
 stage subtracts less than its reference step or amplifies by more than 2. The cause has not been
 found yet: neither the reference and vcm switches of stages 2 to 6 nor the slewing of ota2, which
 still runs at 10 uA and so at 5.6 uA at slow, has been simulated on its own.
+
+## Common-mode start-up
+
+**The output common mode took eight cycles to settle.** The switched-capacitor CMFB powers up
+with its sense capacitors empty, and with refresh capacitors equal to the sense capacitors each
+refresh removed only half of the error. The cmstart bench at tt read stage 1 at 1.089, 0.841,
+0.709, 0.638 and 0.601 V at the end of its amplify phase in cycles 1 to 5, against 0.568 V in cycle
+8, so the first judged sample was 32.9 mV off. Two changes went in. A power-up preset in each CMFB
+ties cmfb to vbcm and both outputs to vcm in every sample phase until a small switched-capacitor
+timer, clocked by the phases themselves, has counted two cycles. The refresh capacitors are now
+100 fF, twice the sense capacitors, so a refresh leaves a third of the error, and their switches
+are twice as wide so that the injected charge per farad stays the same.
+
+**The preset leaves the amplifier's own offset, multiplied.** The cmfb node carries the gates of
+the cmfb sinks, roughly 2 pF in ota1, beside 100 fF of sense capacitance. The preset charges those
+gates to vbcm, but the amplifier balances a little away from it, and when the loop later moves
+cmfb to its balance point the outputs move by that offset times about the ratio of the two
+capacitances. At fast the balance point is 14 mV below vbcm (0.208 against 0.222 V), and stage 1
+left the preset 120 mV low. With 50 fF refresh capacitors the first judged sample at fast was
+still 13.7 mV off (stage 6) with the preset over three cycles, and 17.1 mV with two. We now end
+the preset after two cycles and rely on the faster refreshes for the rest.
+
+**The preset switches on the outputs were too narrow at slow.** With the outputs tied to vcm
+through 4 um NMOS and 8 um PMOS, stages 2 to 6 were still about 14 mV above their settled level
+after the first refresh at slow, and the error travelled down the pipeline, so stage 6 was still
+14.8 mV off at the first judged sample. We put it down to the amplifier's common-mode current
+through those switches while the preset holds the outputs. Three times the width (12 um and
+24 um in 6 um fingers) brought it to 6.2 mV.
+
+**Warm-up after the repair.** The cmstart bench now gives 1.4 mV at tt, 6.2 mV at slow and
+5.8 mV at fast at the first judged sample (stage 6 each time), against 10 mV. One cycle earlier,
+after three warm-up cycles, stage 6 is 5.0 mV off at tt, but stage 4 is 12.4 mV off at slow and
+stage 6 is 18.0 mV off at fast, so the converter benches keep their four warm-up cycles. The
+settled common mode itself lies between 0.546 and 0.577 V over stages and corners, against 0.55 V
+for vcm. That offset is not judged by the bench and is still open.
+
+**More refresh capacitance during start-up pushed the common mode away.** We also tried 200 fF of
+extra refresh capacitance a side, switched in for the first three amplify phases, in place of the
+preset. The common mode went to 0.61 V at tt and 0.80 V at fast during those phases, and the first
+judged sample was 15 and 60 mV off. We did not find the cause. The extra capacitance raises the
+common-mode loop's feedback factor about two and a half times in those phases, so a loss of its
+margin is the likely one.
+
+**The timer only starts from zero.** The timer capacitor is empty when the supply comes up from
+zero. After a short supply dip it may keep part of its charge, so the preset is shorter or missing,
+and the CMFB then settles at a third of its error per cycle from wherever it starts.
