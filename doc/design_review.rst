@@ -266,8 +266,9 @@ says so, and the rows that it touches stand in signoff/pending.
      - Judge an earlier sample once the CMFB starts at its operating point (V9), and reltol 1e-3
        once three seeds show the offset moving less than 0.05 mV. All 20 samples stay.
      - offset bench: three seeds moved by at most 0.018 mV, so it runs at reltol 1e-3 with the
-       trapezoidal rule in half the time (design notes, Simulation time); the earlier sample
-       waits for V9 and is listed in signoff/pending
+       trapezoidal rule in half the time (design notes, Simulation time). With the CMFB preset
+       of V9 it judges sample 3 instead of sample 5 (600 ns instead of 800 ns), which three seeds
+       read within 0.004 mV of sample 5. All 20 samples stay
    * - W5
      - V1 closed at the fast corner alone still fails at ff, 125 C, 1.08 V, where a booster
        reference of vdd less I R leaves about +-100 mV of window.

@@ -144,6 +144,9 @@ more at reltol 1e-4 with gear. The benches that read fractions of a millivolt fr
 The offset deck moved by at most 0.018 mV against reltol 1e-4 and gear on three seeds (-1.9225,
 -1.7074 and -3.7683 mV against -1.9235, -1.7251 and -3.7712 mV, `signoff sim signoff/adc.toml
 offset --corner tt --samples 3` on both versions), in 117 s a sample instead of 239 s.
+Once the CMFB started at its operating point (Common-mode start-up), the offset deck judges
+sample 3 instead of sample 5 and stops at 600 ns. On three seeds the two read within 0.004 mV
+(4.6228, -7.5621 and -4.3297 mV against 4.6219, -7.5634 and -4.3332 mV, same command).
 
 **The threshold bench in two runs.** The thresh bench ran the whole converter and both cores'
 closed-loop window sweeps in one transient at reltol 1e-4, about 30 CPU minutes a run. It is now a
