@@ -273,6 +273,25 @@ degrees (68.1 dB and 84.7 degrees at ff, 125 C, 1.08 V, and 73.1 dB and 84.5 deg
 cascodes load the output and the fold nodes. The mdac2 window, the offset run and the converter
 benches (convert, thresh, trimmed) have not been run with this change.
 
+**The swing repair costs offset (open).** Three seeds of the offset bench at tt (`signoff sim
+signoff/adc.toml offset --corner tt --samples 3`, schematic, judged at sample 3) read +4.62, -7.56
+and -4.33 mV with this ota1, against -2.28, -1.88 and -0.90 mV with the ota1 before it and the same
+CMFB, so the 20-sample row will read well past its +-8 mV. We think the cause is that the fold
+nodes and the top sources now sit just at the edge of saturation, where the output conductance of
+the sinks and top sources turns each booster's input offset into a current difference that the
+input pair must cancel. Two tries point that way, at the cost of window:
+
+| ota1 variant | Offsets of the three seeds (mV) | mdac1 window at ff, 125 C, 1.08 V (mV) |
+|---|---|---|
+| as merged | +4.62, -7.56, -4.33 | 503.1 |
+| fold and top replicas 1.5 times denser | +4.19, -5.58, -3.41 | 415.5 |
+| PMOS-side booster pair 20u/2u instead of 5u/0.5u | +2.15, -5.35, -3.78 | 483.3 |
+| both | +2.49, -4.32, -3.19 | 416.1 |
+
+Neither is taken. Offset and swing at 1.08 V and 125 C must be designed together (larger booster
+pairs and sinks, and the saturation margin that each reference leaves), and the offset row stays in
+signoff/pending with this finding (design review V4).
+
 **The slow converter stopped 28 ns into the supply ramp.** After ota1 was doubled, the convert
 run at slow stopped on a too-small timestep with the trouble at vrefp, 28 ns into the supply
 ramp: the references were held at 0.75, 0.35 and 0.55 V over a macro that was not yet powered.
