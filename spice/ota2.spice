@@ -39,26 +39,31 @@ XCc out vss cap_cmim w=11.46u l=11.46u
 .subckt ota2_core vdd vss inp inn outp outn cmfb vbcm ibias foldp foldn srcp srcn gnp gnn gpp gpn vrn vrp vbn vbc
 * Pmos fingers stay at 10 um or less, because the kit model gives a far higher threshold on wider ones.
 
-* pmos mirrors at 1 uA/um, L 1u: Vdsat 0.14 V at slow (table) under the 0.2 V the boosters leave
+* pmos mirrors at 1 uA/um, L 1u
 * The diode takes the 10 uA of ibias, and every copy is twice as wide per uA of output as in ota1.
 XMdiode ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMtail tail ibias vdd vdd sg13_lv_pmos w=152u l=1u ng=16 ad=51.68p as=51.68p pd=305.36u ps=305.36u
-XMtopp srcp ibias vdd vdd sg13_lv_pmos w=60u l=1u ng=6 ad=20.4p as=20.4p pd=121.36u ps=121.36u
-XMtopn srcn ibias vdd vdd sg13_lv_pmos w=60u l=1u ng=6 ad=20.4p as=20.4p pd=121.36u ps=121.36u
 XMbiasn vbn ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 XMrefn vbc ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMrefr vbr ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMbcm vbcm ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+
+* top sources, 60 uA at 0.33 uA/um from their own diode
+* The low density keeps Vdsat near 0.18 V at fast, where the bias gives 1.7 times its current.
+XMtopd vtop vtop vdd vdd sg13_lv_pmos w=30u l=1u ng=3 ad=10.2p as=10.2p pd=61.36u ps=61.36u
+XMtopp srcp vtop vdd vdd sg13_lv_pmos w=180u l=1u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
+XMtopn srcn vtop vdd vdd sg13_lv_pmos w=180u l=1u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
 
 * input pair, 76 uA at 2 uA/um and L 0.5u: gm/ID 12.3 at slow (table), 0.93 mS
 XMinp foldn inp tail vdd sg13_lv_pmos w=38u l=0.5u ng=4 ad=12.92p as=12.92p pd=77.36u ps=77.36u
 XMinn foldp inn tail vdd sg13_lv_pmos w=38u l=0.5u ng=4 ad=12.92p as=12.92p pd=77.36u ps=77.36u
 
 * nmos mirrors at 1 uA/um, L 1u: Vdsat 0.13 V (table)
-* The diodes are cascoded so that they copy at the 0.2 V of the fold nodes.
+* The diodes are cascoded down to vrn so that they copy at the fold-node voltage.
 XMnref nd vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMnrefc vbn vbr nd vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
-XMrefp vrp vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMnrefc vbn vbr nd vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+XMtopr vtop vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMrefp vgp vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 
 * sinks, half fixed and half on cmfb
 XMsinkp foldp vbn vss vss sg13_lv_nmos w=68u l=1u ng=8 ad=23.12p as=23.12p pd=137.36u ps=137.36u
@@ -68,23 +73,34 @@ XMcmn foldn cmfb vss vss sg13_lv_nmos w=68u l=1u ng=8 ad=23.12p as=23.12p pd=137
 
 * replica of the cmfb sinks for the refresh level
 XMvbcm vd vbcm vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMvbcmc vbcm vbr vd vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XMvbcmc vbcm vbr vd vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
 
-* cascodes, 60 uA at 1 uA/um and L 0.5u: Vdsat 0.12 V nmos and 0.15 V pmos (table) for the swing
-XMncp outp gnp foldp vss sg13_lv_nmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=121.36u ps=121.36u
-XMncn outn gnn foldn vss sg13_lv_nmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=121.36u ps=121.36u
-XMpcp outp gpp srcp vdd sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=121.36u ps=121.36u
-XMpcn outn gpn srcn vdd sg13_lv_pmos w=60u l=0.5u ng=6 ad=20.4p as=20.4p pd=121.36u ps=121.36u
+* cascodes, 60 uA at 0.33 uA/um and L 0.5u
+* The nmos cascodes run at two thirds of ota1's density, because the low output binds the window at fast.
+XMncp outp gnp foldp vss sg13_lv_nmos w=180u l=0.5u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
+XMncn outn gnn foldn vss sg13_lv_nmos w=180u l=0.5u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
+XMpcp outp gpp srcp vdd sg13_lv_pmos w=180u l=0.5u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
+XMpcn outn gpn srcn vdd sg13_lv_pmos w=180u l=0.5u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
 
-* booster references, 20 kohm at 10 uA
-XRrefn vrn vss vss rppd w=0.5u l=38u b=0
-XRrefp vdd vrp vss rppd w=0.5u l=38u b=0
+* fold-node reference
+* A sink replica at three times the sinks' current per square sits under a wide diode on the same
+* gate, so its drain settles where it just saturates and follows the sinks' saturation voltage.
+XMgn vgn ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMrnt vgn vgn vrn vss sg13_lv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XMrnb vrn vgn vss vss sg13_lv_nmos w=5u l=1.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* cascode biases, one diode above 0.2 V
+* top-source reference, the same replica at 0.6 times the top sources' density
+XMrpt vgp vgp vrp vdd sg13_lv_pmos w=120u l=0.5u ng=12 ad=40.8p as=40.8p pd=241.36u ps=241.36u
+XMrpb vrp vgp vdd vdd sg13_lv_pmos w=50u l=1u ng=5 ad=17p as=17p pd=101.36u ps=101.36u
+
+* booster mirror cascode bias, one diode above 0.2 V
+XRrefc vrc vss vss rppd w=0.5u l=38u b=0
+XMvbc vbc vbc vrc vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+
+* replica cascode bias, a copy of the fold-node reference
 * The replica diodes get their own bias, because their gate load on vbc costs the nmos boosters 5 degrees.
-XMvbc vbc vbc vrn vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMvbr vbr vbr vrr vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XRrefr vrr vss vss rppd w=0.5u l=38u b=0
+XMvbr vbr vbr vrr vss sg13_lv_nmos w=40u l=0.5u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XMrrb vrr vbr vss vss sg13_lv_nmos w=5u l=1.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends
 
 .subckt ota2 vdd vss inp inn outp outn cmfb vbcm ibias
