@@ -280,14 +280,15 @@ thresh read a transient that stopped early as an error of 1000 LSB. The thresh a
 keep held references, with which they start at every corner.
 
 **ota2 had the same reference fault.** With ota2 doubled, its booster references were still I*R
-of a 20 kohm resistor at 10 uA, and the window sweep of mdac2 gave 218 mV at fast. We gave ota2
+of a 20 kohm resistor at 10 uA, and the window sweep of mdac2 gave about 218 mV at fast. We gave ota2
 the references of ota1 at its own currents: the fold-node and top-source replicas are the same
 two-device stacks fed 10 uA, the top sources moved to 0.33 uA/um on their own diode (180 um for
 60 uA), and the PMOS cascodes widened to 180 um. With the NMOS cascodes at 120 um (0.5 uA/um, as
 in ota1) the window read 473.3 mV at fast and 486 mV at ff, 125 C, 1.08 V with bcs passives. The
 limit there is the low output, which leaves the NMOS cascode only about 0.1 V over a 0.2 V fold
 node at the edge of the window, so the NMOS cascodes went to 180 um as well (481.5 and 488.5 mV).
-That is still short of 500 mV at those two cases, while every other case passes:
+That is over the +-450 mV the residues need but short of the +-500 mV asked for at those two
+cases, while every other case passes:
 
 | Case | window2 (mV) | window1 (mV) |
 |---|---|---|
@@ -296,17 +297,35 @@ That is still short of 500 mV at those two cases, while every other case passes:
 | fast | 481.5 | 523.1 |
 | ff, 125 C, 1.08 V, bcs passives | 488.5 | 502.5 |
 | ff, 125 C, 1.08 V, wcs passives | 528.3 | 535.9 |
+| ss, -40 C, 1.32 V | 561.1 | 561.7 |
+| ss, 125 C, 1.08 V | 559.0 | 559.4 |
+| ff, -40 C, 1.32 V | 561.6 | 562.1 |
 
 The gain loss is one-sided in the sweep. The slope holds to 0.1% for positive residues and falls
 away only on the second half of the ramp, where the input-referred error of mdac2 grows from
-1.3 mV at mid-scale to 2.5 mV at -0.56 V. mdac1 shows the same shape with a third more output
-current for the same next-stage load.
+1.3 mV at mid-scale to 2.5 mV at -0.56 V. mdac1 shows the same shape with a smaller loss. At ff
+and -40 C both windows reach the end of the ramp, so the loss comes with the heat.
 
 The ota bench gives 72.5, 72.4 and 66.6 dB of ota2 gain at tt, slow and fast, with 85.6, 85.8
 and 85.9 degrees of main margin, 83.7, 69.9 and 85.4 degrees of common-mode margin and 74.2,
 73.7 and 75.4 degrees of booster margin. At fast the gain is 0.6 dB over its row. The stage-cell
 error is 0.031, 0.035 and 0.088 LSB at tt, slow and fast, and 0.088 LSB at fast and 1.08 V
 (0.338 LSB before). The convert bench at fast gives a worst error of 1 LSB with 7.97 mW.
+The thresh bench at fast reads no code error for either sign of dth, and its window margin is
+103.3 mV at stage 2 (-154.6 mV before), with residue peaks of 390, 378, 354, 320, 260 and 327 mV.
+
+Attempt 3: sinks at two thirds of their density (102 um each, with the mirror diode, its copies
+and the refresh replica widened to match) and both replicas at 2 uA/um and L 1u, to lower the
+fold nodes with the sinks' saturation voltage. The window at ff, 125 C, 1.08 V with bcs passives
+fell to 481.5 mV, and the ota bench gave only 62.8 dB of ota2 gain at fast, so it was not taken.
+Attempt 4: 80 uA in the output branch, as in ota1 (top sources 240 um, sinks 78 um, cascodes
+240 um). The window fell to 465.1 mV at fast and 473.6 mV at ff, 125 C, 1.08 V, which we take to be
+the higher saturation voltage of the low side at the larger current. It was not taken either.
+Attempt 5: stronger NMOS boosters. ota1's booster (20 uA) gave 490.1 mV at fast, and one at 30 uA
+gave 503.4 mV at fast and 495.1 mV at ff, 125 C, 1.08 V, but the ota bench then read 65.9 dB of
+ota2 gain at fast against 66 dB, with 64.4 degrees of booster margin. It was not taken. The
+booster strength is the lever that moved the window most, so the next try is a booster with more
+gain at the same main-loop gain.
 
 ## Residues at slow
 
