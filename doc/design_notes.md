@@ -27,6 +27,18 @@ discharge stack, kicked to 1.31 V by the rising clkb edge while Mhold turns off,
 ctl node against the bottom plate (1.40 V) at turn-on. The bottom plate itself dips only 76 mV
 below ground at turn-on at tt. The circuit has not been changed yet.
 
+**A switched well for the top-plate PMOS (attempt, not taken).** We put Mtop, Mgate and Mcup in one
+well switched between vdd and the top plate, raised the boost capacitor to 490 fF, swapped Mcdn and
+Mcarm, and damped the discharge stack (Mdis1 8 um, Mdis2 2 um, 14 fF on the middle node). The
+bootstrap bench, with probes on every terminal pair and junction, then gave a stress margin of
+-0.066, -0.089 and -0.062 V and a junction margin of -0.088, -0.113 and -0.064 V at tt, slow and
+fast, with 32.9, 53.3 and 28.8 ohm. What is left is the bench's clock drivers overshooting the
+rails onto Mbot and Mdis2 (clkb at 1.253 V at tt) and the switched well lagging the top plate by
+about 0.07 V at turn-on. The convert bench at tt then read a worst error of 1 LSB (eight of 32
+codes one step toward mid-scale at both ends of the range) where the present switch reads 0, and
+the cause was not found, so the change was not taken. A 300 fF boost capacitor in the same circuit
+gave 102 ohm at slow, and 390 fF stopped the tt converter on a too-small timestep at 151 ns.
+
 ## Comparator
 
 **Threshold 7% high on the bench.** The measured threshold was 107 mV for pins at vcm +- 50 mV.
@@ -288,9 +300,11 @@ input pair must cancel. Two tries point that way, at the cost of window:
 | PMOS-side booster pair 20u/2u instead of 5u/0.5u | +2.15, -5.35, -3.78 | 483.3 |
 | both | +2.49, -4.32, -3.19 | 416.1 |
 
-Neither is taken. Offset and swing at 1.08 V and 125 C must be designed together (larger booster
-pairs and sinks, and the saturation margin that each reference leaves), and the offset row stays in
-signoff/pending with this finding (design review V4).
+Neither is taken. With ota2 repaired the same way (ota2 had the same reference fault, below), the same three seeds read +6.60,
+-4.76 and -4.73 mV: the stage-1 part is unchanged (+3.31, -6.64 and -4.05 mV) and stages 2 and 3
+now add their own share. Offset and swing at 1.08 V and 125 C must be designed together (larger
+booster pairs and sinks, and the saturation margin that each reference leaves), and the offset row
+stays in signoff/pending with this finding (design review V4).
 
 **The slow converter stopped 28 ns into the supply ramp.** After ota1 was doubled, the convert
 run at slow stopped on a too-small timestep with the trouble at vrefp, 28 ns into the supply
