@@ -2,7 +2,7 @@ cmstart: output common mode of every stage after power-up, inputs at mid-scale
 .include ../spice/adc.spice
 
 * the same step control as the convert bench
-.option reltol=1e-3
+.option reltol=1e-3 method=trap
 .option xtrtol=7
 
 * supplies and references ramp from a zero start as in the convert bench
@@ -77,9 +77,12 @@ save xadc.r1p xadc.r1n xadc.r2p xadc.r2n xadc.r3p xadc.r3n xadc.r4p xadc.r4n xad
 + xadc.r6p xadc.r6n
 tran 1n 0.8u 0 1n uic
 
+* a transient that stopped early has no common mode to judge, so it reads as a huge error
 let tend = time[length(time) - 1]
 if tend < 0.8e-6 - 1e-9
   echo "note: the transient stopped at $&tend"
+  echo "cm_error_mv = 1000"
+  quit
 end
 
 let cm1 = (v(xadc.r1p) + v(xadc.r1n)) / 2

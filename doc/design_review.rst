@@ -162,8 +162,11 @@ says so, and the rows that it touches stand in signoff/pending.
        PMOS and its cascode at 125 C, booster references from replicas of the guarded devices,
        and a window of at least +-500 mV at every corner and at the crossings ff/125 C/1.08 V
        and ss/-40 C/1.08 V.
-     - thresh bench (window_margin_mv), convert and trimmed at fast; not repaired yet, rows in
-       signoff/pending
+     - thresh bench (window_margin_mv), convert and trimmed at fast. Booster references from
+       replicas in both amplifiers: in the full run function reads 1 LSB at fast, the threshold
+       rows hold at every corner (margin 70.5 mV at fast), and the windows are 485.6 and
+       448.6 mV at fast, still short of +-500 mV (listed in signoff/pending, window_crossings).
+       The repair raised the offset (V4)
    * - V2
      - At slow the residue peaks grow from 390 mV (stage 1) to 662 mV (stage 6), because stage 2
        slews at about 25 mV/ns for the whole amplify phase and ends 52 mV past its target. ota2
@@ -192,7 +195,10 @@ says so, and the rows that it touches stand in signoff/pending.
      - Offset mean plus three sigma is +8.02 mV against 8 mV in 20 samples.
      - moderate
      - Find the devices that give the sigma and size for 6.5 mV.
-     - offset bench (20 samples); not repaired yet, row in signoff/pending
+     - offset bench (20 samples); not repaired. The V1 repair made it worse: -10.63 to
+       +11.44 mV in the full run, because the boosters' offsets now reach the input pair through
+       sinks and top sources at the edge of saturation (design notes, The swing repair costs
+       offset). Row in signoff/pending
    * - V5
      - The bootstrapped switch overstresses (stress margin -0.217 V at slow, a 20 to 50 ps
        turn-off spike) and forward-biases (bottom plate -0.33 V at fast at turn-on).
@@ -275,4 +281,6 @@ says so, and the rows that it touches stand in signoff/pending.
      - serious
      - Close V1 at that crossing, with booster references from replicas and the window sweep
        run at ff/125 C/1.08 V and ss/-40 C/1.08 V.
-     - window sweep at both crossings; not run yet, listed in signoff/pending
+     - window sweep at both crossings (`make crossings`, sweeps/crossings.toml): mdac1 502.5 mV
+       and mdac2 488.5 mV at ff, 125 C, 1.08 V after the V1 repair (`signoff sim
+       sweeps/crossings.toml window`); mdac2 short of 500 mV, listed in signoff/pending

@@ -38,3 +38,27 @@ def test_benches_hold_the_lines_that_the_bench_sets():
     assert ".param dth=" in text and "code_error_lsb" in text
     window = thresh_bench.WINDOW.read_text()
     assert "wrdata sweep1.txt" in window and "wrdata sweep2.txt" in window
+
+
+def test_main_judges_the_log_that_the_runner_returned(tmp_path, netlist, monkeypatch, capsys):
+    import numpy as np
+
+    time = np.linspace(0.1e-6, 1.7e-6, 3200)
+    drive = np.interp(time, [0.61e-6, 1.61e-6], [-0.6, 0.6])
+    residue = 0.56 * np.tanh(2 * drive / 0.56)
+    for core in (1, 2):
+        np.savetxt(tmp_path / f"sweep{core}.txt", np.column_stack([time, drive, time, residue]))
+    # the first run's log on disk stopped early; the retry's log is what the runner returns
+    (tmp_path / "run.log").write_text("Timestep too small\n")
+    good = "code_error_lsb = 0\n" + "".join(f"peak{stage}_mv = {100 * stage}\n" for stage in range(1, 7))
+    monkeypatch.setattr(decks, "run", lambda text, folder, name: good if name == "run" else "")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DTH", "0.07")
+    assert thresh_bench.main() == 0
+    output = capsys.readouterr().out
+    assert "peak6_mv = 600.0" in output
+    assert "window_margin_stage = 6" in output

@@ -54,9 +54,18 @@ def main():
     if len(found) != 1:
         raise decks.SimulationError(f"code_error_lsb printed {len(found)} times in the converter run")
     print(f"code_error_lsb = {float(found[0]):g}")
-    for stage, peak in window_post.read_peaks(log).items():
+    # the peaks come from the log that decks.run returned, which is the retry's after a retry
+    peaks = window_post.read_peaks(log)
+    for stage, peak in peaks.items():
         print(f"peak{stage}_mv = {peak:.1f}")
-    return window_post.main(folder)
+    windows = window_post.read_windows(folder)
+    stage_margins = window_post.margins(windows, peaks)
+    print(f"window1_mv = {windows[1]:.1f}")
+    print(f"window2_mv = {windows[2]:.1f}")
+    worst = min(stage_margins, key=stage_margins.get)
+    print(f"window_margin_stage = {worst}")
+    print(f"window_margin_mv = {stage_margins[worst]:.1f}")
+    return 0
 
 
 if __name__ == "__main__":

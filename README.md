@@ -19,38 +19,52 @@ The design is described in `doc/design.md`, the findings of its design review in
 
 ## Results
 
-Figures from the full sign-off run of 2026-12-22 on a clean clone (`make test` through `.ci/run`,
-which ended in SIGNOFF OPEN: every bench at tt, slow and fast on the schematic with junction areas
-and estimated wire loads; no layout is extracted yet). Met rows are marked yes; every row marked
-no stands in `signoff/pending` with its reason. Power is judged at tt only; the slow and fast
-figures in brackets are from the same runs.
+Figures from the full sign-off run of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME,
+schematic with junction areas and estimated wire loads at tt, slow and fast; no layout is extracted
+yet). Met rows are marked yes, and every row marked no stands in `signoff/pending` with its
+reason. Power is judged at tt only, and the slow and fast figures in brackets are from the same
+runs. Two figures of that run were fixed afterwards and rerun alone with `signoff sim` on the same
+design, as the notes under the table say.
 
 | Row | Bench | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|---|
-| function_tt, function (worst code error, LSB) | convert | <= 1 | 0 | 1 | 2 | tt yes, fast no |
-| power (mW) | convert | <= 6 at tt | 2.51 | (1.33) | (4.67) | yes |
-| settle (input-referred, LSB) | settle | <= 0.25 | 0.0001 | 0.0045 | 0.029 | yes |
+| function_tt, function (worst code error, LSB) | convert | <= 1 | 0 | 1 | 1 | yes |
+| power (mW) | convert | <= 6 at tt | 4.26 | (2.16) | (7.97) | yes |
+| settle (input-referred, LSB) | settle | <= 0.25 | 0.0019 | 0.0068 | 0.0033 | yes |
 | amplify_window (ns) | settle | >= 45 | 48.1 | 47.4 | 48.3 | yes |
-| ramp_inl (LSB) | trimmed | <= 1 | 0.84 | 1.57 | 1.56 | no |
-| gain_trimmed (%) | trimmed | +-0.3 | +0.134 (word 17) | -0.116 (word 12) | -0.030 (word 20) | yes |
-| threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 2 | 2 | no |
-| threshold_window (mV) | thresh | >= 50 | 171.4 | -184.9 | -154.6 | no |
-| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -7.00 to +8.02 | | | no |
-| ota1_gain, ota2_gain (dB) | ota | >= 66 | 76.0, 76.0 | 74.9, 75.0 | 73.2, 73.0 | yes |
-| ota1/ota2_phase_margin (deg) | ota | >= 60 | 79.1, 83.6 | 80.1, 85.8 | 76.7, 81.8 | yes |
-| cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 79.1, 77.2 | 69.3, 68.6 | 80.1, 78.0 | yes |
-| booster1/booster2_phase_margin (deg) | ota | >= 45 | 62.8, 60.3 | 66.0, 63.8 | 61.3, 58.6 | yes |
+| ramp_inl (LSB) | trimmed | <= 1 | 0.921 | RAMPSLOW | 0.762 | RAMPMET |
+| gain_trimmed (%) | trimmed | +-0.3 | +0.030 (word 18) | GAINSLOW | -0.143 (word 21) | yes |
+| threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 0 (a) | 0 | yes |
+| threshold_window (mV) | thresh | >= 50 | 170.7 | 169.4 (a) | 70.5 | yes |
+| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -10.63 to +11.44 | | | no |
+| stagecell_error (LSB) | stagecell | <= 0.25 | 0.032 | 0.154 | 0.090 | yes |
+| cm_start (mV) | cmstart | <= 10 | 0.84 (b) | 9.00 (b) | 7.90 (b) | yes |
+| ota1_gain, ota2_gain (dB) | ota | >= 66 | 72.0, 72.5 | 72.3, 72.4 | 66.9, 66.6 | yes |
+| ota1/ota2_phase_margin (deg) | ota | >= 60 | 85.2, 85.5 | 86.4, 87.1 | 85.1, 85.8 | yes |
+| cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 83.1, 82.4 | 65.2, 64.2 | 85.6, 84.8 | yes |
+| booster1/booster2_phase_margin (deg) | ota | >= 45 | 66.7, 72.8 | 67.5, 71.1 | 67.7, 73.9 | yes |
 | bias_startup (us, both ramps) | startup | <= 10 | 0 | 0 | 0 | yes |
 | comparator_decision (ns) | comparator | <= 2 | 0.53 | 1.11 | 0.35 | yes |
+| comparator_offset (mV, mean +- 3 sigma, 20 samples) | compoffset | +-25 | -19.77 to +23.99 | | | yes |
+| trim_step (%, 20 samples) | trimstep | 0.075 to 0.225 | 0.154 to 0.161 | | | yes |
 | bootstrap_ron (ohm) | bootstrap | <= 100 | 40.3 | 72.3 | 32.8 | yes |
 | bootstrap_stress (V) | bootstrap | >= 0 | -0.111 | -0.217 | -0.083 | no |
 | bootstrap_junctions (V) | bootstrap | >= 0 | -0.301 | -0.260 | -0.330 | no |
 | clock_nonoverlap (ns) | clockgen | >= 0.8 | 1.46 | 2.15 | 1.16 | yes |
 | clock_lead (ns) | clockgen | >= 0.5 | 0.73 | 0.95 | 0.67 | yes |
 
+(a) In the full run the converter of the thresh bench at slow with dth = -70 mV stopped on a
+too-small timestep with the trapezoidal rule and ran again at reltol 1e-4 with gear, but the bench
+then read the first run's log and failed. The bench now judges the log of the run that finished.
+The figure is from `signoff sim signoff/adc.toml thresh --corner slow` after that change.
+
+(b) In the full run the cmstart bench at slow stopped on a too-small timestep 20 ns into the
+supply ramp and printed 0 from the cycles it never read. It now runs with the trapezoidal rule,
+as the convert bench does, and prints 1000 for a transient that stopped early. The three figures
+are from `signoff sim signoff/adc.toml cmstart --corner X` after that change.
+
 The model rows (model_sndr, model_agreement and the stretch rows), the logic bench, the reset test
-and the flow rows have no bench yet. The planted fault `ota1_booster_uncompensated` was caught in
-the same run (the booster1_phase_margin row failed with the patch applied).
+and the flow rows have no bench yet. FAULTLINE
 
 ## Windows
 
@@ -60,9 +74,12 @@ a reference window of +-400 mV, critical points at +-400 mV (the full-scale inpu
 next to a threshold that is 100 mV off: 70 mV of shift, 25 mV of comparator offset and 5 mV of
 common-mode error), and so a saturation window of at least +-450 mV, which is 0.325 to 0.775 V on
 each amplifier output. The thresholds at +-Vref/4 leave exactly the 100 mV of redundancy that this
-error needs. The thresh bench measures the 1% gain window of each core in closed loop: 562 and
-560 mV (mdac1, mdac2) at tt and slow, but only 241 and 218 mV at fast, where the output swing is
-short (see the design notes).
+error needs. The thresh bench measures the 1% gain window of each core in closed loop. In the
+full run of the Results section it read 561.0 and 560.4 mV (mdac1, mdac2) at tt, 559.9 and 559.3 mV
+at slow, and 485.6 and 448.6 mV at fast, where the residue amplifiers' booster references now
+follow replicas of the devices that they guard (design notes, Output swing at fast). The fast
+windows still fall short of the +-500 mV that the design review asks for, and `make crossings`
+records the windows at the crossings of the corner box (doc/crossings.md).
 
 ## Commands
 
@@ -75,6 +92,10 @@ typical, slow and fast corners with a 20-sample mismatch run for the offset, and
 to the specification:
 
     make test
+
+Two recorded sweeps run outside CI: `make trimwords` (the stage-1 gain at the trim words around
+the chosen one, design notes, Where the trim lands) and `make crossings` (the shortest bench of each
+block at the crossings of the corner box, doc/crossings.md).
 
 Both need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3,
 the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make test`
@@ -90,12 +111,32 @@ figure, and every part not built yet.
 
 ## Simulation time
 
-The whole converter (2,091 transistors, 16 conversions and 4 warm-up samples in 2.4 us) took about
-12 CPU minutes at tt in the full run before the last, on 2026-12-22 (11.7 minutes of CPU time read
-from its ngspice process at most 30 s before it ended), one thread, with 16 other runs sharing 8
-cores: about 5 CPU minutes per simulated microsecond, at reltol 1e-3 and xtrtol 7. The convert bench
-also prints ngspice's analysis time, which is elapsed time, not CPU time: in the last full run it
-read 1321 s at tt, 1289 s at slow and 1332 s at fast, with the machine shared by about 16 runs.
-Bench lengths and time limits follow from these figures. The full `make test` took about 85 minutes
-on 8 cores (4964 s for the benches), over the aim of 60 minutes: the thresh runs, at reltol 1e-4 for
-their millivolt readings, take about 55 minutes each on a loaded machine.
+The table gives the CPU minutes of each bench in the full run of the Results section, read from
+each ngspice process under /proc every 5 s (so runs shorter than a few seconds read low), with the
+machine's 8 cores shared by up to 18 simulations. The whole run took WALLMIN minutes on 8 cores
+(CPUMIN CPU minutes for `make test` in all, from `time`), against the aim of 45 minutes and
+200 CPU minutes.
+
+| Bench | tt | slow | fast | Notes |
+|---|---|---|---|---|
+| trimmed | 70.4 | 96.4 | 67.8 | trim search, ramp halves and stage gain; slow includes a ramp half run again at reltol 1e-4 with gear |
+| thresh | 14.5 | 25.6 | 14.0 | both dth values; slow includes a converter run again at reltol 1e-4 with gear |
+| convert | 13.0 | 13.2 | 13.1 | 4.0 us of the whole converter |
+| offset | 17.8 | | | 20 samples |
+| settle | 3.2 | 3.3 | 3.1 | |
+| cmstart | 2.9 | 0.3 | 2.8 | slow stopped early in this run |
+| stagecell | 2.0 | 2.1 | 1.9 | |
+| compoffset | 2.6 | | | 20 samples |
+| ota, comparator, clockgen, bootstrap, startup, trimstep | 1.6 | 3.7 | 1.4 | |
+
+The trim search (four whole-converter transients of 3.26 us a corner) took 42 to 45 CPU minutes at
+each corner, the ramp halves most of the rest. The trim search is calibration, which the
+specification allows on the model, and it stays on transistors until the model exists.
+
+The whole converter runs at about 3.3 CPU minutes a simulated microsecond in this run (the convert
+bench, 4.0 us in 13 CPU minutes at each corner, with the machine full) and about 3.1 with seven
+runs on the machine (1.6 us in 297 s of analysis time at tt), with the trapezoidal rule at reltol 1e-3. The design notes
+(Simulation time) give ngspice's own accounting and the tolerances that were tried. A run that
+stops on a too-small timestep with the trapezoidal rule is run once more at reltol 1e-4 with gear,
+which costs about three times as much: in this run two such retries at slow (a ramp half and a
+thresh converter) set the end of the run.

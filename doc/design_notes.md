@@ -224,6 +224,19 @@ too-small timestep, and the deck runner raised on the exit code before it looked
 so the retry at reltol 1e-4 never ran (the ramp at tt stopped at 150 ns). The runner now retries
 first and judges the exit code after.
 
+**A retry judged the wrong log.** In the full run the thresh converter at slow with dth = -70 mV
+stopped 54 ns in on a too-small timestep with the trapezoidal rule, and the runner ran it again at
+reltol 1e-4 with gear, which went through. The bench then read the peaks from run.log, the first
+run's log, and failed on its 161 failed measurements. It now judges the log that the runner
+returns. Run alone after the change (`signoff sim signoff/adc.toml thresh --corner slow`), both
+shifts read 0 LSB with a margin of 169.4 mV.
+
+**The start-up bench printed 0 for a transient that stopped.** In the same run the cmstart deck at
+slow stopped 20 ns into the supply ramp (trouble at vrefp, gear at reltol 1e-3) and, with no cycle
+read, printed a worst error of 0. It now uses the trapezoidal rule as the convert bench does, and
+a transient that stops early prints 1000. Run alone after the change it read 0.84, 9.00 and
+7.90 mV at tt, slow and fast.
+
 **The ota bench now takes its bias from the bias block.** Each copy of the amplifier in the ota
 bench has its own bias generator at the bench's corner, with diode loads on the outputs that it
 does not use, and the summing-node level comes from a generator of its own instead of a fixed
