@@ -32,8 +32,8 @@ design, as the notes under the table say.
 | power (mW) | convert | <= 6 at tt | 4.26 | (2.16) | (7.97) | yes |
 | settle (input-referred, LSB) | settle | <= 0.25 | 0.0019 | 0.0068 | 0.0033 | yes |
 | amplify_window (ns) | settle | >= 45 | 48.1 | 47.4 | 48.3 | yes |
-| ramp_inl (LSB) | trimmed | <= 1 | 0.921 | RAMPSLOW | 0.762 | RAMPMET |
-| gain_trimmed (%) | trimmed | +-0.3 | +0.030 (word 18) | GAINSLOW | -0.143 (word 21) | yes |
+| ramp_inl (LSB) | trimmed | <= 1 | 0.921 | 0.921 | 0.762 | yes |
+| gain_trimmed (%) | trimmed | +-0.3 | +0.030 (word 18) | -0.236 (word 12) | -0.143 (word 21) | yes |
 | threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 0 (a) | 0 | yes |
 | threshold_window (mV) | thresh | >= 50 | 170.7 | 169.4 (a) | 70.5 | yes |
 | offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -10.63 to +11.44 | | | no |
@@ -64,7 +64,11 @@ as the convert bench does, and prints 1000 for a transient that stopped early. T
 are from `signoff sim signoff/adc.toml cmstart --corner X` after that change.
 
 The model rows (model_sndr, model_agreement and the stretch rows), the logic bench, the reset test
-and the flow rows have no bench yet. FAULTLINE
+and the flow rows have no bench yet. The planted fault
+`ota1_booster_uncompensated` was not caught in the same run: with the wider cascodes of the swing
+repair, the PMOS-side booster of ota1 keeps its margin without its 200 fF (booster1_phase_margin
+66.7, 67.6 and 67.7 degrees at tt, slow and fast with the patch applied, against 66.7, 67.5 and
+67.7 without it), so the miss stands in `signoff/pending`.
 
 ## Windows
 
@@ -113,8 +117,8 @@ figure, and every part not built yet.
 
 The table gives the CPU minutes of each bench in the full run of the Results section, read from
 each ngspice process under /proc every 5 s (so runs shorter than a few seconds read low), with the
-machine's 8 cores shared by up to 18 simulations. The whole run took WALLMIN minutes on 8 cores
-(CPUMIN CPU minutes for `make test` in all, from `time`), against the aim of 45 minutes and
+machine's 8 cores shared by up to 18 simulations. The whole run took 78 minutes on 8 cores
+(391 CPU minutes for `make test` in all, from `time`), against the aim of 45 minutes and
 200 CPU minutes.
 
 | Bench | tt | slow | fast | Notes |

@@ -298,6 +298,13 @@ degrees (68.1 dB and 84.7 degrees at ff, 125 C, 1.08 V, and 73.1 dB and 84.5 deg
 cascodes load the output and the fold nodes. The mdac2 window, the offset run and the converter
 benches (convert, thresh, trimmed) have not been run with this change.
 
+**The planted booster fault no longer bites (open).** The planted fault leaves out the 200 fF
+compensation of ota1's PMOS-side boosters. After the swing repair the full run read
+booster1_phase_margin at 66.7, 67.6 and 67.7 degrees at tt, slow and fast with the patch applied,
+within 0.1 degree of the figures without it: the 240 um PMOS cascodes put enough gate load on the
+booster outputs to hold that loop alone, and the worst booster loop is now the NMOS side. The fault
+stays as it is and stands as a miss in signoff/pending.
+
 **The swing repair costs offset (open).** Three seeds of the offset bench at tt (`signoff sim
 signoff/adc.toml offset --corner tt --samples 3`, schematic, judged at sample 3) read +4.62, -7.56
 and -4.33 mV with this ota1, against -2.28, -1.88 and -0.90 mV with the ota1 before it and the same
