@@ -189,8 +189,9 @@ says so, and the rows that it touches stand in signoff/pending.
        whole run within 45 minutes on 8 cores and 200 CPU minutes as the aim.
      - README time table from a full run. The trapezoidal rule brought the converter to about
        3.2 CPU minutes a simulated microsecond on the schematic, and the thresh bench runs its
-       converter and its window sweep apart (design notes, Simulation time). Not met yet,
-       listed in signoff/pending
+       converter and its window sweep apart (design notes, Simulation time). The full run took
+       78 minutes on 8 cores and 391 CPU minutes, of which the trim search took about 130. Not
+       met yet, listed in signoff/pending
    * - V4
      - Offset mean plus three sigma is +8.02 mV against 8 mV in 20 samples.
      - moderate
