@@ -3,6 +3,7 @@ cmstart: output common mode of every stage after power-up, inputs at mid-scale
 
 * the same step control as the convert bench
 .option reltol=1e-3 method=trap
+.option klu
 .option xtrtol=7
 
 * supplies and references ramp from a zero start as in the convert bench

@@ -4,6 +4,7 @@ convert: whole converter on transistors, 32 inputs at code centres that change e
 * codes need no tighter tolerance, and it runs 1.8 times faster; the trapezoidal rule takes
 * about 30% fewer steps than gear here, with the same codes and power at every corner
 .option reltol=1e-3 method=trap
+.option klu
 * XSPICE cuts trtol to 1 when bridges are present; the logic only reads the converter,
 * so the analog step control stays at its usual value
 .option xtrtol=7

@@ -1,6 +1,7 @@
 offset: input-referred offset of stages 1 to 3 at zero input, before trim
 * three seeds moved by at most 0.018 mV against reltol 1e-4 and gear, at half the time
 .option reltol=1e-3 method=trap
+.option klu
 .include ../spice/stage1.spice
 .include ../spice/stage.spice
 .include ../spice/stageload.spice

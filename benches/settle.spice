@@ -4,6 +4,8 @@ settle: stage-1 residue after a full-scale step, 45 ns into the amplify phase
 .include ../spice/stageload.spice
 .include ../spice/clockgen.spice
 
+.option klu
+
 * the supplies ramp up in 30 ns and the transient starts from zero
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})

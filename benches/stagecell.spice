@@ -3,6 +3,8 @@ stagecell: one stage cell of stages 2 to 6 with its decision forced, residue err
 .include ../spice/stageload.spice
 .include ../spice/clockgen.spice
 
+.option klu
+
 * the supplies ramp up in 30 ns and the transient starts from zero
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})

@@ -4,6 +4,7 @@ thresh: stage-1 thresholds moved outward by dth, codes and residue peaks of ever
 * codes and residue peaks in millivolts need no tighter tolerance; the trapezoidal rule takes
 * about 30% fewer steps than gear here, with the same codes at every corner
 .option reltol=1e-3 method=trap
+.option klu
 * XSPICE cuts trtol to 1 when bridges are present; the logic only reads the converter,
 * so the analog step control stays at its usual value
 .option xtrtol=7

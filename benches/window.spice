@@ -3,6 +3,8 @@ window: closed-loop gain sweep of the stage-1 and stage-2 cores, for the 1% gain
 .include ../spice/stage.spice
 .include ../spice/stageload.spice
 
+.option klu
+
 * the supplies ramp up in 30 ns and the transient starts from zero
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vrefp vrefp_s 0 0.75

@@ -91,6 +91,7 @@ class Conversion:
         lines = [f"conversion of {count} samples", header.rstrip(),
                  "* codes need no tighter tolerance; the trapezoidal rule takes about 30% fewer steps",
                  ".option reltol=1e-3 method=trap",
+                 ".option klu",
                  "* the logic only reads the converter, so XSPICE need not cut trtol to 1",
                  ".option xtrtol=7", leaf_includes(netlist),
                  f".include {ROOT / 'spice' / 'adc.spice'}", ""]

@@ -11,6 +11,7 @@ from .pipeline import LSB, VREF
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 RAMP_SAMPLES = 64
+RAMP_PARTS = 4
 SEARCH_WORDS = (8, 24)
 
 # Cs/Cf error planted per corner in the bench, so the search must leave word 16: a cap_cmim
@@ -50,7 +51,7 @@ def gain_deck(header, netlist, word, extra):
     root = decks.ROOT / "spice"
     low, high = -0.05, 0.05
     inputs = [0.0] * 4 + [low, high] * 3
-    lines = ["stage-1 gain", header.rstrip(), decks.leaf_includes(netlist),
+    lines = ["stage-1 gain", header.rstrip(), ".option klu", decks.leaf_includes(netlist),
              f".include {root / 'stage1.spice'}", f".include {root / 'stage.spice'}",
              f".include {root / 'stageload.spice'}", f".include {root / 'clockgen.spice'}",
              "Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})", "Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})"]
@@ -133,23 +134,24 @@ def main():
     if result.at_limit:
         print(f"note: trim word {result.word} is at the end of its range", file=sys.stderr)
 
-    # ramp and stage gain at this corner with that word; the ramp runs as two halves of
-    # 32 samples, each after its own warm-up, with the input continuing across the halves
+    # ramp and stage gain at this corner with that word; the ramp runs as four parts of
+    # 16 samples side by side, each after its own warm-up, with the input continuing across
+    # the parts, because the ramp is the end of the sign-off run
     start, stop = -VREF + 2 * LSB, VREF - 2 * LSB
-    half = RAMP_SAMPLES // 2
+    part_samples = RAMP_SAMPLES // RAMP_PARTS
     span = stop - start
 
-    def ramp_half(part):
+    def ramp_part(part):
         conversion = decks.Conversion(
-            inputs=[0.0] * (half + decks.WARMUP), word=result.word, extra=extra,
-            ramp=(start + span * part / 2, start + span * (part + 1) / 2))
+            inputs=[0.0] * (part_samples + decks.WARMUP), word=result.word, extra=extra,
+            ramp=(start + span * part / RAMP_PARTS, start + span * (part + 1) / RAMP_PARTS))
         log = decks.run(conversion.text(header_text, netlist), folder, f"ramp{part}")
-        return decks.read_codes(log, half + decks.WARMUP)[decks.WARMUP:]
+        return decks.read_codes(log, part_samples + decks.WARMUP)[decks.WARMUP:]
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        halves = [pool.submit(ramp_half, part) for part in (0, 1)]
+    with ThreadPoolExecutor(max_workers=RAMP_PARTS + 1) as pool:
+        parts = [pool.submit(ramp_part, part) for part in range(RAMP_PARTS)]
         gain_job = pool.submit(decks.run, gain_deck(header_text, netlist, result.word, extra), folder, "gain")
-        ramp_codes = halves[0].result() + halves[1].result()
+        ramp_codes = [code for job in parts for code in job.result()]
         gain_log = gain_job.result()
     print("ramp_codes " + " ".join(str(code) for code in ramp_codes))
     print(f"ramp_worst_lsb = {ramp_worst(ramp_codes):.3f}")

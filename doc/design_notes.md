@@ -176,6 +176,26 @@ two runs with their own warm-ups. Before the ota1 change (Output swing at fast) 
 next to the stage-1 decisions, as with the first set alone), and about 630 s a run with the machine
 shared by about ten simulations.
 
+**KLU.** The convert deck cut to 0.8 us, from the full run's folder at tt, ran side by side with
+Sparse and with KLU (`ngspice -b` with `.option klu` added, schematic): 125.9 against 113.8 CPU
+seconds, 10% less, as the small share of factoring and solving above leads one to expect. The
+converter decks, the settle, stage-cell and window decks and the trimmed bench's gain deck now set
+`.option klu`. The whole convert bench at tt then read the same codes and 4.2566 mW against
+4.2564 mW, in 580 s of analysis for 4.0 us with four other simulations on the machine (`signoff
+sim signoff/adc.toml convert --corner tt`), and the settle bench 0.001936 LSB as before. The ota
+bench keeps Sparse, because KLU breaks `.noise`.
+
+**The warm-up stays at four cycles.** With the CMFB preset, the cmstart bench's logs (`signoff sim
+signoff/adc.toml cmstart` at each corner) give stage 3 and 5 at slow 48.8 to 53.3 mV from their
+settled common mode in cycle 3 and 20.7 to 22.9 mV in cycle 4, against 10 mV. The first judged
+sample therefore stays at cycle 5.
+
+**The ramp in four parts.** In the full run the trimmed bench ended the run: the trim search took
+about 24 minutes of wall time and the two ramp halves about 20 more on the loaded machine, while
+every other bench had ended. The ramp now runs as four parts of 16 samples side by side, each after
+its own warm-up, which costs 0.8 us more simulation a corner and shortens the bench by about a
+third of the ramp time.
+
 ## Stage timing
 
 **Comparator kickback sampled onto the capacitors.** The first converter showed a stage-1 residue
