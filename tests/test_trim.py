@@ -118,3 +118,21 @@ def test_dead_trim_bank_fails():
         trim.choose({8: 0.3, 24: 0.3})
     with pytest.raises(trim.TrimError, match="does not act"):
         trim.choose({8: -0.8, 24: 0.8})
+
+
+def test_ramp_segments_tile_the_range_in_order():
+    from valence.trimmed_bench import ramp_segments
+    segments = ramp_segments(-0.4, 0.4, 4)
+    assert segments[0] == pytest.approx((-0.4, -0.2))
+    assert segments[-1] == pytest.approx((0.2, 0.4))
+    for (_, end), (begin, _) in zip(segments, segments[1:]):
+        assert end == pytest.approx(begin)
+
+
+def test_ramp_segments_refuse_a_falling_or_empty_ramp():
+    from valence import decks
+    from valence.trimmed_bench import ramp_segments
+    with pytest.raises(decks.SimulationError):
+        ramp_segments(0.4, -0.4, 4)
+    with pytest.raises(decks.SimulationError):
+        ramp_segments(-0.4, 0.4, 0)

@@ -46,6 +46,14 @@ def ramp_worst(codes):
     return max(abs(code - (first + (last - first) * index / count)) for index, code in enumerate(codes))
 
 
+def ramp_segments(start, stop, parts):
+    """(start, stop) of each ramp part, end to end, in order."""
+    if parts < 1 or stop <= start:
+        raise decks.SimulationError(f"no ramp from {start} to {stop} in {parts} parts")
+    span = stop - start
+    return [(start + span * part / parts, start + span * (part + 1) / parts) for part in range(parts)]
+
+
 def gain_deck(header, netlist, word, extra):
     """Stage 1 with stage 2 as load, converting -50 mV and +50 mV in turn."""
     root = decks.ROOT / "spice"
@@ -137,14 +145,13 @@ def main():
     # ramp and stage gain at this corner with that word; the ramp runs as four parts of
     # 16 samples side by side, each after its own warm-up, with the input continuing across
     # the parts, because the ramp is the end of the sign-off run
-    start, stop = -VREF + 2 * LSB, VREF - 2 * LSB
     part_samples = RAMP_SAMPLES // RAMP_PARTS
-    span = stop - start
+    segments = ramp_segments(-VREF + 2 * LSB, VREF - 2 * LSB, RAMP_PARTS)
 
     def ramp_part(part):
         conversion = decks.Conversion(
             inputs=[0.0] * (part_samples + decks.WARMUP), word=result.word, extra=extra,
-            ramp=(start + span * part / RAMP_PARTS, start + span * (part + 1) / RAMP_PARTS))
+            ramp=segments[part])
         log = decks.run(conversion.text(header_text, netlist), folder, f"ramp{part}")
         return decks.read_codes(log, part_samples + decks.WARMUP)[decks.WARMUP:]
 
