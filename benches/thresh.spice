@@ -3,7 +3,8 @@ thresh: stage-1 thresholds moved outward by dth, codes and residue peaks of ever
 
 * codes and residue peaks in millivolts need no tighter tolerance; the trapezoidal rule takes
 * about 30% fewer steps than gear here, with the same codes at every corner
-.option reltol=1e-3 method=trap
+* xmu 0.4 damps the rule's ringing on the logic nodes that sit at a rail
+.option reltol=1e-3 method=trap xmu=0.4
 * XSPICE cuts trtol to 1 when bridges are present; the logic only reads the converter,
 * so the analog step control stays at its usual value
 .option xtrtol=7
@@ -16,8 +17,20 @@ thresh: stage-1 thresholds moved outward by dth, codes and residue peaks of ever
 .param v0={(c0-127.5)*lsb/2} v1={(c1-127.5)*lsb/2} v2={(c2-127.5)*lsb/2} v3={(c3-127.5)*lsb/2} v4={(c4-127.5)*lsb/2} v5={(c5-127.5)*lsb/2} v6={(c6-127.5)*lsb/2} v7={(c7-127.5)*lsb/2} v8={(c8-127.5)*lsb/2} v9={(c9-127.5)*lsb/2} v10={(c10-127.5)*lsb/2} v11={(c11-127.5)*lsb/2} v12={(c12-127.5)*lsb/2} v13={(c13-127.5)*lsb/2}
 
 * the supplies ramp up in 30 ns and the transient starts from zero
-Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
-Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
+* A point every nanosecond holds the step well under 1 ns while the logic wakes up in the ramp.
+* With 1 ns steps there, Newton ran off to NaN at slow (design notes, Simulation time).
+Vavdd avdd 0 pwl(0 0 1n 0 2n {1*vdd/30} 3n {2*vdd/30} 4n {3*vdd/30} 5n {4*vdd/30} 6n {5*vdd/30} 7n
++ {6*vdd/30} 8n {7*vdd/30} 9n {8*vdd/30} 10n {9*vdd/30} 11n {10*vdd/30} 12n {11*vdd/30} 13n
++ {12*vdd/30} 14n {13*vdd/30} 15n {14*vdd/30} 16n {15*vdd/30} 17n {16*vdd/30} 18n {17*vdd/30} 19n
++ {18*vdd/30} 20n {19*vdd/30} 21n {20*vdd/30} 22n {21*vdd/30} 23n {22*vdd/30} 24n {23*vdd/30} 25n
++ {24*vdd/30} 26n {25*vdd/30} 27n {26*vdd/30} 28n {27*vdd/30} 29n {28*vdd/30} 30n {29*vdd/30} 31n
++ {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 2n {1*dvdd/30} 3n {2*dvdd/30} 4n {3*dvdd/30} 5n {4*dvdd/30} 6n {5*dvdd/30}
++ 7n {6*dvdd/30} 8n {7*dvdd/30} 9n {8*dvdd/30} 10n {9*dvdd/30} 11n {10*dvdd/30} 12n {11*dvdd/30} 13n
++ {12*dvdd/30} 14n {13*dvdd/30} 15n {14*dvdd/30} 16n {15*dvdd/30} 17n {16*dvdd/30} 18n {17*dvdd/30}
++ 19n {18*dvdd/30} 20n {19*dvdd/30} 21n {20*dvdd/30} 22n {21*dvdd/30} 23n {22*dvdd/30} 24n
++ {23*dvdd/30} 25n {24*dvdd/30} 26n {25*dvdd/30} 27n {26*dvdd/30} 28n {27*dvdd/30} 29n {28*dvdd/30}
++ 30n {29*dvdd/30} 31n {dvdd})
 Vrefp vrefp_s 0 0.75
 Rrefp vrefp_s vrefp 5
 Vrefn vrefn_s 0 0.35

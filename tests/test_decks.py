@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from valence import decks, trimmed_bench
@@ -75,3 +77,16 @@ def test_run_fails_on_an_error_an_exit_code_or_a_second_timestep(tmp_path, monke
     monkeypatch.setattr(decks, "_run_once", lambda deck_text, folder, name, timeout: (log, code))
     with pytest.raises(decks.SimulationError):
         decks.run(".option reltol=1e-3\n", tmp_path, "gain")
+
+
+def test_supply_ramp_is_a_straight_line_with_a_point_every_nanosecond(tmp_path):
+    text = decks.supply_ramp("avdd", "vdd").replace("\n+ ", " ")
+    assert text.startswith("Vavdd avdd 0 pwl(0 0 1n 0 2n {1*vdd/30} ")
+    assert text.endswith(" 30n {29*vdd/30} 31n {vdd})")
+    times = re.findall(r" (\d+)n ", text + " ")
+    assert [int(time) for time in times] == list(range(1, 32))
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt ota1 a b\n.ends\n")
+    deck = decks.Conversion(inputs=[0.0] * 5).text("* corner\n", cell).replace("\n+ ", " ")
+    assert ".option reltol=1e-3 method=trap xmu=0.4" in deck
+    assert "31n {vdd})" in deck and "31n {dvdd})" in deck

@@ -62,6 +62,16 @@ def pwl(values, edge=1e-9, lead=40e-9):
     return wrap("pwl(" + " ".join(points) + ")")
 
 
+def supply_ramp(node, param):
+    """A supply rising from 1 ns to 31 ns with a point every nanosecond.
+
+    The points are breakpoints, which hold the step well under 1 ns while the logic wakes up;
+    with 1 ns steps there Newton ran off to NaN at slow.
+    """
+    points = ["0 0 1n 0"] + [f"{step + 1}n {{{step}*{param}/30}}" for step in range(1, 30)] + [f"31n {{{param}}}"]
+    return wrap(f"V{node} {node} 0 pwl(" + " ".join(points) + ")")
+
+
 def wrap(text, width=100):
     words, lines, current = text.split(" "), [], ""
     for word in words:
@@ -90,11 +100,12 @@ class Conversion:
         count = self.samples()
         lines = [f"conversion of {count} samples", header.rstrip(),
                  "* codes need no tighter tolerance; the trapezoidal rule takes about 30% fewer steps",
-                 ".option reltol=1e-3 method=trap",
+                 "* and xmu 0.4 damps its ringing on the logic nodes that sit at a rail",
+                 ".option reltol=1e-3 method=trap xmu=0.4",
                  "* the logic only reads the converter, so XSPICE need not cut trtol to 1",
                  ".option xtrtol=7", leaf_includes(netlist),
                  f".include {ROOT / 'spice' / 'adc.spice'}", ""]
-        lines += ["Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})", "Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})"]
+        lines += [supply_ramp("avdd", "vdd"), supply_ramp("dvdd", "dvdd")]
         for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", 0.55)):
             lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5"]
         nominal = {"vt1hp": 0.60, "vt1hn": 0.50, "vt1lp": 0.50, "vt1ln": 0.60,
