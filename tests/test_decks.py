@@ -54,21 +54,72 @@ def test_planted_error_differs_in_sign_between_corners():
         trimmed_bench.planted_error("nokit")
 
 
-def test_run_retries_a_failed_timestep_at_tighter_tolerance(tmp_path, monkeypatch):
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 1.5e-07\n"
+DECK = "* deck\n.option reltol=1e-3 method=trap xmu=0.4\nR1 a 0 1k\n"
+
+
+def scripted(monkeypatch, logs):
     calls = []
 
     def fake(deck_text, folder, name, timeout):
         calls.append((name, deck_text))
-        if len(calls) == 1:
-            return "doAnalyses: TRAN:  Timestep too small; time = 1.5e-07\n", 1
-        return "code 0 12\n", 0
+        return logs[len(calls) - 1], (1 if "Timestep too small" in logs[len(calls) - 1] else 0)
 
     monkeypatch.setattr(decks, "_run_once", fake)
-    text = decks.run("* deck\n.option reltol=1e-3 method=trap\nR1 a 0 1k\n", tmp_path, "ramp1")
+    return calls
+
+
+def test_run_retries_a_failed_timestep_with_gear_first(tmp_path, monkeypatch):
+    calls = scripted(monkeypatch, [STOPPED, "code 0 12\n"])
+    text = decks.run(DECK, tmp_path, "ramp1")
     assert text == "code 0 12\n"
-    assert [name for name, _ in calls] == ["ramp1", "ramp1_tight"]
-    assert ".option reltol=1e-4 method=gear\n" in calls[1][1]
-    assert "trap" not in calls[1][1] and "R1 a 0 1k" in calls[1][1]
+    assert [name for name, _ in calls] == ["ramp1", "ramp1_gear"]
+    assert ".option reltol=1e-3 method=gear\n" in calls[1][1]
+    assert "trap" not in calls[1][1] and "xmu" not in calls[1][1] and "R1 a 0 1k" in calls[1][1]
+
+
+def test_run_goes_to_reltol_1e4_when_gear_stops_too(tmp_path, monkeypatch):
+    calls = scripted(monkeypatch, [STOPPED, STOPPED, "code 0 12\n"])
+    assert decks.run(DECK, tmp_path, "run") == "code 0 12\n"
+    assert [name for name, _ in calls] == ["run", "run_gear", "run_tight"]
+    assert ".option reltol=1e-4 method=gear\n" in calls[2][1]
+    assert calls[2][1].count(".option") == 1
+
+
+def test_run_fails_when_every_retry_stops(tmp_path, monkeypatch):
+    calls = scripted(monkeypatch, [STOPPED, STOPPED, STOPPED])
+    with pytest.raises(decks.SimulationError, match="run_tight"):
+        decks.run(DECK, tmp_path, "run")
+    assert len(calls) == 3
+
+
+def test_run_on_gear_skips_the_retry_it_already_is(tmp_path, monkeypatch):
+    calls = scripted(monkeypatch, [STOPPED, "code 0 12\n"])
+    decks.run("* deck\n.option reltol=1e-3 method=gear\n", tmp_path, "gain")
+    assert [name for name, _ in calls] == ["gain", "gain_tight"]
+
+
+def test_run_fails_on_an_error_in_the_retry_that_finished(tmp_path, monkeypatch):
+    calls = scripted(monkeypatch, [STOPPED, "Error: measure got find(AT) : out of interval\n"])
+    with pytest.raises(decks.SimulationError, match="run_gear"):
+        decks.run(DECK, tmp_path, "run")
+    assert len(calls) == 2
+
+
+def test_run_does_not_retry_a_run_that_failed_otherwise(tmp_path, monkeypatch):
+    calls = scripted(monkeypatch, ["Error: unknown subckt: xadc\n"])
+    with pytest.raises(decks.SimulationError):
+        decks.run(DECK, tmp_path, "run")
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("deck", ["* deck\n.option reltol=1e-4 method=gear\n", "* deck\n",
+                                  "* deck\n.option seed=1 reltol=1e-3 method=trap\n"])
+def test_run_does_not_retry_a_deck_without_the_step_control_line(tmp_path, monkeypatch, deck):
+    calls = scripted(monkeypatch, [STOPPED, "code 0 12\n"])
+    with pytest.raises(decks.SimulationError):
+        decks.run(deck, tmp_path, "window")
+    assert len(calls) == 1
 
 
 @pytest.mark.parametrize("log, code", [("Error: no such vector\n", 0), ("fine\n", 1),

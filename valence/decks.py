@@ -19,6 +19,11 @@ LEAVES = ("bootstrap", "ota1", "ota2", "cmfb1", "cmfb2", "comparator", "bias")
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+# step control of the converter decks, and the retries after a too-small timestep, cheapest first
+STEP_CONTROL = re.compile(r"^\.option reltol=1e-3 method=\w+.*$", re.MULTILINE)
+RETRIES = (("gear", ".option reltol=1e-3 method=gear"), ("tight", ".option reltol=1e-4 method=gear"))
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -168,20 +173,26 @@ class Conversion:
 def run(deck_text, folder, name, timeout=None):
     """Run one deck in its own folder, single-threaded; returns the log text.
 
-    A run that stops on "timestep too small" at reltol 1e-3 is run once more at 1e-4 with gear.
+    A converter deck that stops on "timestep too small" is run again with gear at reltol 1e-3,
+    then at 1e-4, and the log of the run that finished is returned.
     No wall-clock limit by default: a busy machine stretched a fast run past an hour, and the
     bench's own minutes in the sign-off bound the whole command.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, code = _run_once(deck_text, folder, name, timeout)
-    if "Timestep too small" in text and ".option reltol=1e-3" in deck_text:
-        print(f"note: {name} stopped on a too-small timestep at reltol 1e-3; run again at 1e-4",
-              file=sys.stderr)
-        tighter = re.sub(r"^\.option reltol=1e-3.*$", ".option reltol=1e-4 method=gear", deck_text,
-                         flags=re.MULTILINE)
-        name = f"{name}_tight"
-        text, code = _run_once(tighter, folder, name, timeout)
+    control = STEP_CONTROL.search(deck_text)
+    if control:
+        first = name
+        for suffix, line in RETRIES:
+            if "Timestep too small" not in text:
+                break
+            if line == control.group(0).strip():
+                continue
+            print(f"note: {name} stopped on a too-small timestep; run again as {line[len('.option '):]}",
+                  file=sys.stderr)
+            name = f"{first}_{suffix}"
+            text, code = _run_once(STEP_CONTROL.sub(line, deck_text, count=1), folder, name, timeout)
     if "Timestep too small" in text or re.search(r"^\s*Error", text, re.MULTILINE):
         raise SimulationError(f"ngspice failed on {name}; see {name}.log in {folder}")
     if code != 0:
