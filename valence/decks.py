@@ -19,6 +19,11 @@ LEAVES = ("bootstrap", "ota1", "ota2", "cmfb1", "cmfb2", "comparator", "bias")
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+# step control of the converter decks, and the retries after a too-small timestep, cheapest first
+STEP_CONTROL = re.compile(r"^\.option reltol=1e-3 method=\w+.*$", re.MULTILINE)
+RETRIES = (("gear", ".option reltol=1e-3 method=gear"), ("tight", ".option reltol=1e-4 method=gear"))
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -62,6 +67,16 @@ def pwl(values, edge=1e-9, lead=40e-9):
     return wrap("pwl(" + " ".join(points) + ")")
 
 
+def supply_ramp(node, param):
+    """A supply rising from 1 ns to 31 ns with a point every nanosecond.
+
+    The points are breakpoints, which hold the step well under 1 ns while the logic wakes up;
+    with 1 ns steps there Newton ran off to NaN at slow.
+    """
+    points = ["0 0 1n 0"] + [f"{step + 1}n {{{step}*{param}/30}}" for step in range(1, 30)] + [f"31n {{{param}}}"]
+    return wrap(f"V{node} {node} 0 pwl(" + " ".join(points) + ")")
+
+
 def wrap(text, width=100):
     words, lines, current = text.split(" "), [], ""
     for word in words:
@@ -90,12 +105,13 @@ class Conversion:
         count = self.samples()
         lines = [f"conversion of {count} samples", header.rstrip(),
                  "* codes need no tighter tolerance; the trapezoidal rule takes about 30% fewer steps",
-                 ".option reltol=1e-3 method=trap",
+                 "* and xmu 0.4 damps its ringing on the logic nodes that sit at a rail",
+                 ".option reltol=1e-3 method=trap xmu=0.4",
                  ".option klu",
                  "* the logic only reads the converter, so XSPICE need not cut trtol to 1",
                  ".option xtrtol=7", leaf_includes(netlist),
                  f".include {ROOT / 'spice' / 'adc.spice'}", ""]
-        lines += ["Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})", "Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})"]
+        lines += [supply_ramp("avdd", "vdd"), supply_ramp("dvdd", "dvdd")]
         for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", 0.55)):
             lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5"]
         nominal = {"vt1hp": 0.60, "vt1hn": 0.50, "vt1lp": 0.50, "vt1ln": 0.60,
@@ -158,20 +174,26 @@ class Conversion:
 def run(deck_text, folder, name, timeout=None):
     """Run one deck in its own folder, single-threaded; returns the log text.
 
-    A run that stops on "timestep too small" at reltol 1e-3 is run once more at 1e-4 with gear.
+    A converter deck that stops on "timestep too small" is run again with gear at reltol 1e-3,
+    then at 1e-4, and the log of the run that finished is returned.
     No wall-clock limit by default: a busy machine stretched a fast run past an hour, and the
     bench's own minutes in the sign-off bound the whole command.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, code = _run_once(deck_text, folder, name, timeout)
-    if "Timestep too small" in text and ".option reltol=1e-3" in deck_text:
-        print(f"note: {name} stopped on a too-small timestep at reltol 1e-3; run again at 1e-4",
-              file=sys.stderr)
-        tighter = re.sub(r"^\.option reltol=1e-3.*$", ".option reltol=1e-4 method=gear", deck_text,
-                         flags=re.MULTILINE)
-        name = f"{name}_tight"
-        text, code = _run_once(tighter, folder, name, timeout)
+    control = STEP_CONTROL.search(deck_text)
+    if control:
+        first = name
+        for suffix, line in RETRIES:
+            if "Timestep too small" not in text:
+                break
+            if line == control.group(0).strip():
+                continue
+            print(f"note: {name} stopped on a too-small timestep; run again as {line[len('.option '):]}",
+                  file=sys.stderr)
+            name = f"{first}_{suffix}"
+            text, code = _run_once(STEP_CONTROL.sub(line, deck_text, count=1), folder, name, timeout)
     if "Timestep too small" in text or re.search(r"^\s*Error", text, re.MULTILINE):
         raise SimulationError(f"ngspice failed on {name}; see {name}.log in {folder}")
     if code != 0:
