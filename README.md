@@ -140,7 +140,11 @@ specification allows on the model, and it stays on transistors until the model e
 The whole converter runs at about 3.3 CPU minutes a simulated microsecond in this run (the convert
 bench, 4.0 us in 13 CPU minutes at each corner, with the machine full) and about 3.1 with seven
 runs on the machine (1.6 us in 297 s of analysis time at tt), with the trapezoidal rule at reltol 1e-3. The design notes
-(Simulation time) give ngspice's own accounting and the tolerances that were tried. A run that
-stops on a too-small timestep with the trapezoidal rule is run once more at reltol 1e-4 with gear,
-which costs about three times as much: in this run two such retries at slow (a ramp half and a
-thresh converter) set the end of the run.
+(Simulation time) give ngspice's own accounting and the tolerances that were tried. In this run
+two transients at slow (a ramp half and a thresh converter) stopped on a too-small timestep and
+were run again at reltol 1e-4 with gear, about three times the cost, which set the end of the run.
+Both stops were Newton runs to NaN on long steps. The converter decks now damp the trapezoidal rule
+(xmu 0.4) and ramp the supplies with a point every nanosecond. The thresh case now runs through on
+its first run, while the ramp part still stops at slow, 1.5 ns after a clock edge where a comparator
+decides. A command-bench run that stops is run again with gear at reltol 1e-3, about 1.4 times the
+cost, before reltol 1e-4.

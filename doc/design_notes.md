@@ -193,8 +193,108 @@ sample therefore stays at cycle 5.
 **The ramp in four parts.** In the full run the trimmed bench ended the run: the trim search took
 about 24 minutes of wall time and the two ramp halves about 20 more on the loaded machine, while
 every other bench had ended. The ramp now runs as four parts of 16 samples side by side, each after
-its own warm-up, which costs 0.8 us more simulation a corner and shortens the bench by about a
-third of the ramp time.
+its own warm-up, which costs 0.8 us more simulation a corner. In a run of the trimmed bench at tt with up to ten
+simulations on the machine (`signoff sim signoff/adc.toml trimmed --corner tt`), the search took
+11.2 minutes of wall time and the four ramp parts with the gain run 8.1 minutes more.
+
+**A too-small timestep is a Newton run to NaN.** The thresh converter deck at slow with
+dth = -70 mV, written as the thresh bench writes it and cut at 56 ns, stops at 53.950 ns exactly as
+in the full run (schematic, ngspice 45, one thread, 32 s). Its last accepted step was 103 ps long,
+and in it ph2e rose from 0.03 to 0.94 V: the early phase-2 edge, 3.4 ns after the clock fell, which
+resets the even stages' comparators through their strobe inverters and is followed by ph2 turning
+on the even stages' sampling switches. With `set ngdebug` the same run prints "non-convergence,
+node vrefp is nan". The Newton iterate holds NaN, and vrefp is only the first node in the list that
+no source sets, so "trouble with node vrefp" (the cmstart stop under Benches and the convert stop 28 ns into
+the supply ramp under Output swing at fast) says nothing about the references. ngspice 45 gives each attempt at least 100 iterations (itl4 = 50 gave
+the same 4,660 iterations as the default 10), and all 13 attempts from 100 ps down to 1e-20 s fail,
+1,313 iterations on the last time point. The OSDI models start each attempt from the last iterate,
+not from a prediction, so once an iterate is NaN no smaller step recovers. The kit's psp103.osdi uses no
+voltage limiting either: the operating point of one sg13_lv_nmos converges with 1 kV on any
+terminal and fails at 100 kV, so a Newton step that overshoots on a long time step can reach
+voltages where the model gives no number.
+
+Every stop we could run again is of this kind, on a step that is long against a fast nonlinear
+change, and falls in one of two places:
+
+| Run (slow, schematic) | Step control | Stop | Where |
+|---|---|---|---|
+| thresh converter, dth = -70 mV | trapezoidal | 53.95 ns | ph2e edge, 103 ps step |
+| trimmed bench, ramp0 (full run's log) | trapezoidal | 3.1516 us | 1.6 ns after the clock fell |
+| convert, V11 input set (design review) | gear | 2.10 us | 1.6 ns after a clock edge |
+| cmstart, cut at 100 ns | gear | 19.64 ns | supply ramp, 1 ns steps |
+| thresh converter, dth = -70 mV | trapezoidal, xmu 0.3 | 27.4 ns | supply ramp, 590 ps steps |
+| cmstart | trapezoidal, xmu 0.4 | 28.7 ns | supply ramp |
+
+At slow the comparators strobed on a clock edge regenerate and flip their SR latches 1.6 to 2 ns
+later (the flash and stage-1 latches in the cut thresh deck with gear), so the ramp and V11 stops
+fall on comparator decisions. In the
+supply ramp the logic starts to switch near 0.6 V, in weak inversion at -40 C, while the step sits
+at the 1 ns maximum. We could not name the one node that overshoots first, because a single solve
+spreads the NaN over the whole solution. The thresh stop, cmstart with gear and the xmu 0.3 run
+print NaN with `set ngdebug`, and cmstart with xmu 0.4 names vrefp as they do. The ramp stop is
+read from the full run's log, and the V11 input set is kept outside the project.
+
+**The trapezoidal rule rings on logic nodes at a rail.** A logic output parked at a rail has a time
+constant of a few picoseconds against steps of 100 ps, and the undamped trapezoidal rule carries
+any disturbance on it as an alternating error that loses only about 7% a step (f1a in the clock
+generator went -22.6, +21.2, -19.0, +18.1 mV over the steps before the stop). In the cut thresh
+deck we counted the nodes that changed sign on six steps in a row by more than 1 mV. ngspice's
+xmu option blends the trapezoidal rule with backward Euler below its default of 0.5:
+
+| Cut thresh deck, slow, dth = -70 mV, to 60 ns | Ringing nodes, mean (after 40 ns) | Result |
+|---|---|---|
+| trapezoidal (before) | 13.1 (21.5) | stops at 53.95 ns |
+| trapezoidal, itl4 50 | | the same stop |
+| gear, reltol 1e-3 | 0 | runs through |
+| trapezoidal, xmu 0.49 | 13.4 (18.4) | runs through |
+| trapezoidal, xmu 0.45 | 2.4 (3.6) | runs through |
+| trapezoidal, xmu 0.4 | 0.5 (0.6) | runs through |
+| trapezoidal, xmu 0.3 | 0 | stops at 27.4 ns |
+| trapezoidal, cshunt 1e-17 or abstol 1e-10, or without the logic bridges | | runs through |
+
+Almost any change moves the stop, so the last rows only show that the stop is a matter of where
+the steps fall. Damping by itself does not prevent it (xmu 0.3 takes longer steps in the supply
+ramp and stops there).
+
+**Step control of the converter decks.** The converter decks (convert, thresh, cmstart and the trim
+and ramp runs of the trimmed bench) now run the trapezoidal rule with xmu 0.4 at reltol 1e-3, and
+their supplies ramp with a point every nanosecond from 1 to 31 ns. The points are breakpoints, and
+ngspice shortens the step after each one, so the step stays well under 1 ns while the logic wakes
+up. The ramp itself is the same straight line. The offset deck keeps the plain trapezoidal rule,
+because it reads fractions of a millivolt and has not stopped. We timed the convert deck cut to
+1.6 us at tt, one run after another with other simulations on the machine (the figures are
+ngspice's analysis time, which is elapsed time):
+
+| Step control, convert cut to 1.6 us, tt | Analysis (s) | Timepoints | Iterations | Codes |
+|---|---|---|---|---|
+| trapezoidal (before) | 273 | 4,442 | 19,387 | all 8 right |
+| gear, reltol 1e-3 | 372 | 6,527 | 26,533 | the same |
+| trapezoidal, xmu 0.4 | 256 | 4,260 | 18,199 | the same |
+
+With the supply points and KLU as well, the whole convert bench (4.0 us) took 590 s of analysis
+time at tt and 632 s at slow, with five to eight other simulations on the machine, and gave the
+same codes as before: worst 0 LSB at tt and 1 LSB at slow, 4.2569 and 2.1607 mW (`signoff sim
+signoff/adc.toml convert --corner X`, schematic). That is 2.5 and 2.6 CPU minutes a simulated
+microsecond.
+
+The slow cases that stopped now run through on their first run:
+
+| Run (slow, schematic) | Before | With xmu 0.4 and the supply points |
+|---|---|---|
+| thresh, dth = -70 mV | stopped at 53.95 ns, retried with gear at reltol 1e-4 | runs through, code error 0 LSB |
+| thresh, dth = +70 mV | ran through | runs through, code error 0 LSB |
+| convert | ran through | runs through, 1 LSB |
+| cmstart | 9.00 mV with the trapezoidal rule, 8.75 mV with KLU as well (gear had stopped 20 ns into the supply ramp) | runs through, 10.63 mV, so the row cm_start is missed (Common-mode start-up) |
+| trimmed, ramp part 0 | stopped at 3.1516 us, retried with gear at reltol 1e-4 | stops at 2.0015 us, 1.5 ns after a clock edge, and runs through on the retry with gear at reltol 1e-3 |
+
+The figures are from `signoff sim signoff/adc.toml BENCH --corner slow` on the schematic. The
+ramp part at slow still stops, now where a comparator decides after a clock edge as the V11 set
+did, so damping cures the stops on the phase edges and in the supply ramp but not those on the
+decisions. After its retry the trimmed bench gave the figures of the full run again (word 12, ramp
+0.921 LSB, gain -0.236%), in 36 minutes of wall time with five to nine simulations on the machine.
+
+A command-bench run that still stops is run again with gear at reltol 1e-3, which costs about 1.4
+times the run, and only then at reltol 1e-4, about three times (`valence/decks.py`).
 
 ## Stage timing
 
