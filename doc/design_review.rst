@@ -256,10 +256,15 @@ says so, and the rows that it touches stand in signoff/pending.
      - Find the event and node that stop the transient, make the circuit or the settings robust,
        and add a second seeded set of 16 code centres to the convert bench.
      - convert bench, now 32 inputs in one run: the 16 fixed centres, then 16 drawn with seed 11
-       (written by tools/convert_inputs.py). With the trapezoidal rule the run went through at
-       tt, slow and fast (worst 0, 1 and 2 LSB, `signoff sim`, schematic). The set that stopped
-       at slow is kept outside the project and was not rerun, so the event that stopped it is
-       not found yet, listed in signoff/pending
+       (written by tools/convert_inputs.py). Each stop that could be run again was a Newton run
+       to NaN on a step that was long against a fast change (the kit's PSP model has no voltage
+       limiting): on a phase edge, in the supply ramp, or about 1.5 ns after a clock edge where a
+       comparator decides (design notes, Simulation time). The converter decks now damp the
+       trapezoidal rule (xmu 0.4) and ramp the supplies in 1 ns points, and the thresh case that
+       stopped at slow runs through (`signoff sim`, schematic). Stops on a decision remain: the
+       trimmed bench's ramp part 0 at slow stops at 2.0015 us, and the deck runner runs it again
+       with gear at reltol 1e-3, then 1e-4. The set that stopped is kept outside the project and
+       was not rerun, listed in signoff/pending
    * - W1
      - The converter transients that the specification requires (about 43 us) cost about 350 CPU
        minutes at 8.2 CPU minutes a microsecond, before the trim search, mismatch, settle, model
