@@ -47,15 +47,20 @@ XNp3 outn pre vcm vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68
 XPp3 outn preb vcm vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=24.68u ps=37.02u
 
 * preset timer
-* A 20 fF step capacitor charged to vdd while sampling is shared with a 30 fF hold capacitor
-* while amplifying, so the timer rises to 0.4, 0.64 and 0.78 of vdd in the first three cycles
-* and passes the NOR threshold (about half of vdd) after the second. We end the preset early
-* because it leaves the amplifier's own common-mode offset, multiplied by the ratio of the
-* cmfb gate capacitance to the sense capacitors, and the normal refreshes after it remove that.
+* A 40 fF step capacitor, recharged while sampling, is shared with a 130 fF hold capacitor while
+* amplifying, so the timer reads about 0.24, 0.43 and 0.56 of vdd after three amplify phases and
+* passes the NOR threshold (0.47 to 0.52 of vdd over the corners) after the third.
+* The step capacitor returns to vdd, so it is full from power-up and the first amplify phase counts
+* even when it falls in the supply ramp, as in the even stages. The preset then ends at 200 ns in
+* the even stages and 250 ns in the odd ones, and no stage amplifies on its own before ota2's
+* top-source gate (vtop) is within about 10 mV of its final level at slow.
+* We still end the preset early, because it leaves the amplifier's own common-mode offset,
+* multiplied by the ratio of the cmfb gate capacitance to the sense capacitors, and the normal
+* refreshes after it remove that.
 * The timer only starts empty when the supply comes up from zero.
-XCstep step vss cap_cmim w=3.64u l=3.64u
-XCtimer timer vss cap_cmim w=4.42u l=4.42u
-* smallest switches, they move 20 fF
+XCstep step vdd cap_cmim w=5.15u l=5.15u
+XCtimer timer vss cap_cmim w=9.24u l=9.24u
+* smallest switches, they move 40 fF
 XPst step sampb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNsh step amp timer vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPsh step ampb timer vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
