@@ -476,7 +476,8 @@ refresh removed only half of the error. The cmstart bench at tt read stage 1 at 
 0.709, 0.638 and 0.601 V at the end of its amplify phase in cycles 1 to 5, against 0.568 V in cycle
 8, so the first judged sample was 32.9 mV off. Two changes went in. A power-up preset in each CMFB
 ties cmfb to vbcm and both outputs to vcm in every sample phase until a small switched-capacitor
-timer, clocked by the phases themselves, has counted two cycles. The refresh capacitors are now
+timer, clocked by the phases themselves, has counted two cycles (in cmfb2 now three amplify phases,
+see below). The refresh capacitors are now
 100 fF, twice the sense capacitors, so a refresh leaves a third of the error, and their switches
 are twice as wide so that the injected charge per farad stays the same.
 
@@ -486,8 +487,8 @@ gates to vbcm, but the amplifier balances a little away from it, and when the lo
 cmfb to its balance point the outputs move by that offset times about the ratio of the two
 capacitances. At fast the balance point is 14 mV below vbcm (0.208 against 0.222 V), and stage 1
 left the preset 120 mV low. With 50 fF refresh capacitors the first judged sample at fast was
-still 13.7 mV off (stage 6) with the preset over three cycles, and 17.1 mV with two. We now end
-the preset after two cycles and rely on the faster refreshes for the rest.
+still 13.7 mV off (stage 6) with the preset over three cycles, and 17.1 mV with two. We ended
+the preset after two cycles and relied on the faster refreshes for the rest.
 
 **The preset switches on the outputs were too narrow at slow.** With the outputs tied to vcm
 through 4 um NMOS and 8 um PMOS, stages 2 to 6 were still about 14 mV above their settled level
@@ -509,6 +510,81 @@ preset. The common mode went to 0.61 V at tt and 0.80 V at fast during those pha
 judged sample was 15 and 60 mV off. We did not find the cause. The extra capacitance raises the
 common-mode loop's feedback factor about two and a half times in those phases, so a loss of its
 margin is the likely one.
+
+**The odd stages left the preset before ota2 had settled.** The row read 10.63 mV at slow (`signoff
+sim signoff/adc.toml cmstart --corner slow`, schematic), up from 6.20 mV before the swing repair of
+ota2. Stages 3 and 5 bound it. Stage 5 read 0.6080, 0.5748, 0.5574, 0.5509, 0.5475 and 0.5468 V in
+cycles 3 to 8, while the even stages stayed within 1.5 mV. The same deck with the nodes of ota2 and
+cmfb2 saved (schematic, slow) shows the cause. The swing repair hangs the top sources on their own
+diode (vtop), fed 10 uA from the vbn mirror, and that node waits for vbn and then slews down a gate
+of several hundred microns. At slow it reads 1.011 V at 100 ns, 0.734 V at 150 ns and 0.620 V at 200
+ns, and settles at 0.609 V near 230 ns. Until then the top sources carry too little current, the
+PMOS boosters rail (gpp of stage 5 at 1.07 V against 0.567 V settled) and the cmfb sinks balance far
+below vbcm, which comes from ibias and is ready by about 130 ns.
+
+The timing of the preset decides which stages see this. Each timer counts the amplify phases of its
+own stage, and its step capacitor was first charged in a sample phase. The odd stages sample first,
+during the supply ramp, so their first amplify phase (50 to 100 ns) counted and their preset ended
+at 150 ns. The even stages amplify first, during the ramp, before any sample phase has charged the
+step capacitor, so that phase did not count (their timer read 0.037 V after it, against 0.438 V in
+the odd stages after theirs) and their preset ended at 200 ns. The odd stages therefore amplified on
+their own from 150 ns with vtop still 0.12 V high. In that phase stage 5's cmfb fell to 0.266 V
+against 0.343 V for vbcm and its outputs to 0.31 V. The charge that this moved between the cmfb
+gates and the sense and refresh capacitors put the common mode 61 mV high in cycle 3, and each
+refresh leaves about 0.4 of it. The even stages first amplify on their own at 200 ns, when vtop is
+within 11 mV of its final level.
+
+**A vbcm replica that follows vtop (attempt, not taken).** We first gave the refresh level the same
+bias path as the sinks' balance point. It was a quarter-scale copy of one fold node, with half the
+tail current from ibias, the top-source current from vtop and the fixed-sink current from vbn, into
+the cascoded diode of the cmfb sinks. vbcm then followed vtop (0.296 V at 150 ns, 0.335 V at 200
+ns), but in the first free amplify phase the sinks still balanced near 0.22 V, because the boosters
+and fold nodes were far from their operating points as well. The row read 29.1 mV at slow, and the
+settled common mode of stage 5 fell by 13 mV (0.534 V), because the copies work at a much larger
+drain voltage than the top sources at the edge of saturation. Only the vbcm replica lines of ota2
+were changed in this attempt.
+
+**The preset now ends after ota2 has settled, for both stage types.** The step capacitor of the
+cmfb2 timer now returns to vdd instead of vss, so it is full from power-up and the first amplify
+phase counts even when it falls in the supply ramp. The timer passes the NOR threshold after the
+third count instead of the second. A 40 fF step and a 130 fF hold capacitor give 0.24, 0.43 and 0.56
+of vdd after the first three amplify phases. A DC sweep of sg13g2_nor2_1 put its threshold at 0.47
+to 0.52 of vdd over tt, the slow and fast corners, sf, fs, ss at 125 C and ff at -40 C. The even
+stages keep their preset to 200 ns, and the odd stages now keep theirs to 250 ns, so every stage
+first amplifies on its own at 200 ns or later, and both types get two refreshes before the first
+judged sample. With 20 and 66 fF the timer rose by 0.057 of vdd during the ramp at fast, through the
+switch junctions and the NOR input, and the odd stages' last preset phase drove the switches with
+only 0.70 of vdd. Doubling both capacitors halved that rise. The smallest margin is still that phase
+at fast, where the timer reads 0.448 of vdd and the preset switches get 0.81 of vdd. Counting three
+amplify phases with the step capacitor still on vss read 7.47 mV at slow as well, but it holds the
+even stages' preset to 300 ns and leaves them one refresh before the first judged sample, so it was
+not taken.
+
+The cmstart bench now gives these distances at the first judged sample (`signoff sim
+signoff/adc.toml cmstart --corner tt`, `--corner slow` and `--corner fast`, schematic):
+
+| Corner | Before (mV) | After (mV) | Binding stage after | Stages 2 to 6 after (mV) |
+|---|---|---|---|---|
+| tt | 1.70 | 1.77 | 6 | 0.61 to 1.77 |
+| slow | 10.63 | 7.41 | 1 | 0.25 to 4.57 |
+| fast | 3.85 | 4.01 | 6 | 0.62 to 4.01 |
+
+Stage 5 at slow now reads 0.5502, 0.5539, 0.5500, 0.5478, 0.5468 and 0.5455 V in cycles 3 to 8.
+Stage 1, on cmfb1, binds at slow with 7.41 mV (6.44 mV before). Its cycle-5 value is the same as
+before and its cycle-8 value 1.1 mV lower. From cycle 5 on, stages 1, 3 and 5 still fall by 1 to 2
+mV a cycle at slow and the even stages rise by up to 1.3 mV. This slower drift does not come from
+the bias, because vcmi, ib1, ib5, vtop and the cmfb and vbcm nodes of stages 1 and 5 hold within 0.2
+mV over the same cycles (the same deck with those nodes saved, schematic). We have not traced it
+yet. After three warm-up cycles the worst stage would be 5.10, 16.10 and 3.63 mV off at tt, slow and
+fast (stages 6, 1 and 6), so the converter benches keep four.
+
+The timer sits outside the amplify-phase loops, so the other benches read as before. The ota bench
+gives 72.4 and 66.6 dB of ota2 gain at slow and fast, with 87.1 and 85.8 degrees of main margin,
+64.2 and 84.8 degrees of common-mode margin (cmfb2_phase_margin) and 71.1 and 73.9 degrees of
+booster margin (`signoff sim signoff/adc.toml ota --corner slow` and `--corner fast`, schematic, the
+same at slow as before the change). The stage-cell bench reads 0.154 LSB at slow, as before
+(`signoff sim signoff/adc.toml stagecell --corner slow`, schematic), and the convert bench at tt
+reads no code error with 4.257 mW (`signoff sim signoff/adc.toml convert --corner tt`, schematic).
 
 **The timer only starts from zero.** The timer capacitor is empty when the supply comes up from
 zero. After a short supply dip it may keep part of its charge, so the preset is shorter or missing,
