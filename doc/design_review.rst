@@ -239,9 +239,11 @@ says so, and the rows that it touches stand in signoff/pending.
      - moderate
      - A CMFB that starts at its operating point, with the common mode within 10 mV at the first
        judged sample, then shorter warm-ups.
-     - cmstart bench (row cm_start): 1.42, 6.20 and 5.84 mV at tt, slow and fast with the
-       CMFB preset for its first two cycles (`signoff sim`, schematic). Three warm-up cycles
-       would leave 12.4 mV at slow and 18.0 mV at fast, so the benches keep four
+     - cmstart bench (row cm_start): 1.77, 7.41 and 4.01 mV at tt, slow and fast with the
+       cmfb2 preset held until the third amplify phase counted from power-up, so that both
+       stage types leave it once ota2's bias has settled (`signoff sim signoff/adc.toml cmstart
+       --corner tt`, `--corner slow` and `--corner fast`, schematic). Stage 1, on cmfb1, binds
+       at slow. Three warm-up cycles would leave 16.1 mV at slow, so the benches keep four
    * - V10
      - The deck runner of the command benches stopped each ngspice run after 3600 s of wall
        time, so the trim search at fast failed on a loaded machine.
