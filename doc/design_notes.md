@@ -284,7 +284,7 @@ The slow cases that stopped now run through on their first run:
 | thresh, dth = -70 mV | stopped at 53.95 ns, retried with gear at reltol 1e-4 | runs through, code error 0 LSB |
 | thresh, dth = +70 mV | ran through | runs through, code error 0 LSB |
 | convert | ran through | runs through, 1 LSB |
-| cmstart | 9.00 mV with the trapezoidal rule, 8.75 mV with KLU as well (gear had stopped 20 ns into the supply ramp) | runs through, 10.63 mV, so the row cm_start is missed (Common-mode start-up) |
+| cmstart | 9.00 mV with the trapezoidal rule, 8.75 mV with KLU as well (gear had stopped 20 ns into the supply ramp) | runs through, 10.63 mV, which missed the row cm_start until the three-phase preset timer (Common-mode start-up) |
 | trimmed, ramp part 0 | stopped at 3.1516 us, retried with gear at reltol 1e-4 | stops at 2.0015 us, 1.5 ns after a clock edge, and runs through on the retry with gear at reltol 1e-3 |
 
 The figures are from `signoff sim signoff/adc.toml BENCH --corner slow` on the schematic. The
