@@ -57,12 +57,8 @@ Vcsa csa_s 0 pwl(0 0.55 310n 0.55 610n 0.25 1610n 0.85)
 Vcsb csb_s 0 pwl(0 0.55 310n 0.55 610n 0.85 1610n 0.25)
 Rcs1a csa_s cs1a 50
 Rcs1b csb_s cs1b 50
-Xbf1a avdd 0 sps spsb vcm cf1a bootstrap
-Xbf1b avdd 0 sps spsb vcm cf1b bootstrap
-Xbx1a avdd 0 spa spab cf1a so1p bootstrap
-Xbx1b avdd 0 spa spab cf1b so1n bootstrap
-Xcore1 avdd 0 ibs1 vcmi vcm vrefp vrefn cs1a cs1b cf1a cf1b so1p so1n
-+ sps spsb spse spa spab soff son soff son son soff soff soff soff mdac1
+Xcore1 avdd 0 ibs1 vcmi vcm vrefp vrefn vcm vcm cs1a cs1b so1p so1n
++ sps spsb spse spa spab soff son soff son soff son son soff soff soff soff mdac1
 Xnext1 avdd 0 vcmi so1p so1n spa spab spse stageload
 Rcs2a csa_s cs2a 50
 Rcs2b csb_s cs2b 50

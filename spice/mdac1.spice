@@ -1,6 +1,6 @@
-* stage-1 MDAC core: flip-around residue amplifier with the trimmed feedback capacitor
-.subckt mdac1 vdd vss ibias vcmi vcm vrefp vrefn csa csb cfa cfb outp outn ps psb pse pa pab
-+ up upb dn dnb trim4 trim3 trim2 trim1 trim0
+* stage-1 MDAC core: flip-around residue amplifier with its switches and the trimmed feedback capacitor
+.subckt mdac1 vdd vss ibias vcmi vcm vrefp vrefn inp inn csa csb outp outn ps psb pse pa pab
++ mid midb up upb dn dnb trim4 trim3 trim2 trim1 trim0
 
 * residue amplifier; summing node sa holds the vinp side and feeds back from outp
 Xota vdd vss sb sa outp outn cmfb vbcm ibias ota1
@@ -23,6 +23,20 @@ XCfb0 sb cfb cap_cmim w=8.11u l=8.11u
 XCfb1 sb cfb cap_cmim w=8.11u l=8.11u
 XCfb2 sb cfb cap_cmim w=8.11u l=8.11u
 XCfb3 sb cfb cap_cmim w=8.11u l=8.11u
+
+* input sampling onto the Cs and Cf bottom plates
+Xbsa vdd vss ps psb inp csa bootstrap
+Xbfa vdd vss ps psb inp cfa bootstrap
+Xbsb vdd vss ps psb inn csb bootstrap
+Xbfb vdd vss ps psb inn cfb bootstrap
+
+* Cf flip to the outputs
+Xbxa vdd vss pa pab cfa outp bootstrap
+Xbxb vdd vss pa pab cfb outn bootstrap
+
+* DAC mid level; vcm at mid-rail needs the bootstrap
+Xbma vdd vss mid midb csa vcm bootstrap
+Xbmb vdd vss mid midb csb vcm bootstrap
 
 * summing-node reset to vcmi, opened first by the early phase
 * 4 um: 0.4 kohm at slow into 0.9 pF gives 0.36 ns, against 50 ns of sampling

@@ -1,21 +1,7 @@
-* pipeline stage 1: bootstrapped sampling, two comparators, DAC decode and the trimmed MDAC
+* pipeline stage 1: two comparators, DAC decode and the MDAC core with its switches
 .include mdac1.spice
 .subckt stage1 vdd vss ibias vcmi vcm vrefp vrefn inp inn outp outn vt1hp vt1hn vt1lp vt1ln
 + ps psb pse pseb pa pab trim4 trim3 trim2 trim1 trim0 dh dl
-
-* input sampling onto the Cs and Cf bottom plates
-Xbsa vdd vss ps psb inp csa bootstrap
-Xbfa vdd vss ps psb inp cfa bootstrap
-Xbsb vdd vss ps psb inn csb bootstrap
-Xbfb vdd vss ps psb inn cfb bootstrap
-
-* Cf flip to the outputs
-Xbxa vdd vss pa pab cfa outp bootstrap
-Xbxb vdd vss pa pab cfb outn bootstrap
-
-* DAC mid level; vcm at mid-rail needs the bootstrap
-Xbma vdd vss mid midb csa vcm bootstrap
-Xbmb vdd vss mid midb csb vcm bootstrap
 
 * comparators strobed as the early sample phase falls
 * The strobe is an inverter on pse, not the clock generator's pseb, so that the comparators
@@ -33,8 +19,8 @@ Xmid midr dlb dh pab vdd vss sg13g2_nor3_1
 Xmidb midb midr vdd vss sg13g2_inv_2
 Xmidd mid midb vdd vss sg13g2_inv_2
 
-Xcore vdd vss ibias vcmi vcm vrefp vrefn csa csb cfa cfb outp outn ps psb pse pa pab
-+ up upb dn dnb trim4 trim3 trim2 trim1 trim0 mdac1
+Xcore vdd vss ibias vcmi vcm vrefp vrefn inp inn csa csb outp outn ps psb pse pa pab
++ mid midb up upb dn dnb trim4 trim3 trim2 trim1 trim0 mdac1
 
 * wire estimates
 Cwinp inp vss 15f

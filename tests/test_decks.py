@@ -49,7 +49,7 @@ def test_corner_header_moves_temperature_and_supply():
 def test_planted_error_differs_in_sign_between_corners():
     assert trimmed_bench.PLANTED["tt"][2] > 0 > trimmed_bench.PLANTED["slow"][2]
     lines = trimmed_bench.planted_error("slow")
-    assert any("xadc.xs1.xcore.sa xadc.xs1.cfa" in line for line in lines)
+    assert any("xadc.xs1.xcore.sa xadc.xs1.xcore.cfa" in line for line in lines)
     with pytest.raises(decks.SimulationError):
         trimmed_bench.planted_error("nokit")
 

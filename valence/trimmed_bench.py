@@ -30,7 +30,7 @@ def planted_error(corner):
     lines = [f"* planted Cs/Cf error of about {percent:+.1f}% at this corner"]
     for side in ("a", "b"):
         node = f"xadc.xs1.xcore.s{side}"
-        other = f"xadc.xs1.c{'s' if plate == 'cs' else 'f'}{side}"
+        other = f"xadc.xs1.cs{side}" if plate == "cs" else f"xadc.xs1.xcore.cf{side}"
         lines.append(f"XCplant{side} {node} {other} cap_cmim w={side_um}u l={side_um}u")
     return lines
 
