@@ -33,53 +33,53 @@ XCf3 sa cfa cap_cmim w=8.11u l=8.11u
 
 * bridge and binary trim groups, as in mdac1
 XCb sa tfa cap_cmim w=4.42u l=4.42u
-XCu0_0 tfa x0 cap_cmim w=1.14u l=1.14u
+XCu0_0 tfa x0 cap_cmim w=1.15u l=1.15u
 XMn0 x0 trim0 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMp0 x0 trimb0 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMcn0 x0 trimb0 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMcp0 x0 trim0 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu1_0 tfa x1 cap_cmim w=1.14u l=1.14u
-XCu1_1 tfa x1 cap_cmim w=1.14u l=1.14u
+XCu1_0 tfa x1 cap_cmim w=1.15u l=1.15u
+XCu1_1 tfa x1 cap_cmim w=1.15u l=1.15u
 XMn1 x1 trim1 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMp1 x1 trimb1 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMcn1 x1 trimb1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMcp1 x1 trim1 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu2_0 tfa x2 cap_cmim w=1.14u l=1.14u
-XCu2_1 tfa x2 cap_cmim w=1.14u l=1.14u
-XCu2_2 tfa x2 cap_cmim w=1.14u l=1.14u
-XCu2_3 tfa x2 cap_cmim w=1.14u l=1.14u
+XCu2_0 tfa x2 cap_cmim w=1.15u l=1.15u
+XCu2_1 tfa x2 cap_cmim w=1.15u l=1.15u
+XCu2_2 tfa x2 cap_cmim w=1.15u l=1.15u
+XCu2_3 tfa x2 cap_cmim w=1.15u l=1.15u
 XMn2 x2 trim2 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMp2 x2 trimb2 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMcn2 x2 trimb2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMcp2 x2 trim2 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu3_0 tfa x3 cap_cmim w=1.14u l=1.14u
-XCu3_1 tfa x3 cap_cmim w=1.14u l=1.14u
-XCu3_2 tfa x3 cap_cmim w=1.14u l=1.14u
-XCu3_3 tfa x3 cap_cmim w=1.14u l=1.14u
-XCu3_4 tfa x3 cap_cmim w=1.14u l=1.14u
-XCu3_5 tfa x3 cap_cmim w=1.14u l=1.14u
-XCu3_6 tfa x3 cap_cmim w=1.14u l=1.14u
-XCu3_7 tfa x3 cap_cmim w=1.14u l=1.14u
+XCu3_0 tfa x3 cap_cmim w=1.15u l=1.15u
+XCu3_1 tfa x3 cap_cmim w=1.15u l=1.15u
+XCu3_2 tfa x3 cap_cmim w=1.15u l=1.15u
+XCu3_3 tfa x3 cap_cmim w=1.15u l=1.15u
+XCu3_4 tfa x3 cap_cmim w=1.15u l=1.15u
+XCu3_5 tfa x3 cap_cmim w=1.15u l=1.15u
+XCu3_6 tfa x3 cap_cmim w=1.15u l=1.15u
+XCu3_7 tfa x3 cap_cmim w=1.15u l=1.15u
 XMn3 x3 trim3 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMp3 x3 trimb3 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMcn3 x3 trimb3 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMcp3 x3 trim3 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu4_0 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_1 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_2 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_3 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_4 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_5 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_6 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_7 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_8 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_9 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_10 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_11 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_12 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_13 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_14 tfa x4 cap_cmim w=1.14u l=1.14u
-XCu4_15 tfa x4 cap_cmim w=1.14u l=1.14u
+XCu4_0 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_1 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_2 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_3 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_4 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_5 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_6 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_7 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_8 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_9 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_10 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_11 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_12 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_13 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_14 tfa x4 cap_cmim w=1.15u l=1.15u
+XCu4_15 tfa x4 cap_cmim w=1.15u l=1.15u
 XMn4 x4 trim4 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMp4 x4 trimb4 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMcn4 x4 trimb4 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -81,9 +81,9 @@ edge 3.5 cycles after the sample.
 
 ## Trim
 
-Stage 1 carries a 5-bit trim on Cf. On each side five binary groups of 2.13 fF units (1 to 16
+Stage 1 carries a 5-bit trim on Cf. On each side five binary groups of 2.17 fF units (1 to 16
 units) connect through a 30 fF bridge to the summing node. A set bit ties its far plates to the Cf
-bottom plate and a clear bit to vcm, so the added capacitance is linear in the word, about 0.53 fF
+bottom plate and a clear bit to vcm, so the added capacitance is linear in the word, about 0.54 fF
 (0.13%) a step. Cs carries the same bank wired to word 16, so word 16 balances Cs and Cf and both
 banks see the same parasitics.
 

@@ -513,3 +513,11 @@ margin is the likely one.
 **The timer only starts from zero.** The timer capacitor is empty when the supply comes up from
 zero. After a short supply dip it may keep part of its charge, so the preset is shorter or missing,
 and the CMFB then settles at a third of its error per cycle from wherever it starts.
+
+## Stage-1 MDAC layout
+
+**Trim unit under the MIM area rule.** The trim units were drawn at 1.14 um, the kit's least MIM
+width, but a 1.14 um square has 1.2996 um² and the kit's DRC deck asks for at least 1.30 um² per MIM
+(MIM.f). The unit is now 1.15 um square (2.17 fF instead of 2.13 fF) in the schematic and the layout,
+which moves the trim step by under 2%. The Cs bank takes the same unit, so word 16 still balances Cs
+and Cf.
