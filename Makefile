@@ -1,10 +1,12 @@
 # valence-pipe build and sign-off
 
 PYTHON ?= python3
+# the layout scripts need the klayout module, which the EDA Python has
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all setup rtl tables test pytest signoff convert sim trimwords crossings clean
+.PHONY: all setup rtl layout picture tables test pytest signoff convert sim trimwords crossings clean
 
 all: rtl
 
@@ -17,6 +19,12 @@ build/rtl/correction.vvp: rtl/correction.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+layout: build/gds/mdac1.gds
+
+build/gds/mdac1.gds: layout/mdac1.py
+	$(LAYOUT_PYTHON) -m pip install --quiet -r requirements.txt
+	$(LAYOUT_PYTHON) layout/mdac1.py $@
+
 # sizing tables under doc/tables, made from ngspice sweeps
 tables:
 	$(PYTHON) tools/gmid_tables.py --out doc/tables
@@ -24,8 +32,9 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run signoff/adc.toml
+	$(SIGNOFF) run signoff/mdac1.toml
 
 test: setup rtl pytest signoff
 	@echo "Open items (signoff/pending):"
