@@ -41,8 +41,4 @@ XMdis1 gate vdd mid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68
 XMdis2 mid clkb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMhold mid clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire estimates
-Cwtop top vss 5f
-Cwgate gate vss 3f
-Cwbottom bottom vss 3f
 .ends

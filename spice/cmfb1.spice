@@ -60,9 +60,4 @@ XPst step sampb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 XNsh step amp timer vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPsh step ampb timer vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* wire estimates
-Cwcmfb cmfb vss 5f
-Cwtimer timer vss 2f
-Cwpre pre vss 5f
-Cwpreb preb vss 5f
 .ends

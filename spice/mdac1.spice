@@ -274,18 +274,4 @@ XMsb4p xsb4 vss csb vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 XMsb4cn xsb4 vss vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMsb4cp xsb4 vdd vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire estimates
-Cwsa sa vss 10f
-Cwsb sb vss 10f
-Cwoutp outp vss 20f
-Cwoutn outn vss 20f
-Cwcsa csa vss 8f
-Cwcsb csb vss 8f
-Cwcfa cfa vss 8f
-Cwcfb cfb vss 8f
-Cwtfa tfa vss 3f
-Cwtfb tfb vss 3f
-Cwtsa tsa vss 3f
-Cwtsb tsb vss 3f
-Cwcmfb cmfb vss 5f
 .ends mdac1
