@@ -178,8 +178,8 @@ ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TV1, TM1 = (125, 0), (126, 0)
 
-PITCH = 0.6          # track pitch
-SPINE = 1.2          # spine pitch, wider to keep the long spines apart
+PITCH = 0.9          # track pitch, wide to keep long neighbours apart
+SPINE = 1.2          # spine column pitch
 WIRE = 0.3           # track, strap and spine width
 VIA = 0.19           # Via1 to Via4
 GAP = 0.8            # between the active areas of neighbours
@@ -188,12 +188,14 @@ TAP_EVERY = 8.0      # device width between substrate or well taps
 
 # Nets of the signal path never run beside one another: each gets two quiet neighbours where the
 # channel has them, so that the a and b sides couple into supplies and biases, not into each other.
-SIGNAL = ["sa", "sb", "outp", "outn", "csa", "csb", "cfa", "cfb", "inp", "inn", "tfa", "tfb", "tsa", "tsb"]
+SIGNAL = ["sa", "sb", "outp", "outn", "csa", "csb", "cfa", "cfb", "inp", "inn", "tfa", "tfb", "tsa", "tsb", "cmfb",
+          "ota.gnp", "ota.gnn", "ota.gpp", "ota.gpn", "ota.foldp", "ota.foldn", "ota.srcp", "ota.srcn"]
 
 
 def spread(nets):
-    signal = [net for net in SIGNAL if net in nets]
-    quiet = [net for net in sorted(nets) if net not in SIGNAL]
+    """Nets in the order given, with each signal net between two quiet ones where there are enough."""
+    signal = [net for net in nets if net in SIGNAL]
+    quiet = [net for net in nets if net not in SIGNAL]
     order = []
     for net in signal:
         order += [net] + quiet[:2]
@@ -259,18 +261,18 @@ def bootstrap_rows():
     return [nmos, pmos]
 
 
+# The reset switches sit right under ota1, which sits under the capacitors, so the summing nodes stay short.
 ROWS = [
     trim_row(("n", "cn")),
     trim_row(("p", "cp")),
     "cells",
-    [(None, ["mra", "mna", "msn", "mnb", "mrb"])],
-    [("vdd", ["mpa", "msp", "mpb"])],
     *bootstrap_rows(),
-    # cmfb1 and ota1 last: their sizes are still moving
     [(None, ["cmfb.ns1", "cmfb.na1", "cmfb.ns2", "cmfb.na2", "cmfb.np2", "cmfb.np1", "cmfb.nsh",
              "cmfb.np3", "cmfb.na4", "cmfb.ns4", "cmfb.na3", "cmfb.ns3"])],
     [("vdd", ["cmfb.ps1", "cmfb.pa1", "cmfb.ps2", "cmfb.pa2", "cmfb.pp2", "cmfb.pp1", "cmfb.pst", "cmfb.psh",
               "cmfb.pp3", "cmfb.pa4", "cmfb.ps4", "cmfb.pa3", "cmfb.ps3"])],
+    [("vdd", ["mpa", "msp", "mpb"])],
+    [(None, ["mra", "mna", "msn", "mnb", "mrb"])],
     [(None, ["ota.mcmp", "ota.msinkp", "ota.mncp", "ota.mnref", "ota.mnrefc", "ota.mtopr", "ota.mrefp",
              "ota.mncn", "ota.msinkn", "ota.mcmn"])],
     [(None, ["bnp.mna", "bnp.mca", "bnp.mnb", "bnp.mcb", "bpp.mt", "bpp.ma", "bpp.mb", "bpp.na", "bpp.nb",
@@ -528,7 +530,41 @@ class Core:
             raise SystemExit(f"devices not placed: {sorted(missing)}")
 
     def nets_by_channel(self):
-        return {name: spread({pin[0] for pin in pins}) for name, pins in self.pins.items()}
+        """Tracks of each channel from the bottom. Nets with the most straps lie next to their devices,
+        to keep the straps short."""
+        found = {}
+        for name, pins in self.pins.items():
+            straps = {}
+            for pin in pins:
+                straps[pin[0]] = straps.get(pin[0], 0) + 1
+            order = spread(sorted(straps, key=lambda net: (-straps[net], net)))
+            found[name] = order if name.endswith(".above") else order[::-1]
+        return found
+
+    def columns(self, spined):
+        """A spine column for each net near the middle of its pins, clear of the capacitor straps.
+        Two signal nets never take neighbouring columns."""
+        xs = {}
+        for pins in self.pins.values():
+            for net, x, _, _ in pins:
+                xs.setdefault(net, []).append(x)
+        straps = [x for pins in self.pins.values() for _, x, _, layer in pins if layer == M4]
+        blocked = {column for x in straps for column in range(round((x - 0.8) / SPINE), round((x + 0.8) / SPINE) + 1)
+                   if abs(column * SPINE - x) < 0.8}
+        taken, near_signal, found = set(), set(), {}
+        for net in sorted(spined, key=lambda net: (net not in SIGNAL, -len(xs[net]), net)):
+            middle = sorted(xs[net])[len(xs[net]) // 2]
+            target = round(middle / SPINE)
+            for step in range(10000):
+                column = target + (step + 1) // 2 * (1 if step % 2 else -1)
+                if column in blocked or column in taken or (net in SIGNAL and column in near_signal):
+                    continue
+                break
+            taken.add(column)
+            if net in SIGNAL:
+                near_signal |= {column - 1, column + 1}
+            found[net] = column * SPINE
+        return found
 
     def wire(self):
         """Straps to tracks, tracks to spines, spines labelled where they are ports."""
@@ -537,8 +573,7 @@ class Core:
         for names in nets.values():
             for net in names:
                 count[net] = count.get(net, 0) + 1
-        spined = spread({net for net in count if count[net] > 1 or net in TOP_PORTS})
-        spine_x = {net: -1.0 - SPINE * index for index, net in enumerate(spined)}
+        spine_x = self.columns({net for net in count if count[net] > 1 or net in TOP_PORTS})
         reach = {}
         for name, pins in self.pins.items():
             track_y = {net: self.channels[name] + 0.45 + PITCH * index for index, net in enumerate(nets[name])}

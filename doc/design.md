@@ -52,9 +52,10 @@ open at slow and fast.
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | PMOS-input folded cascode with boosted NMOS and PMOS cascodes; ota1 runs at 20 uA of bias, ota2 at 10 uA |
 | cmfb1, cmfb2 | spice/cmfb1.spice, spice/cmfb2.spice | switched-capacitor CMFB, 50 fF cap_cmim, transmission gates |
 | comparator | spice/comparator.spice | StrongARM with signal and threshold pairs, NOR latch |
-| mdac1 | spice/mdac1.spice | stage-1 core: ota1, cmfb1, Cs = Cf = 4 x 100 fF, reset, short and reference switches, trim banks |
+| mdac1 | spice/mdac1.spice, layout/mdac1.py | stage-1 core: ota1, cmfb1, Cs = Cf = 4 x 100 fF, the sampling, flip and mid-level bootstraps, reset, short and reference switches, trim banks; drawn |
 | mdac2 | spice/mdac2.spice | core of stages 2 to 6: ota2, cmfb2, Cs = Cf = 2 x 100 fF |
-| stage1, stage | spice/stage1.spice, spice/stage.spice | bootstraps, two comparators, DAC decode and the core |
+| stage1 | spice/stage1.spice | two comparators, DAC decode and mdac1 |
+| stage | spice/stage.spice | bootstraps, two comparators, DAC decode and mdac2 |
 | stageload | spice/stageload.spice | dummy stage input behind stage 6 |
 | flash | spice/flash.spice | three comparators at -Vref/2, 0, +Vref/2 |
 | clockgen | spice/clockgen.spice | kit standard cells: non-overlapping ph1, ph2, early phases and complements |

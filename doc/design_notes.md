@@ -521,3 +521,13 @@ width, but a 1.14 um square has 1.2996 um² and the kit's DRC deck asks for at l
 (MIM.f). The unit is now 1.15 um square (2.17 fF instead of 2.13 fF) in the schematic and the layout,
 which moves the trim step by under 2%. The Cs bank takes the same unit, so word 16 still balances Cs
 and Cf.
+
+**Bootstraps starved by their own wiring.** The first drawn core settled to 11 LSB at tt (mdac1
+bench, extracted). The flip switch of side a still held 100 mV across it 25 ns into the amplify
+phase, because its boosted gate had 270 fF of wiring against the 300 fF boost capacitor, so the
+gate rose far less than vdd above the input. All nets then met their Metal4 spines at the far left
+of the block, so every track ran 200 to 400 um, and the tracks of one channel came in name order,
+so the straps of a 40 um switch ran across the whole channel. The spines now stand near the middle
+of each net's pins, the tracks with the most straps lie next to their devices, the track pitch went
+from 0.6 to 0.9 um, and the reset switches moved under ota1. The bootstrap gate nodes fell to 56 to
+74 fF, the summing nodes from 264 to under 100 fF, and the error to 0.017 LSB at tt.
