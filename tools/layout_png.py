@@ -18,5 +18,7 @@ for layer in view.each_layer():
         layer.fill_color = layer.frame_color = shown[key]
         layer.dither_pattern = 5
 view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 view.zoom_fit()
 view.save_image(png, 1400, 1000)
