@@ -247,18 +247,26 @@ def device_list():
 
 # Rows from the bottom: (well net or None for NMOS, [devices]) groups.
 # Each a/b pair sits mirrored about the row centre so that both sides get the same wiring.
+def mirrored(keys, side):
+    return list(keys) if side == "a" else list(reversed(keys))
+
+
 def trim_row(suffixes):
-    return [(well, [f"t{bank}{bit}.{kind}" for bank in ("fa", "sa", "sb", "fb") for bit in range(5) for kind in suffixes])
-            for well in [None if suffixes[0] in ("n", "cn") else "vdd"]]
+    keys = []
+    for bank in ("fa", "sa", "sb", "fb"):
+        keys += mirrored([f"t{bank}{bit}.{kind}" for bit in range(5) for kind in suffixes], bank[1])
+    return [(None if suffixes[0] in ("n", "cn") else "vdd", keys)]
 
 
 def bootstrap_rows():
-    order = ("bsa", "bfa", "bma", "bxa", "bxb", "bmb", "bfb", "bsb")
-    nmos = [(None, [f"{b}.{d}" for b in order for d in ("msw", "min", "mbot", "mcfol", "mcdn", "mcarm", "man", "mdis1", "mdis2")])]
-    pmos = []
-    for b in order:
-        pmos += [(f"{b}.top", [f"{b}.mtop", f"{b}.mgate", f"{b}.mcup"]), ("vdd", [f"{b}.mcoff", f"{b}.map", f"{b}.mhold"])]
-    return [nmos, pmos]
+    nmos, pmos = [], []
+    for b in ("bsa", "bfa", "bma", "bxa", "bxb", "bmb", "bfb", "bsb"):
+        side = b[2]
+        nmos += mirrored([f"{b}.{d}" for d in ("msw", "min", "mbot", "mcfol", "mcdn", "mcarm", "man", "mdis1", "mdis2")], side)
+        groups = [(f"{b}.top", mirrored([f"{b}.mtop", f"{b}.mgate", f"{b}.mcup"], side)),
+                  ("vdd", mirrored([f"{b}.mcoff", f"{b}.map", f"{b}.mhold"], side))]
+        pmos += mirrored(groups, side)
+    return [[(None, nmos)], pmos]
 
 
 # The reset switches sit right under ota1, which sits under the capacitors, so the summing nodes stay short.
