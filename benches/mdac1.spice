@@ -11,18 +11,20 @@ mdac1: stage-1 core with its switches, residue after a full-scale step, 45 ns in
 * the supplies ramp up in 30 ns and the transient starts from zero
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
-Vrefp vrefp_s 0 0.75
+* the references come up with the supplies: held at full value from the start, they forward-biased
+* the reference switches' wells and stopped the tt run in the ramp (timestep too small on vrefp)
+Vrefp vrefp_s 0 pwl(0 0 1n 0 31n 0.75)
 Rrefp vrefp_s vrefp 5
-Vrefn vrefn_s 0 0.35
+Vrefn vrefn_s 0 pwl(0 0 1n 0 31n 0.35)
 Rrefn vrefn_s vrefn 5
-Vcm vcm_s 0 0.55
+Vcm vcm_s 0 pwl(0 0 1n 0 31n 0.55)
 Rcm vcm_s vcm 5
 XCdrefp vrefp 0 cap_cmim w=36u l=36u
 XCdrefn vrefn 0 cap_cmim w=36u l=36u
 XCdvcm vcm 0 cap_cmim w=36u l=36u
-Vthp vthp_s 0 0.60
+Vthp vthp_s 0 pwl(0 0 1n 0 31n 0.60)
 Rthp vthp_s vthp 1k
-Vthn vthn_s 0 0.50
+Vthn vthn_s 0 pwl(0 0 1n 0 31n 0.50)
 Rthn vthn_s vthn 1k
 XCthp vthp 0 cap_cmim w=11.5u l=11.5u
 XCthn vthn 0 cap_cmim w=11.5u l=11.5u

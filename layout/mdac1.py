@@ -275,10 +275,13 @@ ROWS = [
     trim_row(("p", "cp")),
     "cells",
     *bootstrap_rows(),
+    # each boost capacitor right above its bootstrap, to keep the boosted nodes short
+    "caps:boost",
     [(None, ["cmfb.ns1", "cmfb.na1", "cmfb.ns2", "cmfb.na2", "cmfb.np2", "cmfb.np1", "cmfb.nsh",
              "cmfb.np3", "cmfb.na4", "cmfb.ns4", "cmfb.na3", "cmfb.ns3"])],
     [("vdd", ["cmfb.ps1", "cmfb.pa1", "cmfb.ps2", "cmfb.pa2", "cmfb.pp2", "cmfb.pp1", "cmfb.pst", "cmfb.psh",
               "cmfb.pp3", "cmfb.pa4", "cmfb.ps4", "cmfb.pa3", "cmfb.ps3"])],
+    "caps:cmfb",
     [("vdd", ["mpa", "msp", "mpb"])],
     [(None, ["mra", "mna", "msn", "mnb", "mrb"])],
     [(None, ["ota.mcmp", "ota.msinkp", "ota.mncp", "ota.mnref", "ota.mnrefc", "ota.mtopr", "ota.mrefp",
@@ -306,23 +309,24 @@ MAIN = ["d d d d d d", "d sa fa fa sa d", "d fb sb sb fb d", "d sb fb fb sb d", 
 
 
 def cap_rows():
-    rows = []
+    """Capacitor rows by place: beside the bootstraps, beside cmfb1, and the array above ota1."""
+    array = []
     for bank in ("fa", "sa", "sb", "fb"):
         top = "t" + bank
-        rows.append([("bridge", BRIDGE, "s" + bank[1], top)] + [("dummy", TRIM_UNIT)]
-                    + [("trim", TRIM_UNIT, top, f"x{bank}{bit}") for bit in trim_order()] + [("dummy", TRIM_UNIT)])
+        array.append([("bridge", BRIDGE, "s" + bank[1], top)] + [("dummy", TRIM_UNIT)]
+                     + [("trim", TRIM_UNIT, top, f"x{bank}{bit}") for bit in trim_order()] + [("dummy", TRIM_UNIT)])
     for line in MAIN:
         row = []
         for item in line.split():
             row.append(("dummy", UNIT) if item == "d" else ("main", UNIT, "s" + item[1], "c" + item))
-        rows.append(row)
-    rows.append([(b, DEVICES["bootstrap"]["cb"], f"{b}.top", f"{b}.bottom")
-                 for b in ("bsa", "bfa", "bma", "bxa", "bxb", "bmb", "bfb", "bsb")])
-    rows.append([("cmfb." + name, DEVICES["cmfb1"][name], *[net_of("cmfb", "cmfb1", n) for n in DEVICES["cmfb1"][name][4].split()])
-                 for name in ("csp", "crp", "cstep", "ctimer", "crn", "csn")]
-                + [(f"{b}.cc", DEVICES[INSTANCES[b][0]]["cc"], *[net_of(b, INSTANCES[b][0], n) for n in ("out", "vss")])
-                   for b in ("bnp", "bpp", "bpn", "bnn")])
-    return rows
+        array.append(row)
+    array.append([(f"{b}.cc", DEVICES[INSTANCES[b][0]]["cc"], *[net_of(b, INSTANCES[b][0], n) for n in ("out", "vss")])
+                  for b in ("bnp", "bpp", "bpn", "bnn")])
+    boost = [[(b, DEVICES["bootstrap"]["cb"], f"{b}.top", f"{b}.bottom")
+              for b in ("bsa", "bfa", "bma", "bxa", "bxb", "bmb", "bfb", "bsb")]]
+    cmfb = [[("cmfb." + name, DEVICES["cmfb1"][name], *[net_of("cmfb", "cmfb1", n) for n in DEVICES["cmfb1"][name][4].split()])
+             for name in ("csp", "crp", "cstep", "ctimer", "crn", "csn")]]
+    return {"caps:boost": boost, "caps:cmfb": cmfb, "caps:array": array}
 
 
 # kit cells
@@ -516,23 +520,28 @@ class Core:
         self.channels[name] = y
         return snap(y + 0.9 + PITCH * self.tracks.get(name, 1))
 
+    def cap_row(self, row, y, name):
+        y = self.channel(name, y) + 1.2
+        x = 1.0
+        for item in row:
+            x += self.cap(item, x, y, name)
+        return y + max(item[1][1] for item in row) + 1.2
+
     def build(self):
+        caps = cap_rows()
         y = 0.0
-        for index, row in enumerate(ROWS):
+        for index, row in enumerate(ROWS + ["caps:array"]):
             below, above = f"row{index}.below", f"row{index}.above"
+            if isinstance(row, str) and row.startswith("caps:"):
+                for number, line in enumerate(caps[row]):
+                    y = self.cap_row(line, y, f"{row}{number}.below")
+                continue
             y = self.channel(below, y) + 0.6
             if row == "cells":
                 height = self.cell_row(y, below, above)
             else:
                 height = self.mos_row(row, y, below, above)
             y = self.channel(above, snap(y + height + 0.6))
-        for index, row in enumerate(cap_rows()):
-            name = f"caps{index}"
-            y = self.channel(name, y) + 1.2
-            x = 1.0
-            for item in row:
-                x += self.cap(item, x, y, name)
-            y += max(item[1][1] for item in row) + 1.2
         missing = set(self.devices) - self.used - {key for key, row in self.devices.items() if row[0] == "cmim"}
         if missing:
             raise SystemExit(f"devices not placed: {sorted(missing)}")
