@@ -11,8 +11,8 @@ mdac1: stage-1 core with its switches, residue after a full-scale step, 45 ns in
 * the supplies ramp up in 30 ns and the transient starts from zero
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
-* the references come up with the supplies: held at full value from the start, they forward-biased
-* the reference switches' wells and stopped the tt run in the ramp (timestep too small on vrefp)
+* The references come up with the supplies. Held at full value from the start, they stopped a tt run
+* of the extracted core in the ramp (timestep too small on vrefp).
 Vrefp vrefp_s 0 pwl(0 0 1n 0 31n 0.75)
 Rrefp vrefp_s vrefp 5
 Vrefn vrefn_s 0 pwl(0 0 1n 0 31n 0.35)

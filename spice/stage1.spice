@@ -1,5 +1,4 @@
 * pipeline stage 1: two comparators, DAC decode and the MDAC core with its switches
-.include mdac1.spice
 .subckt stage1 vdd vss ibias vcmi vcm vrefp vrefn inp inn outp outn vt1hp vt1hn vt1lp vt1ln
 + ps psb pse pseb pa pab trim4 trim3 trim2 trim1 trim0 dh dl
 

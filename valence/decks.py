@@ -15,7 +15,7 @@ WARMUP = 4
 ROOT = Path(__file__).resolve().parent.parent
 
 
-LEAVES = ("bootstrap", "ota1", "ota2", "cmfb1", "cmfb2", "comparator", "bias")
+LEAVES = ("mdac1", "bootstrap", "ota1", "ota2", "cmfb1", "cmfb2", "comparator", "bias")
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
