@@ -8,9 +8,23 @@ mdac1: stage-1 core with its switches, residue after a full-scale step, 45 ns in
 .include ../spice/ota2.spice
 .include ../spice/cmfb2.spice
 
+.option klu
+
 * the supplies ramp up in 30 ns and the transient starts from zero
-Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
-Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
+* A point every nanosecond holds the step well under 1 ns while the logic wakes up in the ramp.
+* With 1 ns steps there, Newton ran off to NaN at slow (design notes, Simulation time).
+Vavdd avdd 0 pwl(0 0 1n 0 2n {1*vdd/30} 3n {2*vdd/30} 4n {3*vdd/30} 5n {4*vdd/30} 6n {5*vdd/30} 7n
++ {6*vdd/30} 8n {7*vdd/30} 9n {8*vdd/30} 10n {9*vdd/30} 11n {10*vdd/30} 12n {11*vdd/30} 13n
++ {12*vdd/30} 14n {13*vdd/30} 15n {14*vdd/30} 16n {15*vdd/30} 17n {16*vdd/30} 18n {17*vdd/30} 19n
++ {18*vdd/30} 20n {19*vdd/30} 21n {20*vdd/30} 22n {21*vdd/30} 23n {22*vdd/30} 24n {23*vdd/30} 25n
++ {24*vdd/30} 26n {25*vdd/30} 27n {26*vdd/30} 28n {27*vdd/30} 29n {28*vdd/30} 30n {29*vdd/30} 31n
++ {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 2n {1*dvdd/30} 3n {2*dvdd/30} 4n {3*dvdd/30} 5n {4*dvdd/30} 6n {5*dvdd/30}
++ 7n {6*dvdd/30} 8n {7*dvdd/30} 9n {8*dvdd/30} 10n {9*dvdd/30} 11n {10*dvdd/30} 12n {11*dvdd/30} 13n
++ {12*dvdd/30} 14n {13*dvdd/30} 15n {14*dvdd/30} 16n {15*dvdd/30} 17n {16*dvdd/30} 18n {17*dvdd/30}
++ 19n {18*dvdd/30} 20n {19*dvdd/30} 21n {20*dvdd/30} 22n {21*dvdd/30} 23n {22*dvdd/30} 24n
++ {23*dvdd/30} 25n {24*dvdd/30} 26n {25*dvdd/30} 27n {26*dvdd/30} 28n {27*dvdd/30} 29n {28*dvdd/30}
++ 30n {29*dvdd/30} 31n {dvdd})
 * The references come up with the supplies. Held at full value from the start, they stopped a tt run
 * of the extracted core in the ramp (timestep too small on vrefp).
 Vrefp vrefp_s 0 pwl(0 0 1n 0 31n 0.75)
