@@ -27,7 +27,7 @@ XCs hold vss cap_cmim w=16.3u l=16.3u
 
 .control
 set num_threads=1
-save v(in) v(out) v(clk) v(clkb) i(Vsense) v(vdd) v(xsw.gate) v(xsw.top) v(xsw.bottom) v(xsw.ctl) v(xsw.mid)
+save v(in) v(out) v(clk) v(clkb) i(Vsense) v(vdd) v(xsw.gate) v(xsw.top) v(xsw.bottom) v(xsw.xcore.ctl) v(xsw.xcore.mid)
 tran 5p 112n
 
 * on-resistance at the end of each ramp
@@ -62,8 +62,8 @@ echo "vgs_on_v = $&vgs_on"
 let g = v(xsw.gate)
 let t = v(xsw.top)
 let b = v(xsw.bottom)
-let c = v(xsw.ctl)
-let m = v(xsw.mid)
+let c = v(xsw.xcore.ctl)
+let m = v(xsw.xcore.mid)
 let s = vector(22)
 let s[0] = vecmax(abs(v(out) - g))
 let s[1] = vecmax(abs(g - v(in)))

@@ -62,10 +62,10 @@ Xcore1 avdd 0 ibs1 vcmi vcm vrefp vrefn vcm vcm cs1a cs1b so1p so1n
 Xnext1 avdd 0 vcmi so1p so1n spa spab spse stageload
 Rcs2a csa_s cs2a 50
 Rcs2b csb_s cs2b 50
-Xbf2a avdd 0 sps spsb vcm cf2a bootstrap
-Xbf2b avdd 0 sps spsb vcm cf2b bootstrap
-Xbx2a avdd 0 spa spab cf2a so2p bootstrap
-Xbx2b avdd 0 spa spab cf2b so2n bootstrap
+Xbf2a avdd 0 sps spsb vcm cf2a bootstrap_wired
+Xbf2b avdd 0 sps spsb vcm cf2b bootstrap_wired
+Xbx2a avdd 0 spa spab cf2a so2p bootstrap_wired
+Xbx2b avdd 0 spa spab cf2b so2n bootstrap_wired
 Xcore2 avdd 0 ibs2 vcmi vcm vrefp vrefn cs2a cs2b cf2a cf2b so2p so2n
 + sps spsb spse spa spab soff son soff son mdac2
 Xnext2 avdd 0 vcmi so2p so2n spa spab spse stageload

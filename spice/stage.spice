@@ -4,18 +4,18 @@
 + ps psb pse pseb pa pab dh dl
 
 * input sampling onto the Cs and Cf bottom plates
-Xbsa vdd vss ps psb inp csa bootstrap
-Xbfa vdd vss ps psb inp cfa bootstrap
-Xbsb vdd vss ps psb inn csb bootstrap
-Xbfb vdd vss ps psb inn cfb bootstrap
+Xbsa vdd vss ps psb inp csa bootstrap_wired
+Xbfa vdd vss ps psb inp cfa bootstrap_wired
+Xbsb vdd vss ps psb inn csb bootstrap_wired
+Xbfb vdd vss ps psb inn cfb bootstrap_wired
 
 * Cf flip to the outputs
-Xbxa vdd vss pa pab cfa outp bootstrap
-Xbxb vdd vss pa pab cfb outn bootstrap
+Xbxa vdd vss pa pab cfa outp bootstrap_wired
+Xbxb vdd vss pa pab cfb outn bootstrap_wired
 
 * DAC mid level; vcm at mid-rail needs the bootstrap
-Xbma vdd vss mid midb csa vcm bootstrap
-Xbmb vdd vss mid midb csb vcm bootstrap
+Xbma vdd vss mid midb csa vcm bootstrap_wired
+Xbmb vdd vss mid midb csb vcm bootstrap_wired
 
 * comparators strobed as the early sample phase falls
 * The strobe is an inverter on pse, not the clock generator's pseb, so that the comparators
@@ -42,3 +42,11 @@ Cwinn inn vss 15f
 Cwmid mid vss 5f
 Cwmidb midb vss 5f
 .ends stage
+
+* a bootstrap of an undrawn stage with the estimated wiring of its boosted nodes
+.subckt bootstrap_wired vdd vss clk clkb in out
+Xcore vdd vss clk clkb in out gate top bottom bootstrap_core
+Cwtop top vss 5f
+Cwgate gate vss 3f
+Cwbottom bottom vss 3f
+.ends bootstrap_wired

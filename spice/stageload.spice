@@ -1,10 +1,10 @@
 * dummy stage input behind stage 6, so that stage 6 drives the load of stages 1 to 5
 .subckt stageload vdd vss vcmi inp inn ps psb pse
 
-Xbsa vdd vss ps psb inp csa bootstrap
-Xbfa vdd vss ps psb inp cfa bootstrap
-Xbsb vdd vss ps psb inn csb bootstrap
-Xbfb vdd vss ps psb inn cfb bootstrap
+Xbsa vdd vss ps psb inp csa bootstrap_wired
+Xbfa vdd vss ps psb inp cfa bootstrap_wired
+Xbsb vdd vss ps psb inn csb bootstrap_wired
+Xbfb vdd vss ps psb inn cfb bootstrap_wired
 
 * the sampling capacitors of a stage cell
 XCsa0 sa csa cap_cmim w=8.11u l=8.11u
