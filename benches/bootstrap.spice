@@ -16,7 +16,7 @@ Vsrc src 0 PWL(0 0.26 8n 0.26 8.4n 0.30 20n 0.36 28n 0.36 28.4n 0.40 40n 0.46 48
 + 60n 0.56 68n 0.56 68.4n 0.60 80n 0.66 88n 0.66 88.4n 0.70 100n 0.76 108n 0.76 108.4n 0.80)
 Rsrc src in {rsrc}
 
-Xsw vdd vss clk clkb in out bootstrap
+Xsw vdd vss clk clkb in out gate top bottom bootstrap
 
 * sampling capacitor, current sensed on its top plate
 Vsense out hold 0
@@ -27,7 +27,7 @@ XCs hold vss cap_cmim w=16.3u l=16.3u
 
 .control
 set num_threads=1
-save v(in) v(out) v(clk) v(clkb) i(Vsense) v(vdd) v(xsw.gate) v(xsw.top) v(xsw.bottom) v(xsw.xcore.ctl) v(xsw.xcore.mid)
+save v(in) v(out) v(clk) v(clkb) i(Vsense) v(vdd) v(gate) v(top) v(bottom) v(xsw.ctl) v(xsw.mid)
 tran 5p 112n
 
 * on-resistance at the end of each ramp
@@ -50,7 +50,7 @@ echo "ron_ratio = $&ron_ratio"
 * turn-on at 0.8 V: clk 50% to gate-source drive at 90% of its settled value
 let half = v(vdd)[0] / 2
 meas tran tclk when v(clk)=$&half rise=6
-let drive = v(xsw.gate) - v(in)
+let drive = v(gate) - v(in)
 meas tran vgs_on find drive at=107n
 let vgs90 = 0.9 * vgs_on
 meas tran tgate when drive=$&vgs90 rise=1 from=100n
@@ -59,11 +59,11 @@ echo "ton_ns = $&ton_ns"
 echo "vgs_on_v = $&vgs_on"
 
 * largest terminal-to-terminal voltage of any device in the switch
-let g = v(xsw.gate)
-let t = v(xsw.top)
-let b = v(xsw.bottom)
-let c = v(xsw.xcore.ctl)
-let m = v(xsw.xcore.mid)
+let g = v(gate)
+let t = v(top)
+let b = v(bottom)
+let c = v(xsw.ctl)
+let m = v(xsw.mid)
 let s = vector(22)
 let s[0] = vecmax(abs(v(out) - g))
 let s[1] = vecmax(abs(g - v(in)))

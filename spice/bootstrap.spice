@@ -1,11 +1,7 @@
 * bootstrapped NMOS switch with constant gate drive
-.subckt bootstrap vdd vss clk clkb in out
-Xcore vdd vss clk clkb in out gate top bottom bootstrap_core
-.ends
-
-* The boosted nodes are ports of the core, so that a stage that is not drawn yet can load them
-* with its wire estimates (bootstrap_wired in stage.spice) while the drawn core has no ideal capacitor.
-.subckt bootstrap_core vdd vss clk clkb in out gate top bottom
+* The boosted nodes are ports, so that a stage that is not drawn yet can load them with its wire
+* estimates (bootstrap_wired in stage.spice) while the drawn core holds no ideal capacitor.
+.subckt bootstrap vdd vss clk clkb in out gate top bottom
 
 * main switch
 * 40u gives 72 ohm at 0.8 V in with the body effect, slow (bench), against 100 ohm allowed

@@ -25,18 +25,18 @@ XCfb2 sb cfb cap_cmim w=8.11u l=8.11u
 XCfb3 sb cfb cap_cmim w=8.11u l=8.11u
 
 * input sampling onto the Cs and Cf bottom plates
-Xbsa vdd vss ps psb inp csa bootstrap
-Xbfa vdd vss ps psb inp cfa bootstrap
-Xbsb vdd vss ps psb inn csb bootstrap
-Xbfb vdd vss ps psb inn cfb bootstrap
+Xbsa vdd vss ps psb inp csa bsa_gate bsa_top bsa_bottom bootstrap
+Xbfa vdd vss ps psb inp cfa bfa_gate bfa_top bfa_bottom bootstrap
+Xbsb vdd vss ps psb inn csb bsb_gate bsb_top bsb_bottom bootstrap
+Xbfb vdd vss ps psb inn cfb bfb_gate bfb_top bfb_bottom bootstrap
 
 * Cf flip to the outputs
-Xbxa vdd vss pa pab cfa outp bootstrap
-Xbxb vdd vss pa pab cfb outn bootstrap
+Xbxa vdd vss pa pab cfa outp bxa_gate bxa_top bxa_bottom bootstrap
+Xbxb vdd vss pa pab cfb outn bxb_gate bxb_top bxb_bottom bootstrap
 
 * DAC mid level; vcm at mid-rail needs the bootstrap
-Xbma vdd vss mid midb csa vcm bootstrap
-Xbmb vdd vss mid midb csb vcm bootstrap
+Xbma vdd vss mid midb csa vcm bma_gate bma_top bma_bottom bootstrap
+Xbmb vdd vss mid midb csb vcm bmb_gate bmb_top bmb_bottom bootstrap
 
 * summing-node reset to vcmi, opened first by the early phase
 * 4 um: 0.4 kohm at slow into 0.9 pF gives 0.36 ns, against 50 ns of sampling

@@ -45,7 +45,7 @@ Cwmidb midb vss 5f
 
 * a bootstrap of an undrawn stage with the estimated wiring of its boosted nodes
 .subckt bootstrap_wired vdd vss clk clkb in out
-Xcore vdd vss clk clkb in out gate top bottom bootstrap_core
+Xsw vdd vss clk clkb in out gate top bottom bootstrap
 Cwtop top vss 5f
 Cwgate gate vss 3f
 Cwbottom bottom vss 3f
