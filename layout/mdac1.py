@@ -271,8 +271,6 @@ def bootstrap_rows():
 
 # The reset switches sit right under ota1, which sits under the capacitors, so the summing nodes stay short.
 ROWS = [
-    trim_row(("n", "cn")),
-    trim_row(("p", "cp")),
     "cells",
     *bootstrap_rows(),
     # each boost capacitor right above its bootstrap, to keep the boosted nodes short
@@ -293,6 +291,10 @@ ROWS = [
     [("vdd", ["bnp.mt", "bnp.ma", "bnp.mb", "bpp.pa", "bpp.pb", "bpp.pao", "bpp.pbo", "ota.mdiode", "ota.mbiasn",
               "ota.mrefn", "ota.mrefr", "ota.mbcm", "ota.mtopd", "ota.mgn", "ota.mrpt", "ota.mrpb",
               "bpn.pbo", "bpn.pao", "bpn.pb", "bpn.pa", "bnn.mb", "bnn.ma", "bnn.mt"])],
+    # The trim switches sit right under their units. From the bottom of the block their far plates ran
+    # about 600 um, and at slow that wiring behind the weak switches cost 0.1 LSB of settling.
+    trim_row(("n", "cn")),
+    trim_row(("p", "cp")),
 ]
 CELL_ROW = ["tinv0", "tinv1", "tinv2", "tinv3", "tinv4", "cmfb.pre", "cmfb.preb"]
 
