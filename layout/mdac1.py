@@ -269,7 +269,7 @@ def bootstrap_rows():
     return [[(None, nmos)], pmos]
 
 
-# The reset switches sit right under ota1, which sits under the capacitors, so the summing nodes stay short.
+# The reset switches sit right under ota1, and ota1 close under the capacitor array, so the summing nodes stay short.
 ROWS = [
     "cells",
     *bootstrap_rows(),
@@ -291,6 +291,8 @@ ROWS = [
     [("vdd", ["bnp.mt", "bnp.ma", "bnp.mb", "bpp.pa", "bpp.pb", "bpp.pao", "bpp.pbo", "ota.mdiode", "ota.mbiasn",
               "ota.mrefn", "ota.mrefr", "ota.mbcm", "ota.mtopd", "ota.mgn", "ota.mrpt", "ota.mrpb",
               "bpn.pbo", "bpn.pao", "bpn.pb", "bpn.pa", "bnn.mb", "bnn.ma", "bnn.mt"])],
+    # the booster compensation capacitors right above ota1, to keep their outputs short
+    "caps:boosters",
     # The trim switches sit right under their units. From the bottom of the block their far plates ran
     # about 600 um, and at slow that wiring behind the weak switches cost 0.1 LSB of settling.
     trim_row(("n", "cn")),
@@ -322,13 +324,13 @@ def cap_rows():
         for item in line.split():
             row.append(("dummy", UNIT) if item == "d" else ("main", UNIT, "s" + item[1], "c" + item))
         array.append(row)
-    array.append([(f"{b}.cc", DEVICES[INSTANCES[b][0]]["cc"], *[net_of(b, INSTANCES[b][0], n) for n in ("out", "vss")])
-                  for b in ("bnp", "bpp", "bpn", "bnn")])
     boost = [[(b, DEVICES["bootstrap"]["cb"], f"{b}.top", f"{b}.bottom")
               for b in ("bsa", "bfa", "bma", "bxa", "bxb", "bmb", "bfb", "bsb")]]
     cmfb = [[("cmfb." + name, DEVICES["cmfb1"][name], *[net_of("cmfb", "cmfb1", n) for n in DEVICES["cmfb1"][name][4].split()])
              for name in ("csp", "crp", "cstep", "ctimer", "crn", "csn")]]
-    return {"caps:boost": boost, "caps:cmfb": cmfb, "caps:array": array}
+    boosters = [[(f"{b}.cc", DEVICES[INSTANCES[b][0]]["cc"], *[net_of(b, INSTANCES[b][0], n) for n in ("out", "vss")])
+                 for b in ("bnp", "bpp", "bpn", "bnn")]]
+    return {"caps:boost": boost, "caps:cmfb": cmfb, "caps:boosters": boosters, "caps:array": array}
 
 
 # kit cells
