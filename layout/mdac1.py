@@ -190,17 +190,26 @@ TAP_EVERY = 8.0      # device width between substrate or well taps
 # channel has them, so that the a and b sides couple into supplies and biases, not into each other.
 SIGNAL = ["sa", "sb", "outp", "outn", "csa", "csb", "cfa", "cfb", "inp", "inn", "tfa", "tfb", "tsa", "tsb", "cmfb",
           "ota.gnp", "ota.gnn", "ota.gpp", "ota.gpn", "ota.foldp", "ota.foldn", "ota.srcp", "ota.srcn"]
+# Supplies, references, biases and the trim word; every other net switches. A switching net never
+# lies beside a signal net: a ps spine next to the sb spine gave the core 1.2 mV of offset (offset bench, extracted).
+QUIET = {"vdd", "vss", "vcm", "vcmi", "vrefp", "vrefn", "ibias", "vbcm"}
+
+
+def quiet(net):
+    return net in QUIET or (net.startswith(("trim", "ota.")) and net not in SIGNAL)
 
 
 def spread(nets):
-    """Nets in the order given, with each signal net between two quiet ones where there are enough."""
+    """Nets in the order given, with each signal net between two quiet ones where there are enough,
+    and the switching nets last."""
     signal = [net for net in nets if net in SIGNAL]
-    quiet = [net for net in nets if net not in SIGNAL]
+    calm = [net for net in nets if quiet(net)]
+    switching = [net for net in nets if net not in SIGNAL and not quiet(net)]
     order = []
     for net in signal:
-        order += [net] + quiet[:2]
-        quiet = quiet[2:]
-    return order + quiet
+        order += [net] + calm[:2]
+        calm = calm[2:]
+    return order + calm + switching
 
 
 def snap(value):
@@ -564,7 +573,7 @@ class Core:
 
     def columns(self, spined):
         """A spine column for each net near the middle of its pins, clear of the capacitor straps.
-        Two signal nets never take neighbouring columns."""
+        A signal net takes no column next to another signal net or a switching one."""
         xs = {}
         for pins in self.pins.values():
             for net, x, _, _ in pins:
@@ -578,7 +587,7 @@ class Core:
             target = round(middle / SPINE)
             for step in range(10000):
                 column = target + (step + 1) // 2 * (1 if step % 2 else -1)
-                if column in blocked or column in taken or (net in SIGNAL and column in near_signal):
+                if column in blocked or column in taken or (not quiet(net) and column in near_signal):
                     continue
                 break
             taken.add(column)
