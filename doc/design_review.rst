@@ -135,7 +135,11 @@ test or run that covers the finding in this project, and says plainly where that
      - serious
      - A configuration of kind analog for the drawn mdac1 runs the settle bench on the extracted
        netlist at all three corners. The binding row stays pending until it passes there.
-     - not built yet: listed in signoff/pending (the drawn stage-1 MDAC core)
+     - signoff/mdac1.toml (row settle_drawn on the mdac1 bench, extracted: 0.0132, 0.105 and
+       0.0039 LSB at tt, slow and fast, with DRC, LVS and the planted trim-wiring fault). Every
+       converter bench of signoff/adc.toml simulates the extracted core, and the settle bench
+       reads 0.0134, 0.104 and 0.0045 LSB there (`signoff sim`, extracted; design.md, Stage-1
+       layout)
 
 The first converter on transistors was reviewed in the same way, from its netlists, its benches
 and a full sign-off run, with transients of the stage residues at slow and fast. A review of the

@@ -48,14 +48,14 @@ open at slow and fast.
 
 | Block | File | Contents |
 |---|---|---|
-| bootstrap | spice/bootstrap.spice | constant-Vgs NMOS switch, 40 um, 300 fF boost capacitor |
+| bootstrap | spice/bootstrap.spice | constant-Vgs NMOS switch, 40 um, 300 fF boost capacitor; gate, top and bottom plate as ports |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | PMOS-input folded cascode with boosted NMOS and PMOS cascodes; ota1 runs at 20 uA of bias, ota2 at 10 uA |
 | cmfb1, cmfb2 | spice/cmfb1.spice, spice/cmfb2.spice | switched-capacitor CMFB, 50 fF cap_cmim, transmission gates |
 | comparator | spice/comparator.spice | StrongARM with signal and threshold pairs, NOR latch |
 | mdac1 | spice/mdac1.spice, layout/mdac1.py | stage-1 core: ota1, cmfb1, Cs = Cf = 4 x 100 fF, the sampling, flip and mid-level bootstraps, reset, short and reference switches, trim banks; drawn |
 | mdac2 | spice/mdac2.spice | core of stages 2 to 6: ota2, cmfb2, Cs = Cf = 2 x 100 fF |
 | stage1 | spice/stage1.spice | two comparators, DAC decode and mdac1 |
-| stage | spice/stage.spice | bootstraps, two comparators, DAC decode and mdac2 |
+| stage | spice/stage.spice | bootstraps with estimated wiring (bootstrap_wired, 5 fF on the top plate, 3 fF on the gate and on the bottom plate), two comparators, DAC decode and mdac2 |
 | stageload | spice/stageload.spice | dummy stage input behind stage 6 |
 | flash | spice/flash.spice | three comparators at -Vref/2, 0, +Vref/2 |
 | clockgen | spice/clockgen.spice | kit standard cells: non-overlapping ph1, ph2, early phases and complements |
@@ -95,3 +95,80 @@ which is 64 (Cs/Cf - 1) LSB for an ideal back end. It measures the gap at words 
 gap per step from the two, and picks the word where the gap crosses zero. A word at 0 or 31 is
 reported. The procedure runs at 27 C and 1.2 V, and the word is then held at every corner. Offset
 is never trimmed.
+
+## Stage-1 layout
+
+The stage-1 core mdac1 is the one drawn block. `layout/mdac1.py` places the kit's PCells in rows
+with gdstk and wires them on fixed tracks, and `make layout` writes build/gds/mdac1.gds. The block
+is 297 by 726 um (doc/mdac1_layout.png). Every device size sits in the device table at the top of
+the script, so a resize is one edit there beside the one in the schematic, and the rows then move
+by themselves. Widening ota1's input pair from 50 um in 6 fingers to 200 um in 20 fingers redraws
+and passes DRC, LVS and extraction in under half a minute.
+
+From the bottom, the rows hold:
+
+| Rows | Contents |
+|---|---|
+| standard cells | trim word inverters, CMFB preset gates |
+| bootstraps | NMOS row and PMOS row, then each 300 fF boost capacitor above its switch |
+| cmfb1 | NMOS and PMOS switches, then its capacitors |
+| switches | reference and output-short switches, then the summing-node reset switches |
+| ota1 | two NMOS rows and two PMOS rows, then the booster compensation capacitors |
+| trim switches | NMOS row and PMOS row, right under their units |
+| capacitor array | the four trim lines (fa, sa, sb, fb), then Cs and Cf |
+
+Cs and Cf form a 6 by 6 array of 100 fF units. The inner 4 by 4 holds the four Cs and four Cf
+units of each side in common centroid about the array centre, side a on the outer rows and side b
+on the inner ones, and a ring of 20 dummies with both plates on vss surrounds it. Each trim bank
+is a line of its 31 units behind its 30 fF bridge, in ruler order (4 3 4 2 4 3 4 1 and so on), so
+that the centroid of every bit lies on the middle unit, which is bit 0. A dummy unit closes each
+end of the line.
+
+Between the rows run channels of horizontal Metal3 tracks at 0.9 um pitch. Transistors reach
+their tracks through Metal2 straps and capacitors through Metal4, and a net that spans channels
+climbs a vertical Metal4 spine near the middle of its pins. The a and b devices of every pair are
+mirrored about the centre of their row, so their straps have the same length. A signal net (the
+summing nodes, outputs, capacitor and trim plates, and ota1's fold, source and booster nodes) gets
+quiet neighbours in its channel, that is supplies, references, biases or the trim word, and never
+takes a spine column next to another signal net or a switching one. The spines are still placed
+one net at a time, so the two sides do not get the same wiring. Magic's totals from each net to
+all others (`signoff extract signoff/mdac1.toml mdac1`, extracted) are:
+
+| Nets (a, b) | a (fF) | b (fF) |
+|---|---|---|
+| sa, sb | 101.0 | 84.3 |
+| outp, outn | 145.4 | 153.7 |
+| csa, csb | 155.4 | 162.4 |
+| cfa, cfb | 143.3 | 131.3 |
+| tfa, tfb | 49.2 | 48.3 |
+| inp, inn | 37.8 | 26.3 |
+
+The core carries 5.88 pF of wiring in all (figure mdac1.wiring_fF). The difference between the
+sides costs little so far. With no mismatch, the offset bench reads +0.09 mV at stage 1 on the
+extracted core and 0.0001 mV on the schematic (`signoff sim signoff/adc.toml offset --corner tt
+--samples 0`, with and without `--schematic`).
+
+The extracted netlist keeps the drain and source areas and perimeters of every transistor. Magic
+splits the 314 schematic transistors into their 645 fingers, none with a zero area, and the drain
+areas add up to 431 pm² (NMOS) and 479 pm² (PMOS) against 560 and 709 pm² in the schematic,
+because neighbouring fingers share their diffusion. The extraction also adds 3,059 wiring
+capacitors, the 28 dummy MIM units and a 1e15 ohm resistor that ties one floating piece to ground.
+
+All benches of the converter now simulate this extraction (`layout` key of mdac1 in
+signoff/adc.toml), and signoff/mdac1.toml checks the drawing with its own row, settle_drawn, on the
+mdac1 bench. The stage-cell bench holds no mdac1.
+
+| Figure | Run | tt | slow | fast |
+|---|---|---|---|---|
+| settle_drawn (LSB, at most 0.25) | `signoff run signoff/mdac1.toml`, extracted | 0.0132 | 0.105 | 0.0039 |
+| settle (LSB, at most 0.25) | `signoff sim signoff/adc.toml settle`, extracted | 0.0134 | 0.104 | 0.0045 |
+| settle (LSB) | the same with `--schematic` | 0.0015 | 0.011 | 0.0031 |
+| window1_mv | `signoff sim signoff/adc.toml window1`, extracted | 562.8 | | |
+| worst code error (LSB, at most 1) | `signoff sim signoff/adc.toml convert`, extracted | 1 | | |
+| power (mW, at most 6) | the same run | 4.27 | | |
+
+At slow the extracted core settles ten times worse than the schematic, still within the row
+(design notes, Stage-1 MDAC layout). In the convert run five of the 32 codes are one off, upwards
+near code 0 and downwards near code 255, which is the stage-1 gain at word 16 before the trim
+search. The run took 710 s of analysis time and 722 CPU seconds for 4.0 us, that is 3.0 CPU
+minutes a simulated microsecond.

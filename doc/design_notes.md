@@ -531,3 +531,36 @@ so the straps of a 40 um switch ran across the whole channel. The spines now sta
 of each net's pins, the tracks with the most straps lie next to their devices, the track pitch went
 from 0.6 to 0.9 um, and the reset switches moved under ota1. The bootstrap gate nodes fell to 56 to
 74 fF, the summing nodes from 264 to under 100 fF, and the error to 0.017 LSB at tt.
+
+**Trim plates wired across the block.** The first cut placed the trim switches in the bottom rows,
+so the far plates of every trim group ran about 600 um up to their units in the capacitor array
+and carried 80 to 117 fF. Behind the 0.5 um NMOS and 1 um PMOS trim switches, which barely conduct
+near vcm at slow, these plates settled slowly, and the mdac1 bench read 0.119 LSB at slow
+(`signoff run signoff/mdac1.toml`, extracted). With the trim rows right under the array the same
+bench read 0.034 LSB at slow (`signoff sim signoff/mdac1.toml mdac1 --corner slow`, extracted).
+
+**A clock beside a summing node.** The track and spine rules took every net outside the signal
+list as a quiet neighbour, clocks included. The ps spine ran beside the sb spine and coupled
+0.97 fF into sb, and the falling ps edge, which comes after the summing nodes are isolated, left
+-1.15 mV of offset at stage 1 with no mismatch (`signoff sim signoff/adc.toml offset --corner tt
+--samples 0`, extracted, against 0.0001 mV on the schematic). Taking the couplings between the
+summing nodes and the clock nets out of the extracted netlist moved it to +0.31 mV, while taking
+out those to ota1's nets left it at -1.23 mV. Only supplies, references, biases and the trim word
+count as quiet now, a switching net never lies beside a signal net, and the same run reads
++0.09 mV.
+
+**The slow tail that remains (open).** After that change the mdac1 bench reads 0.105 LSB at slow
+again, against 0.011 LSB on the schematic. Node traces of the mdac1 deck at slow show side b alone
+still moving after 45 ns (sb 0.17 mV and outn 0.5 mV from their final values) with a time constant
+of 15 to 20 ns, while ota1's booster outputs and the trim plates have settled. The sb spine now
+runs beside the vbcm spine over 159 um (8.8 fF), but taking that coupling out of the extraction
+only brought the error to 0.092 LSB. Keeping every net but vss, vdd and vcm away from the summing
+nodes gave 0.108 LSB, and the booster compensation capacitors beside ota1 (now in the layout) made
+no difference either. The row holds with more than twice its margin, and the node is not found yet.
+
+**Wire estimates of the undrawn bootstraps.** The drawn core's LVS takes no ideal capacitor, so the
+bootstrap cell lost its 11 fF of estimated wiring. Its gate, top and bottom plate are now ports,
+and spice/stage.spice wraps it as bootstrap_wired with the estimates on those nets, for stages 2 to
+6, stageload and the stage-2 switches of the window bench. A first version kept the devices in an
+inner subcircuit, which the converter benches could not find. They simulate mdac1's extraction,
+which holds no bootstrap, so signoff supplied no bootstrap file and with it no inner subcircuit.
