@@ -171,4 +171,6 @@ At slow the extracted core settles ten times worse than the schematic, still wit
 (design notes, Stage-1 MDAC layout). In the convert run five of the 32 codes are one off, upwards
 near code 0 and downwards near code 255, which is the stage-1 gain at word 16 before the trim
 search. The run took 710 s of analysis time and 722 CPU seconds for 4.0 us, that is 3.0 CPU
-minutes a simulated microsecond.
+minutes a simulated microsecond, against 600 CPU seconds, all 32 codes right and 4.26 mW for the
+schematic in the same conditions (`/usr/bin/time` around `signoff sim signoff/adc.toml convert
+--corner tt`, with and without `--schematic`).
