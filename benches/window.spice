@@ -57,19 +57,15 @@ Vcsa csa_s 0 pwl(0 0.55 310n 0.55 610n 0.25 1610n 0.85)
 Vcsb csb_s 0 pwl(0 0.55 310n 0.55 610n 0.85 1610n 0.25)
 Rcs1a csa_s cs1a 50
 Rcs1b csb_s cs1b 50
-Xbf1a avdd 0 sps spsb vcm cf1a bootstrap
-Xbf1b avdd 0 sps spsb vcm cf1b bootstrap
-Xbx1a avdd 0 spa spab cf1a so1p bootstrap
-Xbx1b avdd 0 spa spab cf1b so1n bootstrap
-Xcore1 avdd 0 ibs1 vcmi vcm vrefp vrefn cs1a cs1b cf1a cf1b so1p so1n
-+ sps spsb spse spa spab soff son soff son son soff soff soff soff mdac1
+Xcore1 avdd 0 ibs1 vcmi vcm vrefp vrefn vcm vcm cs1a cs1b so1p so1n
++ sps spsb spse spa spab soff son soff son soff son son soff soff soff soff mdac1
 Xnext1 avdd 0 vcmi so1p so1n spa spab spse stageload
 Rcs2a csa_s cs2a 50
 Rcs2b csb_s cs2b 50
-Xbf2a avdd 0 sps spsb vcm cf2a bootstrap
-Xbf2b avdd 0 sps spsb vcm cf2b bootstrap
-Xbx2a avdd 0 spa spab cf2a so2p bootstrap
-Xbx2b avdd 0 spa spab cf2b so2n bootstrap
+Xbf2a avdd 0 sps spsb vcm cf2a bootstrap_wired
+Xbf2b avdd 0 sps spsb vcm cf2b bootstrap_wired
+Xbx2a avdd 0 spa spab cf2a so2p bootstrap_wired
+Xbx2b avdd 0 spa spab cf2b so2n bootstrap_wired
 Xcore2 avdd 0 ibs2 vcmi vcm vrefp vrefn cs2a cs2b cf2a cf2b so2p so2n
 + sps spsb spse spa spab soff son soff son mdac2
 Xnext2 avdd 0 vcmi so2p so2n spa spab spse stageload
