@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all setup rtl tables test pytest signoff convert sim trimwords crossings clean
+.PHONY: all setup rtl tables test pytest signoff convert sim trimwords crossings offsets clean
 
 all: rtl
 
@@ -53,6 +53,11 @@ crossings: rtl
 	    > build/crossings/$$bench.$$corner.log 2>&1 & \
 	done; wait; done
 	@grep -h -v '^row\|^Not a sign-off' build/crossings/*.log
+
+# recorded analysis outside CI: each amplifier's offset by device group, at tt
+offsets:
+	$(PYTHON) -m valence.offset_contrib ota1
+	$(PYTHON) -m valence.offset_contrib ota2
 
 clean:
 	rm -rf build
