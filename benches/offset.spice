@@ -1,6 +1,8 @@
 offset: input-referred offset of stages 1 to 3 at zero input, before trim
-* three seeds moved by at most 0.018 mV against reltol 1e-4 and gear, at half the time
-.option reltol=1e-3 method=trap
+* Gear at reltol 1e-3: the trapezoidal rule stopped single samples on a too-small timestep at
+* vrefp, in the supply ramp and at a clock edge (453 ns), with xmu 0.4 as well. Gear ran the same
+* sample through in 1.3 times the time.
+.option reltol=1e-3 method=gear
 .option klu
 .include ../spice/stage1.spice
 .include ../spice/stage.spice
@@ -8,13 +10,25 @@ offset: input-referred offset of stages 1 to 3 at zero input, before trim
 .include ../spice/clockgen.spice
 
 * the supplies ramp up in 30 ns and the transient starts from zero
-Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
-Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})
-Vrefp vrefp_s 0 0.75
+* A point every nanosecond holds the step well under 1 ns while the logic wakes up in the ramp.
+Vavdd avdd 0 pwl(0 0 1n 0 2n {1*vdd/30} 3n {2*vdd/30} 4n {3*vdd/30} 5n {4*vdd/30} 6n {5*vdd/30} 7n
++ {6*vdd/30} 8n {7*vdd/30} 9n {8*vdd/30} 10n {9*vdd/30} 11n {10*vdd/30} 12n {11*vdd/30} 13n
++ {12*vdd/30} 14n {13*vdd/30} 15n {14*vdd/30} 16n {15*vdd/30} 17n {16*vdd/30} 18n {17*vdd/30} 19n
++ {18*vdd/30} 20n {19*vdd/30} 21n {20*vdd/30} 22n {21*vdd/30} 23n {22*vdd/30} 24n {23*vdd/30} 25n
++ {24*vdd/30} 26n {25*vdd/30} 27n {26*vdd/30} 28n {27*vdd/30} 29n {28*vdd/30} 30n {29*vdd/30} 31n
++ {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 2n {1*dvdd/30} 3n {2*dvdd/30} 4n {3*dvdd/30} 5n {4*dvdd/30} 6n {5*dvdd/30}
++ 7n {6*dvdd/30} 8n {7*dvdd/30} 9n {8*dvdd/30} 10n {9*dvdd/30} 11n {10*dvdd/30} 12n {11*dvdd/30} 13n
++ {12*dvdd/30} 14n {13*dvdd/30} 15n {14*dvdd/30} 16n {15*dvdd/30} 17n {16*dvdd/30} 18n {17*dvdd/30}
++ 19n {18*dvdd/30} 20n {19*dvdd/30} 21n {20*dvdd/30} 22n {21*dvdd/30} 23n {22*dvdd/30} 24n
++ {23*dvdd/30} 25n {24*dvdd/30} 26n {25*dvdd/30} 27n {26*dvdd/30} 28n {27*dvdd/30} 29n {28*dvdd/30}
++ 30n {29*dvdd/30} 31n {dvdd})
+* references, vcm and the input ramp with the supplies, as in the convert bench
+Vrefp vrefp_s 0 pwl(0 0 1n 0 31n 0.75)
 Rrefp vrefp_s vrefp 5
-Vrefn vrefn_s 0 0.35
+Vrefn vrefn_s 0 pwl(0 0 1n 0 31n 0.35)
 Rrefn vrefn_s vrefn 5
-Vcm vcm_s 0 0.55
+Vcm vcm_s 0 pwl(0 0 1n 0 31n 0.55)
 Rcm vcm_s vcm 5
 XCdrefp vrefp 0 cap_cmim w=36u l=36u
 XCdrefn vrefn 0 cap_cmim w=36u l=36u
@@ -44,7 +58,7 @@ Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Rclk clk_s clk 50
 
 * zero differential input at vcm through 50 ohm a side
-Vin in_s 0 0.55
+Vin in_s 0 pwl(0 0 1n 0 31n 0.55)
 Rinp in_s vinp 50
 Rinn in_s vinn 50
 
