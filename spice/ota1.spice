@@ -10,8 +10,9 @@ XMt tail vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=4
 XMa m ref tail vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 XMb out in tail vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 * cascoded mirror, because a plain nmos load gives gm/gds of only 25 (table)
-XMna ma m vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XMnb mb m vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+* L 2u at 0.5 uA/um keeps Vdsat at 0.13 V (table) with four times the area for mismatch.
+XMna ma m vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+XMnb mb m vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 XMca m vbc ma vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMcb out vbc mb vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 * compensation, 100 fF beside the cascode gate
@@ -19,19 +20,21 @@ XCc out vss cap_cmim w=8.09u l=8.09u
 .ends
 
 .subckt ota1_boostp vdd vss in ref out vbn
-* tail, 20 uA at 1 uA/um and L 1u
-XMt tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-* pair at 2 uA/um, L 0.5u, gm/ID 17.5 (table)
-XMa da in tail vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
-XMb db ref tail vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
-* diodes at 0.5 uA/um, L 0.5u: |Vgs| 0.42 V (table) leaves the pair about 0.2 V
-XPa da da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XPb db db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XPao mid da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XPbo out db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-* output mirror at 1 uA/um, L 1u
-XNa mid mid vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XNb out mid vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+* tail, 20 uA at 0.5 uA/um on the L 2u vbn mirror
+XMt tail vbn vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+* pair at 0.7 uA/um and L 1u, 20 um2 each for mismatch
+* Its gates sit within 0.1 V of vdd and its drains one diode below, so it runs below saturation
+* (Vds 0.04 V at tt). A denser pair buys no headroom: its Vdsat grows as fast as its Vgs.
+XMa da in tail vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+XMb db ref tail vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+* diodes and mirrors at 0.35 uA/um, L 1u: |Vgs| 0.42 V (table) as at L 0.5u, with four times the area
+XPa da da vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XPb db db vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XPao mid da vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XPbo out db vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+* output mirror at 0.75 uA/um, L 2u, four times the area for mismatch
+XNa mid mid vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+XNb out mid vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 * compensation, 200 fF, keeps the crossover under the two mirror poles
 XCc out vss cap_cmim w=11.46u l=11.46u
 .ends
@@ -42,7 +45,10 @@ XCc out vss cap_cmim w=11.46u l=11.46u
 * pmos mirrors at 1 uA/um, L 1u
 XMdiode ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 XMtail tail ibias vdd vdd sg13_lv_pmos w=200u l=1u ng=20 ad=68p as=68p pd=401.4u ps=401.4u
-XMbiasn vbn ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+* vbn gets 100 uA, five times the first cut's, because the L 2u mirror loads it with over four
+* times the gate area. At 20 uA the slow window sweep started with both outputs near 0.9 V, and
+* at 60 uA the common mode of the first judged sample at slow was 30 mV off (15 mV at 100 uA).
+XMbiasn vbn ibias vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ad=34p as=34p pd=201.36u ps=201.36u
 XMrefn vbc ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMrefr vbr ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMbcm vbcm ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
@@ -54,20 +60,26 @@ XMtopd vtop vtop vdd vdd sg13_lv_pmos w=30u l=1u ng=3 ad=10.2p as=10.2p pd=61.36
 XMtopp srcp vtop vdd vdd sg13_lv_pmos w=240u l=1u ng=24 ad=81.6p as=81.6p pd=481.36u ps=481.36u
 XMtopn srcn vtop vdd vdd sg13_lv_pmos w=240u l=1u ng=24 ad=81.6p as=81.6p pd=481.36u ps=481.36u
 
-* input pair, 100 uA at 2 uA/um and L 0.5u: gm/ID 12.3 at slow (table), 1.2 mS
-XMinp foldn inp tail vdd sg13_lv_pmos w=50u l=0.5u ng=6 ad=17p as=17p pd=101.36u ps=101.36u
-XMinn foldp inn tail vdd sg13_lv_pmos w=50u l=0.5u ng=6 ad=17p as=17p pd=101.36u ps=101.36u
+* input pair, 100 uA at 1 uA/um and L 0.5u: gm/ID 16.4 at slow (table), 1.6 mS
+* Twice the first width lowers every other device's share of the offset by a quarter, for about
+* 140 fF more on each summing node.
+XMinp foldn inp tail vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=34p as=34p pd=201.36u ps=201.36u
+XMinn foldp inn tail vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=34p as=34p pd=201.36u ps=201.36u
 
-* nmos mirrors at 1 uA/um, L 1u: Vdsat 0.13 V (table)
+* nmos mirrors at 0.5 uA/um, L 2u: Vdsat 0.13 V (table) as at L 1u, with a quarter of the mismatch
 * The diodes are cascoded down to vrn so that they copy at the fold-node voltage.
-XMnref nd vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMnrefc vbn vbr nd vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
-XMtopr vtop vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XMrefp vgp vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMnref nd vbn vss vss sg13_lv_nmos w=200u l=2u ng=20 ad=68p as=68p pd=401.36u ps=401.36u
+XMnrefc vbn vbr nd vss sg13_lv_nmos w=400u l=0.5u ng=40 ad=136p as=136p pd=801.36u ps=801.36u
+* The top and replica copies are 16.5u, not 20u, because at their drain voltage an L 2u copy gives
+* 1.2 times its width ratio.
+XMtopr vtop vbn vss vss sg13_lv_nmos w=16.5u l=2u ng=2 ad=5.61p as=5.61p pd=34.36u ps=34.36u
+XMrefp vgp vbn vss vss sg13_lv_nmos w=16.5u l=2u ng=2 ad=5.61p as=5.61p pd=34.36u ps=34.36u
 
 * sinks, half fixed and half on cmfb
-XMsinkp foldp vbn vss vss sg13_lv_nmos w=90u l=1u ng=10 ad=30.6p as=30.6p pd=181.36u ps=181.36u
-XMsinkn foldn vbn vss vss sg13_lv_nmos w=90u l=1u ng=10 ad=30.6p as=30.6p pd=181.36u ps=181.36u
+* The cmfb half stays at L 1u, because its gate capacitance against the sense capacitors sets the
+* common-mode error that the power-up preset leaves. Smaller cmfb shares stalled the slow start-up.
+XMsinkp foldp vbn vss vss sg13_lv_nmos w=180u l=2u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
+XMsinkn foldn vbn vss vss sg13_lv_nmos w=180u l=2u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
 XMcmp foldp cmfb vss vss sg13_lv_nmos w=90u l=1u ng=10 ad=30.6p as=30.6p pd=181.36u ps=181.36u
 XMcmn foldn cmfb vss vss sg13_lv_nmos w=90u l=1u ng=10 ad=30.6p as=30.6p pd=181.36u ps=181.36u
 

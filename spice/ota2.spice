@@ -10,8 +10,9 @@ XMt tail vbp vdd vdd sg13_lv_pmos w=15u l=1u ng=2 ad=5.1p as=5.1p pd=31.36u ps=3
 XMa m ref tail vdd sg13_lv_pmos w=15u l=1u ng=2 ad=5.1p as=5.1p pd=31.36u ps=31.36u
 XMb out in tail vdd sg13_lv_pmos w=15u l=1u ng=2 ad=5.1p as=5.1p pd=31.36u ps=31.36u
 * cascoded mirror, because a plain nmos load gives gm/gds of only 25 (table)
-XMna ma m vss vss sg13_lv_nmos w=7.5u l=1u ng=2 ad=2.55p as=2.55p pd=16.36u ps=16.36u
-XMnb mb m vss vss sg13_lv_nmos w=7.5u l=1u ng=2 ad=2.55p as=2.55p pd=16.36u ps=16.36u
+* L 2u at 0.5 uA/um keeps Vdsat at 0.13 V (table) with four times the area for mismatch.
+XMna ma m vss vss sg13_lv_nmos w=15u l=2u ng=2 ad=5.1p as=5.1p pd=31.36u ps=31.36u
+XMnb mb m vss vss sg13_lv_nmos w=15u l=2u ng=2 ad=5.1p as=5.1p pd=31.36u ps=31.36u
 XMca m vbc ma vss sg13_lv_nmos w=7.5u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.36u ps=16.36u
 XMcb out vbc mb vss sg13_lv_nmos w=7.5u l=0.5u ng=2 ad=2.55p as=2.55p pd=16.36u ps=16.36u
 * compensation, 100 fF beside the cascode gate
@@ -19,19 +20,21 @@ XCc out vss cap_cmim w=8.09u l=8.09u
 .ends
 
 .subckt ota2_boostp vdd vss in ref out vbn
-* tail, 20 uA at 1 uA/um and L 1u
-XMt tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-* pair at 2 uA/um, L 0.5u, gm/ID 17.5 (table)
-XMa da in tail vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
-XMb db ref tail vss sg13_lv_nmos w=5u l=0.5u ng=2 ad=1.7p as=1.7p pd=11.36u ps=11.36u
-* diodes at 0.5 uA/um, L 0.5u: |Vgs| 0.42 V (table) leaves the pair about 0.2 V
-XPa da da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XPb db db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XPao mid da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XPbo out db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-* output mirror at 1 uA/um, L 1u
-XNa mid mid vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XNb out mid vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+* tail, 20 uA at 0.5 uA/um on the L 2u vbn mirror
+XMt tail vbn vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+* pair at 0.7 uA/um and L 1u, 20 um2 each for mismatch
+* Its gates sit within 0.1 V of vdd and its drains one diode below, so it runs below saturation
+* (Vds 0.04 V at tt). A denser pair buys no headroom: its Vdsat grows as fast as its Vgs.
+XMa da in tail vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+XMb db ref tail vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+* diodes and mirrors at 0.35 uA/um, L 1u: |Vgs| 0.42 V (table) as at L 0.5u, with four times the area
+XPa da da vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XPb db db vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XPao mid da vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XPbo out db vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+* output mirror at 0.75 uA/um, L 2u, four times the area for mismatch
+XNa mid mid vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+XNb out mid vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
 * compensation, 200 fF, keeps the crossover under the two mirror poles
 XCc out vss cap_cmim w=11.46u l=11.46u
 .ends
@@ -43,7 +46,8 @@ XCc out vss cap_cmim w=11.46u l=11.46u
 * The diode takes the 10 uA of ibias, and every copy is twice as wide per uA of output as in ota1.
 XMdiode ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMtail tail ibias vdd vdd sg13_lv_pmos w=152u l=1u ng=16 ad=51.68p as=51.68p pd=305.36u ps=305.36u
-XMbiasn vbn ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+* vbn gets 100 uA, as in ota1, because the L 2u mirror loads it with over four times the gate area
+XMbiasn vbn ibias vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ad=34p as=34p pd=201.36u ps=201.36u
 XMrefn vbc ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMrefr vbr ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XMbcm vbcm ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
@@ -54,20 +58,21 @@ XMtopd vtop vtop vdd vdd sg13_lv_pmos w=30u l=1u ng=3 ad=10.2p as=10.2p pd=61.36
 XMtopp srcp vtop vdd vdd sg13_lv_pmos w=180u l=1u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
 XMtopn srcn vtop vdd vdd sg13_lv_pmos w=180u l=1u ng=18 ad=61.2p as=61.2p pd=361.36u ps=361.36u
 
-* input pair, 76 uA at 2 uA/um and L 0.5u: gm/ID 12.3 at slow (table), 0.93 mS
-XMinp foldn inp tail vdd sg13_lv_pmos w=38u l=0.5u ng=4 ad=12.92p as=12.92p pd=77.36u ps=77.36u
-XMinn foldp inn tail vdd sg13_lv_pmos w=38u l=0.5u ng=4 ad=12.92p as=12.92p pd=77.36u ps=77.36u
+* input pair, 76 uA at 1.33 uA/um and L 0.5u: gm/ID 14.6 at slow (table), 1.1 mS
+XMinp foldn inp tail vdd sg13_lv_pmos w=57u l=0.5u ng=6 ad=19.38p as=19.38p pd=115.36u ps=115.36u
+XMinn foldp inn tail vdd sg13_lv_pmos w=57u l=0.5u ng=6 ad=19.38p as=19.38p pd=115.36u ps=115.36u
 
-* nmos mirrors at 1 uA/um, L 1u: Vdsat 0.13 V (table)
+* nmos mirrors at 0.5 uA/um, L 2u: Vdsat 0.13 V (table) as at L 1u, with a quarter of the mismatch
 * The diodes are cascoded down to vrn so that they copy at the fold-node voltage.
-XMnref nd vbn vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMnrefc vbn vbr nd vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
-XMtopr vtop vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-XMrefp vgp vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMnref nd vbn vss vss sg13_lv_nmos w=200u l=2u ng=20 ad=68p as=68p pd=401.36u ps=401.36u
+XMnrefc vbn vbr nd vss sg13_lv_nmos w=400u l=0.5u ng=40 ad=136p as=136p pd=801.36u ps=801.36u
+* L 2u copies give 1.2 times their width ratio at the top and replica drain voltages
+XMtopr vtop vbn vss vss sg13_lv_nmos w=16.5u l=2u ng=2 ad=5.61p as=5.61p pd=34.36u ps=34.36u
+XMrefp vgp vbn vss vss sg13_lv_nmos w=16.5u l=2u ng=2 ad=5.61p as=5.61p pd=34.36u ps=34.36u
 
-* sinks, half fixed and half on cmfb
-XMsinkp foldp vbn vss vss sg13_lv_nmos w=68u l=1u ng=8 ad=23.12p as=23.12p pd=137.36u ps=137.36u
-XMsinkn foldn vbn vss vss sg13_lv_nmos w=68u l=1u ng=8 ad=23.12p as=23.12p pd=137.36u ps=137.36u
+* sinks, half fixed and half on cmfb, the cmfb half at L 1u for its gate capacitance (ota1)
+XMsinkp foldp vbn vss vss sg13_lv_nmos w=136u l=2u ng=14 ad=46.24p as=46.24p pd=273.36u ps=273.36u
+XMsinkn foldn vbn vss vss sg13_lv_nmos w=136u l=2u ng=14 ad=46.24p as=46.24p pd=273.36u ps=273.36u
 XMcmp foldp cmfb vss vss sg13_lv_nmos w=68u l=1u ng=8 ad=23.12p as=23.12p pd=137.36u ps=137.36u
 XMcmn foldn cmfb vss vss sg13_lv_nmos w=68u l=1u ng=8 ad=23.12p as=23.12p pd=137.36u ps=137.36u
 
