@@ -100,10 +100,10 @@ is never trimmed.
 
 The stage-1 core mdac1 is the one drawn block. `layout/mdac1.py` places the kit's PCells in rows
 with gdstk and wires them on fixed tracks, and `make layout` writes build/gds/mdac1.gds. The block
-is 297 by 726 um (doc/mdac1_layout.png). Every device size sits in the device table at the top of
+is 350 by 726 um (doc/mdac1_layout.png). Every device size sits in the device table at the top of
 the script, so a resize is one edit there beside the one in the schematic, and the rows then move
-by themselves. Widening ota1's input pair from 50 um in 6 fingers to 200 um in 20 fingers redraws
-and passes DRC, LVS and extraction in under half a minute.
+by themselves. The offset resize of ota1 (input pair, booster devices, fixed sinks and the vbn
+mirror) changed 20 entries and redrew with DRC, LVS and extraction passing in under half a minute.
 
 From the bottom, the rows hold:
 
