@@ -196,10 +196,11 @@ says so, and the rows that it touches stand in signoff/pending.
      - Offset mean plus three sigma is +8.02 mV against 8 mV in 20 samples.
      - moderate
      - Find the devices that give the sigma and size for 6.5 mV.
-     - offset bench (20 samples); not repaired. The V1 repair made it worse: -10.63 to
-       +11.44 mV in the full run, because the boosters' offsets now reach the input pair through
-       sinks and top sources at the edge of saturation (design notes, The swing repair costs
-       offset). Row in signoff/pending
+     - offset bench (20 samples): -5.83 to +6.49 mV (mean 0.33 mV, sigma 2.05 mV) with the
+       booster devices, the fixed sinks and the input pairs resized from a device-by-device
+       breakdown (`make offsets`), against -10.63 to +11.44 mV after the V1 repair. The common-mode
+       start-up at slow got worse (cm_start 14.6 mV, in signoff/pending; design notes, Residue
+       amplifier offset)
    * - V5
      - The bootstrapped switch overstresses (stress margin -0.217 V at slow, a 20 to 50 ps
        turn-off spike) and forward-biases (bottom plate -0.33 V at fast at turn-on).
@@ -272,8 +273,9 @@ says so, and the rows that it touches stand in signoff/pending.
      - moderate
      - Judge an earlier sample once the CMFB starts at its operating point (V9), and reltol 1e-3
        once three seeds show the offset moving less than 0.05 mV. All 20 samples stay.
-     - offset bench: three seeds moved by at most 0.018 mV, so it runs at reltol 1e-3 with the
-       trapezoidal rule in half the time (design notes, Simulation time). With the CMFB preset
+     - offset bench: three seeds moved by at most 0.018 mV, so it runs at reltol 1e-3, now with
+       gear, because the trapezoidal rule stopped single samples (design notes, Residue amplifier
+       offset). With the CMFB preset
        of V9 it judges sample 3 instead of sample 5 (600 ns instead of 800 ns), which three seeds
        read within 0.004 mV of sample 5. All 20 samples stay
    * - W5

@@ -23,8 +23,8 @@ Figures from the full sign-off run of 2026-12-22 on a clean clone (`.ci/run` wit
 schematic with junction areas and estimated wire loads at tt, slow and fast; no layout is extracted
 yet). Met rows are marked yes, and every row marked no stands in `signoff/pending` with its
 reason. Power is judged at tt only, and the slow and fast figures in brackets are from the same
-runs. Two figures of that run were fixed afterwards and rerun alone with `signoff sim` on the same
-design, as the notes under the table say.
+runs. Some figures of that run were fixed afterwards and rerun alone with `signoff sim`, as the
+notes under the table say.
 
 | Row | Bench | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|---|
@@ -36,9 +36,9 @@ design, as the notes under the table say.
 | gain_trimmed (%) | trimmed | +-0.3 | +0.030 (word 18) | -0.236 (word 12) | -0.143 (word 21) | yes |
 | threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 0 (a) | 0 | yes |
 | threshold_window (mV) | thresh | >= 50 | 170.7 | 169.4 (a) | 70.5 | yes |
-| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -10.63 to +11.44 | | | no |
+| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -5.83 to +6.49 (c) | | | yes |
 | stagecell_error (LSB) | stagecell | <= 0.25 | 0.032 | 0.154 | 0.090 | yes |
-| cm_start (mV) | cmstart | <= 10 | 0.84 (b) | 9.00 (b) | 7.90 (b) | yes |
+| cm_start (mV) | cmstart | <= 10 | 0.84 (b) | 14.6 (c) | 7.90 (b) | no |
 | ota1_gain, ota2_gain (dB) | ota | >= 66 | 72.0, 72.5 | 72.3, 72.4 | 66.9, 66.6 | yes |
 | ota1/ota2_phase_margin (deg) | ota | >= 60 | 85.2, 85.5 | 86.4, 87.1 | 85.1, 85.8 | yes |
 | cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 83.1, 82.4 | 65.2, 64.2 | 85.6, 84.8 | yes |
@@ -62,6 +62,11 @@ The figure is from `signoff sim signoff/adc.toml thresh --corner slow` after tha
 supply ramp and printed 0 from the cycles it never read. It now runs with the trapezoidal rule,
 as the convert bench does, and prints 1000 for a transient that stopped early. The three figures
 are from `signoff sim signoff/adc.toml cmstart --corner X` after that change.
+
+(c) After the full run both residue amplifiers were resized for offset (design notes, Residue
+amplifier offset). The offset row is from `signoff sim signoff/adc.toml offset --corner tt` after
+that change, and so is cm_start at slow (`--corner slow`), which the change made worse. The ota,
+settle, stagecell and window figures of the resized amplifiers are in the same design note.
 
 The model rows (model_sndr, model_agreement and the stretch rows), the logic bench, the reset test
 and the flow rows have no bench yet. The planted fault

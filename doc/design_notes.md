@@ -325,7 +325,7 @@ within 0.1 degree of the figures without it: the 240 um PMOS cascodes put enough
 booster outputs to hold that loop alone, and the worst booster loop is now the NMOS side. The fault
 stays as it is and stands as a miss in signoff/pending.
 
-**The swing repair costs offset (open).** Three seeds of the offset bench at tt (`signoff sim
+**The swing repair costs offset.** Three seeds of the offset bench at tt (`signoff sim
 signoff/adc.toml offset --corner tt --samples 3`, schematic, judged at sample 3) read +4.62, -7.56
 and -4.33 mV with this ota1, against -2.28, -1.88 and -0.90 mV with the ota1 before it and the same
 CMFB, so the 20-sample row will read well past its +-8 mV. We think the cause is that the fold
@@ -343,8 +343,8 @@ input pair must cancel. Two tries point that way, at the cost of window:
 Neither is taken. With ota2 repaired the same way (ota2 had the same reference fault, below), the same three seeds read +6.60,
 -4.76 and -4.73 mV: the stage-1 part is unchanged (+3.31, -6.64 and -4.05 mV) and stages 2 and 3
 now add their own share. Offset and swing at 1.08 V and 125 C must be designed together (larger
-booster pairs and sinks, and the saturation margin that each reference leaves), and the offset row
-stays in signoff/pending with this finding (design review V4).
+booster pairs and sinks, and the saturation margin that each reference leaves). The repair is
+described under Residue amplifier offset (design review V4).
 
 **The slow converter stopped 28 ns into the supply ramp.** After ota1 was doubled, the convert
 run at slow stopped on a too-small timestep with the trouble at vrefp, 28 ns into the supply
@@ -402,6 +402,118 @@ gave 503.4 mV at fast and 495.1 mV at ff, 125 C, 1.08 V, but the ota bench then 
 ota2 gain at fast against 66 dB, with 64.4 degrees of booster margin. It was not taken. The
 booster strength is the lever that moved the window most, so the next try is a booster with more
 gain at the same main-loop gain.
+
+## Residue amplifier offset
+
+The converter's offset comes from the two residue amplifiers alone. With the mismatch of every
+device in ota1 and ota2 switched off (`mm_ok=0` on each instance), the offset bench read a sigma
+of 0.034 mV over the same 20 samples, against 3.68 mV with it. An amplifier's own input-referred
+offset reaches the converter input multiplied by about 1.44 for stage 1, because the summing-node
+capacitance lowers the feedback factor, and stages 2 and 3 add theirs at a half and a quarter.
+
+**How the offset splits by device.** `make offsets` runs `python3 -m valence.offset_contrib` on
+each amplifier at tt. It closes the amplifier in the DC loop of the ota bench, shifts the gate of
+one device at a time by 1 mV, and multiplies each slope by that device's sigma from the kit's
+mismatch constants (threshold, current factor, width and length). A 200-sample mismatch run of the
+same loop read 2.21 mV for the old ota1 where the sum predicts 2.42 mV, so the table reads about
+10% high but ranks the devices correctly. The groups before and after the change, from the
+schematic:
+
+| Group | ota1 before (mV) | ota1 after (mV) | ota2 before (mV) | ota2 after (mV) |
+|---|---|---|---|---|
+| Input pair | 0.81 | 0.59 | 0.89 | 0.73 |
+| Fixed sinks | 0.88 | 0.35 | 0.98 | 0.44 |
+| cmfb sinks | 0.89 | 0.64 | 1.02 | 0.82 |
+| Top sources | 0.30 | 0.23 | 0.32 | 0.27 |
+| NMOS-side booster pairs (XMa, XMb) | 0.23 | 0.16 | 0.26 | 0.21 |
+| NMOS-side booster mirrors (XMna to XMcb) | 0.67 | 0.25 | 0.76 | 0.31 |
+| PMOS-side booster pairs (XMa, XMb) | 1.29 | 0.19 | 1.27 | 0.21 |
+| PMOS-side booster diodes and their copies (XPa to XPbo) | 0.72 | 0.23 | 0.71 | 0.25 |
+| PMOS-side booster output mirrors (XNa, XNb) | 0.94 | 0.35 | 0.93 | 0.39 |
+| Everything else | 0.02 | 0.01 | 0.02 | 0.01 |
+| Whole amplifier | 2.42 | 1.11 | 2.55 | 1.37 |
+
+Two mechanisms make the boosters matter. The booster references hold the fold nodes and the top
+sources at the edge of saturation, so a booster's input offset moves its node and the sink or top
+source turns that into a current (gm/gds of the top sources is about 4 at tt). And the PMOS-side
+booster cannot give its NMOS pair headroom: its gates sit within 0.1 V of vdd and its drains one
+diode below, so the pair runs below saturation at every corner and its diode loads and mirrors
+weigh as much as the pair. We therefore gave every booster device more area at the same current
+density, so that the voltages and the window stay where they were. The sinks are in weak
+inversion with gm/ID near 18, so a sink shifts the output current almost as much as an input
+device. Their fixed half moved to L 2u with the whole vbn mirror, which keeps their saturation
+voltage at 0.13 V (table). Their cmfb half stays at L 1u, because its gate capacitance against the
+sense capacitors sets the common-mode error that the power-up preset leaves. The input pairs
+are wider, which lowers every other device's share by a quarter and adds about 140 fF to each
+summing node of stage 1.
+
+**Attempts.** Each row below is a 20-sample run of `signoff sim signoff/adc.toml offset --corner
+tt` on the schematic with the amplifiers named. Runs marked 19 lost one sample to a too-small
+timestep (below).
+
+| Amplifiers | Samples | Mean (mV) | Sigma (mV) | Mean -+ 3 sigma (mV) |
+|---|---|---|---|---|
+| before the change | 20 | +0.41 | 3.68 | -10.63 to +11.44 |
+| mismatch off in both amplifiers | 20 | +0.005 | 0.034 | -0.10 to +0.11 |
+| booster pairs 10u/2u, booster diodes doubled, booster mirrors L 2u, input pairs four times wider | 19 | -0.01 | 2.83 | -8.51 to +8.49 |
+| larger booster devices, L 2u sink mirror with a quarter of the sink current on cmfb, input pairs as before | 19 | +0.24 | 2.21 | -6.40 to +6.87 |
+| the same with input pairs 1.5 times wider | 19 | +0.40 | 2.01 | -5.63 to +6.43 |
+| as taken, on gear | 20 | +0.33 | 2.05 | -5.83 to +6.49 |
+
+The four times wider input pair is a poor trade. The stage-1 part of the offset fell from 3.19 to
+2.37 mV while the amplifier's own offset fell from 2.21 to 1.12 mV, because the pair's
+capacitance raised the factor from 1.44 to about 2.1. Twice the width is about the best point for
+ota1. For ota2, 1.5 times gives nearly all of the gain.
+
+The split with a quarter of the sink current on cmfb gave the lowest figure, but the mdac1 window
+at slow fell to 221 mV and the mdac2 window to 323 mV. The window sweep at slow showed both outputs
+near 0.9 V when the ramp began, because the amplifiers had not finished starting up in the 15
+reset cycles. A third on cmfb failed the same way, and so did half on cmfb once the larger booster
+devices were added. The cause is vbn: the L 2u mirror carries over four times the gate area, and
+from 20 uA it came up about 40 ns later than before. vbn now takes 100 uA from XMbiasn, with the
+reference diode and its cascode widened to match, and the windows at slow are back at 560 mV.
+
+**The offset bench stopped single samples.** With the trapezoidal rule three of the runs above
+each lost one sample to a too-small timestep at vrefp, twice about 20 ns into the supply ramp and
+once at a clock edge at 453 ns with xmu 0.4. The bench now runs gear at reltol 1e-3 and ramps the
+references, vcm and the input with the supplies, as the convert bench does. Gear ran the sample
+that stopped at 453 ns through in 1.3 times the time.
+
+**What the change costs.** The figures below are from `signoff sim` on the schematic with the
+amplifiers as taken (ota bench at tt, slow and fast, window bench of sweeps/crossings.toml, settle
+and stagecell at slow, convert at tt).
+
+| Figure | Before | After |
+|---|---|---|
+| ota1 gain, tt, slow, fast (dB) | 72.0, 72.3, 66.9 | 75.9, 74.6, 71.1 |
+| ota2 gain, tt, slow, fast (dB) | 72.5, 72.4, 66.6 | 75.5, 73.8, 69.9 |
+| ota1 and ota2 phase margin, least of three corners (deg) | 85.1, 85.5 | 81.0, 83.5 |
+| cmfb1 and cmfb2 phase margin, least of three corners (deg) | 65.2, 64.2 | 63.9, 63.6 |
+| booster1 and booster2 phase margin, least of three corners (deg) | 66.7, 71.1 | 55.7, 60.6 |
+| mdac1 1% window, tt, slow, fast, ff/125 C/1.08 V (mV) | 561.0, 559.9, 485.6, 491.3 | 561.5, 560.5, 481.5, 493.0 |
+| mdac2 1% window, tt, slow, fast, ff/125 C/1.08 V (mV) | 560.4, 559.3, 448.6, 475.0 | 560.7, 559.5, 440.2, 470.7 |
+| settle error at slow (LSB) | 0.0068 | 0.045 |
+| stage-cell error at slow (LSB) | 0.154 | 0.035 |
+| power at tt, convert bench (mW) | 4.26 | 4.80 |
+| ota1 and ota2 copy in the ota bench at tt (mW) | | 1.02, 0.90 |
+
+The figures before are from the full run in the README, except the windows, which are from the
+same window bench run on the amplifiers before the change.
+
+The booster margins are lower, because the larger booster devices put their mirror poles closer
+to the crossover, and they stay above 45 degrees. The planted booster fault is still not caught
+(55.7, 56.6 and 57.9 degrees at tt, slow and fast with its patch, the same as without), because the
+worst loop is the NMOS side. The mdac2 window at fast lost 8 mV, which stands in signoff/pending
+with the other crossings. The thresh bench at fast (`signoff sim signoff/adc.toml thresh --corner
+fast`) reads no code error for either dth and a window margin of 61.6 mV, against 70.5 mV in the
+full run, and the convert bench at tt reads a worst error of 0 LSB.
+
+**The common-mode start-up is slower (open).** The cmstart bench at slow (`signoff sim
+signoff/adc.toml cmstart --corner slow`) read 10.63 mV on the amplifiers before the change,
+already over its 10 mV, and reads 14.6 mV on the amplifiers as taken, with stages 1, 3 and 5 about
+12 to 15 mV off at the first judged sample. Variants moved it without a clear trend: 29.8 mV with
+60 uA on vbn, 16.2 mV with the old booster sizes, 12.0 mV with the old L 1u mirror and 21.9 mV with
+the old input pairs. We have not found what sets it, and the row stands in signoff/pending.
 
 ## Residues at slow
 
