@@ -32,9 +32,12 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core's own sign-off runs beside the converter's
 signoff: rtl layout
-	$(SIGNOFF) run signoff/adc.toml
-	$(SIGNOFF) run signoff/mdac1.toml
+	$(SIGNOFF) run signoff/mdac1.toml > build/mdac1.signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/adc.toml; converter=$$?; \
+	wait $$core; drawn=$$?; cat build/mdac1.signoff.log; \
+	test $$converter = 0 && test $$drawn = 0
 
 test: setup rtl pytest signoff
 	@echo "Open items (signoff/pending):"

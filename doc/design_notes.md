@@ -296,6 +296,13 @@ decisions. After its retry the trimmed bench gave the figures of the full run ag
 A command-bench run that still stops is run again with gear at reltol 1e-3, which costs about 1.4
 times the run, and only then at reltol 1e-4, about three times (`valence/decks.py`).
 
+**The convert bench goes through the deck runner.** With the extracted stage-1 core, the convert
+deck at slow stopped at 3.0015 us, 1.5 ns after a clock edge, like the ramp part above (`signoff
+sim signoff/adc.toml convert --corner slow`). A plain deck has no second run, so a stop on a
+decision failed the function row. The convert bench is now a command (`valence/convert_bench.py`)
+that runs the same deck through the deck runner and prints its two figures from the log of the run
+that finished. At tt it read 1 LSB and 4.2717 mW, as the deck had on the extracted core.
+
 ## Stage timing
 
 **Comparator kickback sampled onto the capacitors.** The first converter showed a stage-1 residue
