@@ -260,8 +260,8 @@ ramp and stops there).
 and ramp runs of the trimmed bench) now run the trapezoidal rule with xmu 0.4 at reltol 1e-3, and
 their supplies ramp with a point every nanosecond from 1 to 31 ns. The points are breakpoints, and
 ngspice shortens the step after each one, so the step stays well under 1 ns while the logic wakes
-up. The ramp itself is the same straight line. The offset deck keeps the plain trapezoidal rule,
-because it reads fractions of a millivolt and has not stopped. We timed the convert deck cut to
+up. The ramp itself is the same straight line. The offset deck, which reads fractions of a millivolt,
+later moved to gear (Residue amplifier offset). We timed the convert deck cut to
 1.6 us at tt, one run after another with other simulations on the machine (the figures are
 ngspice's analysis time, which is elapsed time):
 
