@@ -805,6 +805,15 @@ same at slow as before the change). The stage-cell bench reads 0.154 LSB at slow
 (`signoff sim signoff/adc.toml stagecell --corner slow`, schematic), and the convert bench at tt
 reads no code error with 4.257 mW (`signoff sim signoff/adc.toml convert --corner tt`, schematic).
 
+**The offset resize undid the start-up margin.** With the amplifiers sized for offset (Residue
+amplifier offset) the cmstart bench reads 8.4, 29.9 and 12.6 mV at tt, slow and fast (`signoff sim
+signoff/adc.toml cmstart --corner X`, schematic), against 1.77, 7.41 and 4.01 mV just before. At
+slow stage 1 leaves the preset of cmfb1, which still ends after two amplify phases, at 0.829 V in
+cycle 3 and is 29.9 mV off in cycle 5, and stages 4 and 6 on cmfb2 drift by 10 to 14 mV from cycle
+5 to cycle 8 instead of decaying by a fixed ratio a cycle. We have not traced either. The three-phase
+timer of cmfb2 would move into cmfb1 as two device-table edits of the drawn core, but it cannot
+cure the drift of stages 4 and 6, so the row stays open in signoff/pending.
+
 **The timer only starts from zero.** The timer capacitor is empty when the supply comes up from
 zero. After a short supply dip it may keep part of its charge, so the preset is shorter or missing,
 and the CMFB then settles at a third of its error per cycle from wherever it starts.
