@@ -508,6 +508,18 @@ with the other crossings. The thresh bench at fast (`signoff sim signoff/adc.tom
 fast`) reads no code error for either dth and a window margin of 61.6 mV, against 70.5 mV in the
 full run, and the convert bench at tt reads a worst error of 0 LSB.
 
+**The top-source current at fast (attempt, not taken).** The L 2u copies of vbn give the top
+sources 132 uA at fast where the L 1u copies gave 148 uA, because a weakly inverted L 2u device
+gains less from its high drain voltage. The sinks then need less current from cmfb, so at balance
+cmfb sits 10.6 mV (ota1) and 8.6 mV (ota2) under vbcm, and the output common mode sits as much
+under vcm (DC loop of the ota bench at fast). The low output leaves the window earlier, which is
+most of the 8 mV lost in mdac2. With the top and replica copies at 18.5u instead of 16.5u the top
+sources carry 151 uA at fast (92 uA at tt and 52 uA at slow). The windows at fast then read 495.8
+and 454.5 mV, at ff, 125 C, 1.08 V 493.4 and 475.1 mV, and cm_start at slow 10.93 mV. But every
+fold current grows with it, and the offset run read -6.41 to +7.06 mV (mean 0.32 mV, sigma
+2.25 mV), settle at slow 0.103 LSB, and the convert bench at tt stopped on a too-small timestep at
+3.85 us. It was not taken. A width between the two would split the difference.
+
 **The common-mode start-up is slower (open).** The cmstart bench at slow (`signoff sim
 signoff/adc.toml cmstart --corner slow`) read 10.63 mV on the amplifiers before the change,
 already over its 10 mV, and reads 14.6 mV on the amplifiers as taken, with stages 1, 3 and 5 about
