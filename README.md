@@ -66,7 +66,8 @@ are from `signoff sim signoff/adc.toml cmstart --corner X` after that change.
 (c) After the full run both residue amplifiers were resized for offset (design notes, Residue
 amplifier offset). The offset row is from `signoff sim signoff/adc.toml offset --corner tt` after
 that change, and so is cm_start at slow (`--corner slow`), which the change made worse. The ota,
-settle, stagecell and window figures of the resized amplifiers are in the same design note.
+settle, stagecell, window and power figures of the resized amplifiers are in the same design
+note.
 
 The model rows (model_sndr, model_agreement and the stretch rows), the logic bench, the reset test
 and the flow rows have no bench yet. The planted fault
