@@ -506,7 +506,8 @@ to the crossover, and they stay above 45 degrees. The planted booster fault is s
 worst loop is the NMOS side. The mdac2 window at fast lost 8 mV, which stands in signoff/pending
 with the other crossings. The thresh bench at fast (`signoff sim signoff/adc.toml thresh --corner
 fast`) reads no code error for either dth and a window margin of 61.6 mV, against 70.5 mV in the
-full run, and the convert bench at tt reads a worst error of 0 LSB.
+full run, and the convert bench at tt reads a worst error of 0 LSB. The stage-cell error at tt
+and fast is 0.027 and 0.080 LSB.
 
 **The top-source current at fast (attempt, not taken).** The L 2u copies of vbn give the top
 sources 132 uA at fast where the L 1u copies gave 148 uA, because a weakly inverted L 2u device
@@ -525,7 +526,8 @@ signoff/adc.toml cmstart --corner slow`) read 10.63 mV on the amplifiers before 
 already over its 10 mV, and reads 14.6 mV on the amplifiers as taken, with stages 1, 3 and 5 about
 12 to 15 mV off at the first judged sample. Variants moved it without a clear trend: 29.8 mV with
 60 uA on vbn, 16.2 mV with the old booster sizes, 12.0 mV with the old L 1u mirror and 21.9 mV with
-the old input pairs. We have not found what sets it, and the row stands in signoff/pending.
+the old input pairs. At tt and fast it reads 5.56 and 5.48 mV. We have not found what sets it
+at slow, and the row stands in signoff/pending.
 
 ## Residues at slow
 
