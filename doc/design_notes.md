@@ -821,7 +821,8 @@ reads no code error with 4.257 mW (`signoff sim signoff/adc.toml convert --corne
 
 **The offset resize undid the start-up margin.** With the amplifiers sized for offset (Residue
 amplifier offset) the cmstart bench reads 8.4, 29.9 and 12.6 mV at tt, slow and fast (`signoff sim
-signoff/adc.toml cmstart --corner X`, schematic), against 1.77, 7.41 and 4.01 mV just before. At
+signoff/adc.toml cmstart --corner X`, schematic), against 1.77, 7.41 and 4.01 mV with the
+amplifiers before the resize, and 5.56, 14.6 and 5.48 mV with the resize on the two-phase timer. At
 slow stage 1 leaves the preset of cmfb1, which still ends after two amplify phases, at 0.829 V in
 cycle 3 and is 29.9 mV off in cycle 5, and stages 4 and 6 on cmfb2 drift by 10 to 14 mV from cycle
 5 to cycle 8 instead of decaying by a fixed ratio a cycle. We have not traced either. The three-phase
