@@ -248,7 +248,9 @@ says so, and the rows that it touches stand in signoff/pending.
        cmfb2 preset held until the third amplify phase counted from power-up, so that both
        stage types leave it once ota2's bias has settled (`signoff sim signoff/adc.toml cmstart
        --corner tt`, `--corner slow` and `--corner fast`, schematic). Stage 1, on cmfb1, binds
-       at slow. Three warm-up cycles would leave 16.1 mV at slow, so the benches keep four
+       at slow. Three warm-up cycles would leave 16.1 mV at slow, so the benches keep four. With
+       the amplifiers later sized for offset (V4) the same bench reads 8.4, 29.9 and 12.6 mV, so
+       the row is open again and stands in signoff/pending (design notes, Common-mode start-up)
    * - V10
      - The deck runner of the command benches stopped each ngspice run after 3600 s of wall
        time, so the trim search at fast failed on a loaded machine.
@@ -269,9 +271,11 @@ says so, and the rows that it touches stand in signoff/pending.
        comparator decides (design notes, Simulation time). The converter decks now damp the
        trapezoidal rule (xmu 0.4) and ramp the supplies in 1 ns points, and the thresh case that
        stopped at slow runs through (`signoff sim`, schematic). Stops on a decision remain: the
-       trimmed bench's ramp part 0 at slow stops at 2.0015 us, and the deck runner runs it again
-       with gear at reltol 1e-3, then 1e-4. The set that stopped is kept outside the project and
-       was not rerun, listed in signoff/pending
+       trimmed bench's ramp part 0 at slow stops at 2.0015 us, and the convert deck at slow on the
+       extracted core at 3.0015 us. The deck runner runs such a run again with gear at reltol
+       1e-3, then 1e-4, and the convert bench now goes through it too (1 LSB at slow after the
+       retry). The set that stopped is kept outside the project and was not rerun, listed in
+       signoff/pending
    * - W1
      - The converter transients that the specification requires (about 43 us) cost about 350 CPU
        minutes at 8.2 CPU minutes a microsecond, before the trim search, mismatch, settle, model
