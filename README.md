@@ -97,17 +97,21 @@ The whole converter on transistors at the typical corner:
 
     make convert
 
-Every test: the Python tests, then `signoff run signoff/adc.toml`, which runs every bench at the
-typical, slow and fast corners with a 20-sample mismatch run for the offset, and holds each figure
-to the specification:
+Every test: the Python tests, then `make layout` (the stage-1 core's GDS from `layout/mdac1.py`)
+and two sign-off runs side by side. `signoff run signoff/adc.toml` runs every bench at the typical,
+slow and fast corners, with a 20-sample mismatch run for the offset and the extracted stage-1 core
+in every converter bench, and holds each figure to the specification. `signoff run
+signoff/mdac1.toml` checks the drawn core (DRC, LVS, extraction, its settling row and the planted
+trim-wiring fault):
 
     make test
 
-Two recorded sweeps run outside CI: `make trimwords` (the stage-1 gain at the trim words around
+Three recorded sweeps run outside CI: `make offsets` (each amplifier's offset by device group,
+design notes, Residue amplifier offset), `make trimwords` (the stage-1 gain at the trim words around
 the chosen one, design notes, Where the trim lands) and `make crossings` (the shortest bench of each
 block at the crossings of the corner box, doc/crossings.md).
 
-Both need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3,
+They need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with KLayout's module (`$PYTHON_EXE` if set),
 the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make test`
 installs the Python packages of `requirements.txt`, and `.ci/run` also installs the Debian
 packages that it uses.
