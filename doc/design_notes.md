@@ -296,6 +296,15 @@ decisions. After its retry the trimmed bench gave the figures of the full run ag
 A command-bench run that still stops is run again with gear at reltol 1e-3, which costs about 1.4
 times the run, and only then at reltol 1e-4, about three times (`valence/decks.py`).
 
+**The trim search at slow stops in its first cycle.** With the amplifiers sized for offset, all four
+trim-search transients of the trimmed bench at slow (ss at 27 C and 1.2 V) stopped at 103.9 ns,
+3.9 ns after the first rising clock edge, in the clean-clone run of 2026-12-23, and each was run
+again with gear. The word8_high deck of that run, cut at 130 ns and run alone (ngspice 45 with
+signoff's .spiceinit), stops at 103.88 ns as in the run, and runs through with `.option
+cshunt=1e-17` or with xmu 0.45. cshunt also ran the cut thresh deck through (the table above), so
+it is the next candidate for the converter decks. It puts 0.01 fF on every node, a hundredth of
+the smallest wire estimate. It has not been tried on the decision stops.
+
 **The convert bench goes through the deck runner.** With the extracted stage-1 core, the convert
 deck at slow stopped at 3.0015 us, 1.5 ns after a clock edge, like the ramp part above (`signoff
 sim signoff/adc.toml convert --corner slow`). A plain deck has no second run, so a stop on a
