@@ -191,11 +191,12 @@ says so, and the rows that it touches stand in signoff/pending.
      - Simulation speed first (ngspice's accounting on the convert deck, at most 3 CPU minutes a
        simulated microsecond with the extracted core), then a table of CPU minutes a bench, the
        whole run within 45 minutes on 8 cores and 200 CPU minutes as the aim.
-     - README time table from a full run. The trapezoidal rule brought the converter to about
-       3.2 CPU minutes a simulated microsecond on the schematic, and the thresh bench runs its
-       converter and its window sweep apart (design notes, Simulation time). The full run took
-       78 minutes on 8 cores and 391 CPU minutes, of which the trim search took about 130. Not
-       met yet, listed in signoff/pending
+     - README time table from the clean-clone run of 2026-12-23: about 68 minutes on 8 cores and
+       about 500 CPU minutes, with the extracted core at 3.7 to 4.1 CPU minutes a simulated
+       microsecond on the full machine (3.0 with at most five other simulations). KLU, the ramp
+       in four parts, the damped trapezoidal rule and the retry ladder (design notes, Simulation
+       time) did not bring the run within 45 minutes, because the trim search and the gear
+       retries at slow set its end. Not met, listed in signoff/pending
    * - V4
      - Offset mean plus three sigma is +8.02 mV against 8 mV in 20 samples.
      - moderate

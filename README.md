@@ -19,62 +19,46 @@ The design is described in `doc/design.md`, the findings of its design review in
 
 ## Results
 
-Figures from the full sign-off run of 2026-12-22 on a clean clone (`.ci/run` with an empty HOME,
-schematic with junction areas and estimated wire loads at tt, slow and fast; no layout is extracted
-yet). Met rows are marked yes, and every row marked no stands in `signoff/pending` with its
-reason. Power is judged at tt only, and the slow and fast figures in brackets are from the same
-runs. Some figures of that run were fixed afterwards and rerun alone with `signoff sim`, as the
-notes under the table say.
+Figures from the full sign-off run of 2026-12-23 on a clean clone (`.ci/run` with an empty HOME),
+with the stage-1 core extracted from its layout in every converter bench and every other block
+as a schematic with junction areas and estimated wire loads, at tt, slow and fast. Power is judged
+at tt only. The margin is the worst corner's distance from the limit, in percent of the limit.
+Every row marked no stands in `signoff/pending` with its reason. That run ended SIGNOFF FAIL on
+one row that was not yet listed, gain_trimmed at slow, which now stands in `signoff/pending`.
 
-| Row | Bench | Limit | tt | slow | fast | Met |
-|---|---|---|---|---|---|---|
-| function_tt, function (worst code error, LSB) | convert | <= 1 | 0 | 1 | 1 | yes |
-| power (mW) | convert | <= 6 at tt | 4.26 | (2.16) | (7.97) | yes |
-| settle (input-referred, LSB) | settle | <= 0.25 | 0.0019 | 0.0068 | 0.0033 | yes |
-| amplify_window (ns) | settle | >= 45 | 48.1 | 47.4 | 48.3 | yes |
-| ramp_inl (LSB) | trimmed | <= 1 | 0.921 | 0.921 | 0.762 | yes |
-| gain_trimmed (%) | trimmed | +-0.3 | +0.030 (word 18) | -0.236 (word 12) | -0.143 (word 21) | yes |
-| threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 0 (a) | 0 | yes |
-| threshold_window (mV) | thresh | >= 50 | 170.7 | 169.4 (a) | 70.5 | yes |
-| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -5.83 to +6.49 (c) | | | yes |
-| stagecell_error (LSB) | stagecell | <= 0.25 | 0.032 | 0.154 | 0.090 | yes |
-| cm_start (mV) | cmstart | <= 10 | 0.84 (b) | 14.6 (c) | 7.90 (b) | no |
-| ota1_gain, ota2_gain (dB) | ota | >= 66 | 72.0, 72.5 | 72.3, 72.4 | 66.9, 66.6 | yes |
-| ota1/ota2_phase_margin (deg) | ota | >= 60 | 85.2, 85.5 | 86.4, 87.1 | 85.1, 85.8 | yes |
-| cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 83.1, 82.4 | 65.2, 64.2 | 85.6, 84.8 | yes |
-| booster1/booster2_phase_margin (deg) | ota | >= 45 | 66.7, 72.8 | 67.5, 71.1 | 67.7, 73.9 | yes |
-| bias_startup (us, both ramps) | startup | <= 10 | 0 | 0 | 0 | yes |
-| comparator_decision (ns) | comparator | <= 2 | 0.53 | 1.11 | 0.35 | yes |
-| comparator_offset (mV, mean +- 3 sigma, 20 samples) | compoffset | +-25 | -19.77 to +23.99 | | | yes |
-| trim_step (%, 20 samples) | trimstep | 0.075 to 0.225 | 0.154 to 0.161 | | | yes |
-| bootstrap_ron (ohm) | bootstrap | <= 100 | 40.3 | 72.3 | 32.8 | yes |
-| bootstrap_stress (V) | bootstrap | >= 0 | -0.111 | -0.217 | -0.083 | no |
-| bootstrap_junctions (V) | bootstrap | >= 0 | -0.301 | -0.260 | -0.330 | no |
-| clock_nonoverlap (ns) | clockgen | >= 0.8 | 1.46 | 2.15 | 1.16 | yes |
-| clock_lead (ns) | clockgen | >= 0.5 | 0.73 | 0.95 | 0.67 | yes |
+| Row | Bench | Limit | tt | slow | fast | Margin | Met |
+|---|---|---|---|---|---|---|---|
+| function_tt, function (worst code error, LSB) | convert | <= 1 | 0 | 1 | 1 | 0% | yes |
+| power (mW) | convert | <= 6 at tt | 4.81 | | | 20% | yes |
+| settle (input-referred, LSB, extracted core) | settle | <= 0.25 | 0.0016 | 0.133 | 0.0041 | 47% | yes |
+| amplify_window (ns) | settle | >= 45 | 48.1 | 47.3 | 48.3 | 5% | yes |
+| ramp_inl (LSB) | trimmed | <= 1 | 0.921 | 0.841 | 0.841 | 8% | yes |
+| gain_trimmed (%) | trimmed | +-0.3 | +0.005 (word 18) | -0.832 (word 9) | -0.162 | -177% | no |
+| threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 0 | 0 | 100% | yes |
+| threshold_window (mV) | thresh | >= 50 | 168.8 | 168.2 | 61.6 | 23% | yes |
+| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -5.67 to +6.14 | | | 23% | yes |
+| stagecell_error (LSB) | stagecell | <= 0.25 | 0.027 | 0.035 | 0.080 | 68% | yes |
+| cm_start (mV) | cmstart | <= 10 | 8.37 | 29.89 | 12.56 | -199% | no |
+| ota1_gain, ota2_gain (dB) | ota | >= 66 | 75.9, 75.5 | 74.6, 73.8 | 71.1, 69.9 | 6% | yes |
+| ota1/ota2_phase_margin (deg) | ota | >= 60 | 81.0, 83.5 | 81.1, 85.1 | 82.4, 83.9 | 35% | yes |
+| cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 82.3, 81.8 | 63.8, 63.6 | 85.0, 83.4 | 41% | yes |
+| booster1/booster2_phase_margin (deg) | ota | >= 45 | 55.7, 62.8 | 56.5, 61.3 | 57.9, 60.6 | 24% | yes |
+| bias_startup (us, both ramps) | startup | <= 10 | 0 | 0 | 0 | 100% | yes |
+| comparator_decision (ns) | comparator | <= 2 | 0.53 | 1.11 | 0.35 | 44% | yes |
+| comparator_offset (mV, mean +- 3 sigma, 20 samples) | compoffset | +-25 | -19.77 to +23.99 | | | 4% | yes |
+| trim_step (%, 20 samples) | trimstep | 0.075 to 0.225 | 0.144 to 0.171 | | | 24% | yes |
+| bootstrap_ron (ohm) | bootstrap | <= 100 | 37.9 | 65.1 | 31.7 | 35% | yes |
+| bootstrap_stress (V) | bootstrap | >= 0 | -0.111 | -0.227 | -0.083 | | no |
+| bootstrap_junctions (V) | bootstrap | >= 0 | -0.297 | -0.255 | -0.327 | | no |
+| clock_nonoverlap (ns) | clockgen | >= 0.8 | 1.46 | 2.15 | 1.16 | 45% | yes |
+| clock_lead (ns) | clockgen | >= 0.5 | 0.73 | 0.95 | 0.67 | 34% | yes |
 
-(a) In the full run the converter of the thresh bench at slow with dth = -70 mV stopped on a
-too-small timestep with the trapezoidal rule and ran again at reltol 1e-4 with gear, but the bench
-then read the first run's log and failed. The bench now judges the log of the run that finished.
-The figure is from `signoff sim signoff/adc.toml thresh --corner slow` after that change.
-
-(b) In the full run the cmstart bench at slow stopped on a too-small timestep 20 ns into the
-supply ramp and printed 0 from the cycles it never read. It now runs with the trapezoidal rule,
-as the convert bench does, and prints 1000 for a transient that stopped early. The three figures
-are from `signoff sim signoff/adc.toml cmstart --corner X` after that change.
-
-(c) After the full run both residue amplifiers were resized for offset (design notes, Residue
-amplifier offset). The offset row is from `signoff sim signoff/adc.toml offset --corner tt` after
-that change, and so is cm_start at slow (`--corner slow`), which the change made worse. The ota,
-settle, stagecell, window and power figures of the resized amplifiers are in the same design
-note.
-
-The model rows (model_sndr, model_agreement and the stretch rows), the logic bench, the reset test
-and the flow rows have no bench yet. The planted fault
-`ota1_booster_uncompensated` was not caught in the same run: with the wider cascodes of the swing
-repair, the PMOS-side booster of ota1 keeps its margin without its 200 fF (booster1_phase_margin
-66.7, 67.6 and 67.7 degrees at tt, slow and fast with the patch applied, against 66.7, 67.5 and
-67.7 without it), so the miss stands in `signoff/pending`.
+In the same run `signoff run signoff/mdac1.toml` checked the drawn core beside it (DRC, LVS,
+extraction, settle_drawn at three corners and the planted trim-wiring fault), with the result
+given under Simulation time. The model rows (model_sndr, model_agreement and the stretch rows), the
+logic bench, the reset test and the flow rows have no bench yet. The planted fault
+`ota1_booster_uncompensated` is still not caught (booster1_phase_margin barely moves without its
+200 fF), and the miss stands in `signoff/pending`.
 
 ## Windows
 
@@ -85,11 +69,10 @@ next to a threshold that is 100 mV off: 70 mV of shift, 25 mV of comparator offs
 common-mode error), and so a saturation window of at least +-450 mV, which is 0.325 to 0.775 V on
 each amplifier output. The thresholds at +-Vref/4 leave exactly the 100 mV of redundancy that this
 error needs. The thresh bench measures the 1% gain window of each core in closed loop. In the
-full run of the Results section it read 561.0 and 560.4 mV (mdac1, mdac2) at tt, 559.9 and 559.3 mV
-at slow, and 485.6 and 448.6 mV at fast, where the residue amplifiers' booster references now
-follow replicas of the devices that they guard (design notes, Output swing at fast). The fast
-windows still fall short of the +-500 mV that the design review asks for, and `make crossings`
-records the windows at the crossings of the corner box (doc/crossings.md).
+full run of the Results section it read 559.3 and 560.7 mV (mdac1 on the extracted core, mdac2)
+at tt, 558.3 and 559.5 mV at slow, and 514.2 and 440.2 mV at fast. The mdac2 window at fast still
+falls short of the +-500 mV that the design review asks for, and `make crossings` records the
+windows at the crossings of the corner box (doc/crossings.md).
 
 ## Commands
 
@@ -127,34 +110,26 @@ figure, and every part not built yet.
 
 The table gives the CPU minutes of each bench in the full run of the Results section, read from
 each ngspice process under /proc every 5 s (so runs shorter than a few seconds read low), with the
-machine's 8 cores shared by up to 18 simulations. The whole run took 78 minutes on 8 cores
-(391 CPU minutes for `make test` in all, from `time`), against the aim of 45 minutes and
-200 CPU minutes.
+machine's 8 cores shared by up to 20 simulations. The whole run took about 68 minutes on 8 cores
+and about 500 CPU minutes of ngspice, against 45 minutes and the aim of 200 CPU minutes, so the
+speed bar is not met (signoff/pending, simulation_speed). Three short runs of our own (3 CPU
+minutes) shared the machine for three minutes.
 
 | Bench | tt | slow | fast | Notes |
 |---|---|---|---|---|
-| trimmed | 70.4 | 96.4 | 67.8 | trim search, ramp halves and stage gain; slow includes a ramp half run again at reltol 1e-4 with gear |
-| thresh | 14.5 | 25.6 | 14.0 | both dth values; slow includes a converter run again at reltol 1e-4 with gear |
-| convert | 13.0 | 13.2 | 13.1 | 4.0 us of the whole converter |
-| offset | 17.8 | | | 20 samples |
-| settle | 3.2 | 3.3 | 3.1 | |
-| cmstart | 2.9 | 0.3 | 2.8 | slow stopped early in this run |
-| stagecell | 2.0 | 2.1 | 1.9 | |
-| compoffset | 2.6 | | | 20 samples |
-| ota, comparator, clockgen, bootstrap, startup, trimstep | 1.6 | 3.7 | 1.4 | |
+| trimmed | 88.3 | 115.9 | 93.6 | trim search, four ramp parts and stage gain; at slow all four search runs stopped at 103.9 ns and ran again with gear, at fast one ramp part did |
+| thresh | 20.0 | 20.5 | 18.7 | both dth values, converter and window sweep |
+| convert | 15.0 | 16.5 | 15.5 | 4.0 us of the whole converter with the extracted core |
+| offset | 33.1 | | | 20 samples on gear |
+| settle | 4.9 | 5.5 | 4.6 | extracted core |
+| mdac1 (drawn core's sign-off) | 5.6 | 6.0 | 5.3 | extracted core |
+| stagecell, cmstart, ota, comparator, clockgen, bootstrap, startup, compoffset, trimstep | about 9 in all | | | |
 
-The trim search (four whole-converter transients of 3.26 us a corner) took 42 to 45 CPU minutes at
-each corner, the ramp halves most of the rest. The trim search is calibration, which the
-specification allows on the model, and it stays on transistors until the model exists.
-
-The whole converter runs at about 3.3 CPU minutes a simulated microsecond in this run (the convert
-bench, 4.0 us in 13 CPU minutes at each corner, with the machine full) and about 3.1 with seven
-runs on the machine (1.6 us in 297 s of analysis time at tt), with the trapezoidal rule at reltol 1e-3. The design notes
-(Simulation time) give ngspice's own accounting and the tolerances that were tried. In this run
-two transients at slow (a ramp half and a thresh converter) stopped on a too-small timestep and
-were run again at reltol 1e-4 with gear, about three times the cost, which set the end of the run.
-Both stops were Newton runs to NaN on long steps. The converter decks now damp the trapezoidal rule
-(xmu 0.4) and ramp the supplies with a point every nanosecond. The thresh case now runs through on
-its first run, while the ramp part still stops at slow, 1.5 ns after a clock edge where a comparator
-decides. A command-bench run that stops is run again with gear at reltol 1e-3, about 1.4 times the
-cost, before reltol 1e-4.
+The whole converter with the extracted core ran at 3.7 to 4.1 CPU minutes a simulated microsecond
+in this run (the convert bench, 4.0 us in 15.0 to 16.5 CPU minutes, with the machine full) and at
+3.0 with at most five other simulations (722 CPU s at tt, `signoff sim`), against 2.5 on the
+schematic. The design notes (Simulation time) give ngspice's own accounting, the tolerances that
+were tried, and what stops a transient: a Newton run to NaN on a step that is long against a fast
+change. The converter decks damp the trapezoidal rule (xmu 0.4) and ramp the supplies with a point
+every nanosecond, and a command-bench run that stops is run again with gear at reltol 1e-3, about
+1.4 times the cost, before reltol 1e-4. The retries at slow set the end of this run.
