@@ -191,7 +191,7 @@ says so, and the rows that it touches stand in signoff/pending.
      - Simulation speed first (ngspice's accounting on the convert deck, at most 3 CPU minutes a
        simulated microsecond with the extracted core), then a table of CPU minutes a bench, the
        whole run within 45 minutes on 8 cores and 200 CPU minutes as the aim.
-     - README time table from the clean-clone run of 2026-12-23: about 68 minutes on 8 cores and
+     - README time table from the clean-clone run of 2026-12-23: 68.5 minutes on 8 cores and
        about 500 CPU minutes, with the extracted core at 3.7 to 4.1 CPU minutes a simulated
        microsecond on the full machine (3.0 with at most five other simulations). KLU, the ramp
        in four parts, the damped trapezoidal rule and the retry ladder (design notes, Simulation

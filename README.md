@@ -53,9 +53,9 @@ one row that was not yet listed, gain_trimmed at slow, which now stands in `sign
 | clock_nonoverlap (ns) | clockgen | >= 0.8 | 1.46 | 2.15 | 1.16 | 45% | yes |
 | clock_lead (ns) | clockgen | >= 0.5 | 0.73 | 0.95 | 0.67 | 34% | yes |
 
-In the same run `signoff run signoff/mdac1.toml` checked the drawn core beside it (DRC, LVS,
-extraction, settle_drawn at three corners and the planted trim-wiring fault), with the result
-given under Simulation time. The model rows (model_sndr, model_agreement and the stretch rows), the
+In the same run `signoff run signoff/mdac1.toml` checked the drawn core beside it and ended
+SIGNOFF PASS: DRC, LVS and extraction passed, settle_drawn read 0.0016, 0.134 and 0.0044 LSB at tt,
+slow and fast on the extracted core (at most 0.25), and LVS caught the planted trim-wiring fault. The model rows (model_sndr, model_agreement and the stretch rows), the
 logic bench, the reset test and the flow rows have no bench yet. The planted fault
 `ota1_booster_uncompensated` is still not caught (booster1_phase_margin barely moves without its
 200 fF), and the miss stands in `signoff/pending`.
@@ -110,8 +110,8 @@ figure, and every part not built yet.
 
 The table gives the CPU minutes of each bench in the full run of the Results section, read from
 each ngspice process under /proc every 5 s (so runs shorter than a few seconds read low), with the
-machine's 8 cores shared by up to 20 simulations. The whole run took about 68 minutes on 8 cores
-and about 500 CPU minutes of ngspice, against 45 minutes and the aim of 200 CPU minutes, so the
+machine's 8 cores shared by up to 20 simulations. The whole run took 68.5 minutes on 8 cores
+(`time .ci/run`) and about 500 CPU minutes of ngspice, against 45 minutes and the aim of 200 CPU minutes, so the
 speed bar is not met (signoff/pending, simulation_speed). Three short runs of our own (3 CPU
 minutes) shared the machine for three minutes.
 
