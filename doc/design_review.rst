@@ -167,10 +167,11 @@ says so, and the rows that it touches stand in signoff/pending.
        and a window of at least +-500 mV at every corner and at the crossings ff/125 C/1.08 V
        and ss/-40 C/1.08 V.
      - thresh bench (window_margin_mv), convert and trimmed at fast. Booster references from
-       replicas in both amplifiers: in the full run function reads 1 LSB at fast, the threshold
-       rows hold at every corner (margin 70.5 mV at fast), and the windows are 485.6 and
-       448.6 mV at fast, still short of +-500 mV (listed in signoff/pending, window_crossings).
-       The repair raised the offset (V4)
+       replicas in both amplifiers: in the clean-clone run of 2026-12-23 function reads 1 LSB at
+       fast, the threshold rows hold at every corner (margin 61.6 mV at fast), and the windows
+       are 514.2 mV (mdac1, extracted core) and 440.2 mV (mdac2) at fast, so mdac2 is still short
+       of +-500 mV (listed in signoff/pending, window_crossings). The repair raised the offset
+       (V4)
    * - V2
      - At slow the residue peaks grow from 390 mV (stage 1) to 662 mV (stage 6), because stage 2
        slews at about 25 mV/ns for the whole amplify phase and ends 52 mV past its target. ota2
