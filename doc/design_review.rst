@@ -180,10 +180,10 @@ says so, and the rows that it touches stand in signoff/pending.
      - ota2 sized at the slow corner for its real load (slew current, gm, booster recovery), and a
        stage-cell bench with decisions forced to -1, 0 and +1 and a project row (error referred
        to the input at most 0.25 LSB).
-     - stagecell bench (row stagecell_error): 0.028, 0.023 and 0.125 LSB at tt, slow and fast
-       with ota2 at twice its first cut, against 1.21 LSB at slow with the first cut (`signoff
-       sim`, schematic). At the crossing ff, 125 C, 1.08 V it reads 0.338 LSB, the swing fault of
-       V1, recorded by `make crossings`
+     - stagecell bench (row stagecell_error): 0.027, 0.035 and 0.080 LSB at tt, slow and fast in
+       the clean-clone run of 2026-12-23 (schematic), against 1.21 LSB at slow with ota2's first
+       cut. An earlier `make crossings` read 0.338 LSB at ff, 125 C, 1.08 V, before the V1 repair
+       of ota2; the crossings of 2026-12-23 did not run the stage-cell bench
    * - V3
      - The sign-off run took 85 minutes on 8 cores, and a convert run at tt alone took 8.2 CPU
        minutes a simulated microsecond, so the transients that the specification requires do not
