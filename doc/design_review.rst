@@ -182,8 +182,9 @@ says so, and the rows that it touches stand in signoff/pending.
        to the input at most 0.25 LSB).
      - stagecell bench (row stagecell_error): 0.027, 0.035 and 0.080 LSB at tt, slow and fast in
        the clean-clone run of 2026-12-23 (schematic), against 1.21 LSB at slow with ota2's first
-       cut. An earlier `make crossings` read 0.338 LSB at ff, 125 C, 1.08 V, before the V1 repair
-       of ota2; the crossings of 2026-12-23 did not run the stage-cell bench
+       cut. At the crossings of 2026-12-23 (`make crossings`) it reads 0.023 to 0.082 LSB, the
+       worst at ff, 125 C, 1.08 V with bcs passives, where it read 0.338 LSB before the V1
+       repair of ota2
    * - V3
      - The sign-off run took 85 minutes on 8 cores, and a convert run at tt alone took 8.2 CPU
        minutes a simulated microsecond, so the transients that the specification requires do not

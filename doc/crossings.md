@@ -4,8 +4,8 @@ The sign-off corners move process, supply, temperature and passives together. `m
 runs the shortest bench of each block at five crossings where they move apart, from the
 configuration `sweeps/crossings.toml` (outside CI). Every figure below is from one run of `make
 crossings` on 2026-12-23, in two parts (`CROSS_BENCHES="comparator bootstrap clockgen startup"`
-before the residue amplifiers were sized for offset, and `CROSS_BENCHES="ota window settle"` after
-it, with the three-phase preset timer of cmfb2). The settle and window benches simulate the
+before the residue amplifiers were sized for offset, then `CROSS_BENCHES="ota window settle"` and
+`CROSS_BENCHES="stagecell"` after it, with the three-phase preset timer of cmfb2). The settle and window benches simulate the
 extracted stage-1 core, and every other block is the schematic.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
@@ -35,6 +35,7 @@ extracted stage-1 core, and every other block is the schematic.
 | mdac1 1% window (mV) | >= 500 | 539.8 | 506.2 | 559.6 | 557.6 | 560.1 |
 | mdac2 1% window (mV) | >= 500 | 518.1 | **470.7** | 561.1 | 559.0 | 561.5 |
 | settle error (LSB, extracted core) | <= 0.25 | 0.0070 | 0.0022 | 0.0023 | 0.057 | 0.0007 |
+| stage-cell error (LSB) | <= 0.25 | 0.079 | 0.082 | 0.026 | 0.036 | 0.023 |
 | amplify window (ns) | >= 45 | 47.8 | 47.8 | 48.3 | 46.9 | 48.7 |
 
 The windows at tt and at the cold crossings reach the end of the sweep's ramp, so about 560 mV is
