@@ -22,20 +22,6 @@ def test_garbled_code_fails(value):
         decks.read_codes(f"code 0 {value}\ncode 1 3\n", 2)
 
 
-def test_ramp_worst_against_the_endpoint_line():
-    codes = [0, 4, 8, 12, 16]
-    assert trimmed_bench.ramp_worst(codes) == pytest.approx(0.0)
-    assert trimmed_bench.ramp_worst([0, 4, 10, 12, 16]) == pytest.approx(2.0)
-    assert trimmed_bench.ramp_worst([0, 4, 7, 12, 16]) == pytest.approx(1.0)
-
-
-def test_ramp_worst_refuses_a_falling_or_short_ramp():
-    with pytest.raises(decks.SimulationError):
-        trimmed_bench.ramp_worst([16, 12, 8])
-    with pytest.raises(decks.SimulationError):
-        trimmed_bench.ramp_worst([3])
-
-
 def test_corner_header_moves_temperature_and_supply():
     header = ".lib x mos_ss\n.temp -40\n.param vdd=1.08\n.param dvdd=1.08\n"
     moved = decks.corner_header(header, temp=27, vdd=1.2)

@@ -1,11 +1,12 @@
-"""Trimmed bench: trim word at 27 C and 1.2 V, then the 64-sample ramp and stage-1 gain at the corner."""
+"""Trimmed bench: trim word from the model at 27 C and 1.2 V, then the 64-sample ramp and stage-1 gain at the corner."""
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import decks, trim
+from . import decks, model, model_bench, trim
+from .model import ramp_worst
 from .pipeline import LSB, VREF
 
 TRIM_TEMP = 27
@@ -33,17 +34,6 @@ def planted_error(corner):
         other = f"xadc.xs1.cs{side}" if plate == "cs" else f"xadc.xs1.xcore.cf{side}"
         lines.append(f"XCplant{side} {node} {other} cap_cmim w={side_um}u l={side_um}u")
     return lines
-
-
-def ramp_worst(codes):
-    """Largest distance of a code from the line through the first and last codes, LSB."""
-    if len(codes) < 2:
-        raise decks.SimulationError("a ramp needs at least two codes")
-    first, last = codes[0], codes[-1]
-    if last <= first:
-        raise decks.SimulationError(f"ramp codes do not rise ({first} to {last})")
-    count = len(codes) - 1
-    return max(abs(code - (first + (last - first) * index / count)) for index, code in enumerate(codes))
 
 
 def ramp_segments(start, stop, parts):
@@ -106,45 +96,26 @@ def main():
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     extra = planted_error(corner)
+    stage_extra = [line.replace("xadc.", "") for line in extra]
 
-    # trim search at 27 C and 1.2 V on this corner's process; each word and decision point
-    # is its own transient after the warm-up, so the four run side by side
+    # the production procedure on the model of this process at 27 C and 1.2 V, and the model
+    # of this corner for the agreement, both from their own block runs
     trim_header = decks.corner_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD)
-    plan = trim.plan()
-    nominal = trim.threshold_pins(trim.Sample("high", 0.0, 0))
-    warm = [0.0] * decks.WARMUP
-
-    def search(job):
-        word, point = job
-        part = [sample for sample in plan if sample.point == point]
-        conversion = decks.Conversion(
-            inputs=warm + [sample.vin for sample in part], word=word, extra=extra,
-            thresholds=[nominal] * decks.WARMUP + [trim.threshold_pins(sample) for sample in part])
-        log = decks.run(conversion.text(trim_header, netlist), folder, f"trim_word{word}_{point}")
-        return decks.read_codes(log, len(conversion.inputs))[decks.WARMUP:]
-
-    jobs = [(word, point) for word in SEARCH_WORDS for point in trim.POINTS]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        results = dict(zip(jobs, pool.map(search, jobs)))
-    measured = {}
-    for word in SEARCH_WORDS:
-        word_codes, index = [], {point: 0 for point in trim.POINTS}
-        for sample in plan:
-            word_codes.append(results[(word, sample.point)][index[sample.point]])
-            index[sample.point] += 1
-        gaps = trim.gaps(plan, word_codes)
-        measured[word] = (gaps["high"] + gaps["low"]) / 2
-        print(f"gap_high_word{word}_lsb = {gaps['high']:.3f}")
-        print(f"gap_low_word{word}_lsb = {gaps['low']:.3f}")
-    result = trim.choose(measured)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trim_set = pool.submit(model_bench.parameter_set, trim_header, netlist, folder, "trim", stage_extra)
+        corner_set = pool.submit(model_bench.parameter_set, header_text, netlist, folder, "corner", stage_extra)
+        trim_params, corner_params = trim_set.result(), corner_set.result()
+    result = model.find_word(model.Converter.from_params(trim_params, noise=False))
+    for word, gap in result.gaps.items():
+        print(f"gap_word{word}_lsb = {gap:.3f}")
     print(f"word = {result.word}")
     print(f"gap_per_step_lsb = {result.gap_per_step:.4f}")
     if result.at_limit:
         print(f"note: trim word {result.word} is at the end of its range", file=sys.stderr)
 
-    # ramp and stage gain at this corner with that word; the ramp runs as four parts of
-    # 16 samples side by side, each after its own warm-up, with the input continuing across
-    # the parts, because the ramp is the end of the sign-off run
+    # ramp and stage gain at this corner with that word, on transistors; the ramp runs as four
+    # parts of 16 samples side by side, each after its own warm-up, with the input continuing
+    # across the parts
     part_samples = RAMP_SAMPLES // RAMP_PARTS
     segments = ramp_segments(-VREF + 2 * LSB, VREF - 2 * LSB, RAMP_PARTS)
 
@@ -160,8 +131,18 @@ def main():
         gain_job = pool.submit(decks.run, gain_deck(header_text, netlist, result.word, extra), folder, "gain")
         ramp_codes = [code for job in parts for code in job.result()]
         gain_log = gain_job.result()
+    worst = ramp_worst(ramp_codes)
     print("ramp_codes " + " ".join(str(code) for code in ramp_codes))
-    print(f"ramp_worst_lsb = {ramp_worst(ramp_codes):.3f}")
+    print(f"ramp_worst_lsb = {worst:.3f}")
+
+    # the model of this corner on the same ramp with the same word, noiseless as the transient is
+    converter = model.Converter.from_params(corner_params, word=result.word, noise=False)
+    inputs = model.ramp_inputs(-VREF + 2 * LSB, VREF - 2 * LSB, RAMP_PARTS, part_samples, decks.WARMUP)
+    model_codes = converter.convert(inputs)
+    model_worst = ramp_worst(model_codes)
+    print("model_ramp_codes " + " ".join(str(code) for code in model_codes))
+    print(f"model_ramp_worst_lsb = {model_worst:.3f}")
+    print(f"model_gap_lsb = {abs(model_worst - worst):.3f}")
 
     found = re.findall(r"^stage_gain = ([-+0-9.eE]+)\s*$", gain_log, re.MULTILINE)
     if len(found) != 1:
@@ -175,6 +156,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (decks.SimulationError, trim.TrimError, KeyError) as error:
+    except (decks.SimulationError, trim.TrimError, model.ModelError, KeyError) as error:
         print(f"trimmed bench: {error}", file=sys.stderr)
         sys.exit(1)

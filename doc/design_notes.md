@@ -838,6 +838,21 @@ cycle 3 and is 29.9 mV off in cycle 5, and stages 4 and 6 on cmfb2 drift by 10 t
 timer of cmfb2 would move into cmfb1 as two device-table edits of the drawn core, but it cannot
 cure the drift of stages 4 and 6, so the row stays open in signoff/pending.
 
+**The three-phase timer in cmfb1 (attempt, not taken).** We moved the timer of cmfb2 into cmfb1
+(a 40 fF step capacitor returning to vdd and a 130 fF hold capacitor, so the preset ends after the
+third amplify phase) and changed the two capacitors of the drawn core to match. DRC and LVS still
+passed (`signoff run signoff/mdac1.toml --only drc,lvs`), but the cmstart bench at slow read 34.0 mV
+against 29.9 mV before (`signoff sim signoff/adc.toml cmstart --corner slow`, extracted stage-1
+core). Stage 1 read 0.392 and 0.278 V at the end of its first two amplify phases, under the preset,
+then 0.835, 0.644, 0.583, 0.560 and 0.552 V in cycles 3 to 7. The jump at the end of the preset is
+the one described above. While the preset holds cmfb at vbcm, the amplifier would balance at
+another cmfb level, and when the loop takes over, the charge that moves the cmfb gates (roughly 2 pF
+in ota1) must come through the 150 fF of sense and refresh capacitance that the amplify phase
+connects, so the outputs move by about fourteen times the distance between the two levels. A later preset does not shrink the jump, and it
+leaves one refresh fewer before the first judged sample. The cure has to make the preset level the
+amplifier's own balance point, or make the ratio of gate to sense capacitance smaller, and neither
+is built yet.
+
 **The timer only starts from zero.** The timer capacitor is empty when the supply comes up from
 zero. After a short supply dip it may keep part of its charge, so the preset is shorter or missing,
 and the CMFB then settles at a third of its error per cycle from wherever it starts.
