@@ -1,0 +1,13 @@
+# one corner of the routed block: its Liberty, the extracted parasitics and a 5% derate
+read_db $::env(TIMING_ODB)
+read_liberty $::env(TIMING_LIBERTY)
+read_sdc $::env(TIMING_SDC)
+read_spef $::env(TIMING_SPEF)
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
