@@ -12,7 +12,6 @@ module correction_tb;
 
     // rising edge of the cycle that takes sample 0, with two clock cycles of reset before it
     localparam real START = 250.0;
-    localparam real RELEASE = START + 20.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -39,8 +38,14 @@ module correction_tb;
         end
     end
 
+    // reset is released in the high phase of cycle 0, as in the converter decks, or with
+    // +early_release in the low phase before it
+    function automatic real release_time();
+        return $test$plusargs("early_release") ? START - 30.0 : START + 20.0;
+    endfunction
+
     initial begin
-        #(RELEASE);
+        #(release_time());
         rst_n = 1'b1;
     end
 
@@ -86,9 +91,10 @@ module correction_tb;
     endtask
 
     // The reset test counts every falling edge from the release to the end of the run at which
-    // code has an X or Z bit. After reset means exactly that: the comparators have not yet
-    // strobed, so dec stays unknown until each stage's first strobe of sample 0, and the first
-    // LATENCY codes, which hold no complete sample yet, must be known values too.
+    // code has an X or Z bit. We take the case where the comparators have not strobed before
+    // the release: dec stays unknown until each stage's first strobe of sample 0, the first one
+    // whose stage 1 strobes after the release. The codes registered before sample 0 reaches the
+    // add hold no complete sample, but they must be known values too.
     initial begin
         reset_test = $test$plusargs("reset");
         if (!$value$plusargs("vectors=%s", path))
@@ -105,7 +111,7 @@ module correction_tb;
             drive(6);
         join_none
 
-        #(RELEASE - $realtime);
+        #(release_time() - $realtime);
         @(negedge clk);
         while ($realtime < START + (count + LATENCY + 0.5) * PERIOD) begin
             if (^code === 1'bx)

@@ -35,3 +35,14 @@ def test_a_missing_simulator_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None)
     with pytest.raises(logic_bench.BenchError):
         logic_bench.main()
+
+
+def test_the_testbench_refuses_a_garbled_vector_file(tmp_path):
+    image = tmp_path / "correction_tb.vvp"
+    logic_bench.run(["iverilog", "-g2012", "-o", image, *logic_bench.SOURCES], tmp_path / "compile.log")
+    rows = (logic_bench.FOLDER / logic_bench.FILES[0]).read_text().splitlines()
+    rows[3] = rows[3][:14] + "x" + rows[3][15:]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(rows) + "\n")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.run(["vvp", "-n", image, f"+vectors={garbled}"], tmp_path / "garbled.log")

@@ -64,8 +64,12 @@ def main():
         text = run(["vvp", "-n", image, f"+vectors={vectors}"], folder / f"{vectors.stem}.log")
         failures += read_check(text, rows)
 
-    text = run(["vvp", "-n", image, f"+vectors={FOLDER / FILES[-1]}", "+reset"], folder / "reset.log")
-    unknown = read_count(text, "unknown_outputs")
+    # reset released in the high phase of cycle 0, then in the low phase before it
+    unknown = 0
+    for name, extra in (("reset", []), ("reset_early", ["+early_release"])):
+        text = run(["vvp", "-n", image, f"+vectors={FOLDER / FILES[-1]}", "+reset", *extra],
+                   folder / f"{name}.log")
+        unknown += read_count(text, "unknown_outputs")
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
