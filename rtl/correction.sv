@@ -4,7 +4,8 @@
 // Each stage's two comparator bits are captured half a cycle after that stage
 // strobes: odd stages and the flash on the rising edge, even stages on the falling
 // edge. Delay lines then line up the seven decisions of one sample, and the
-// overlapping add gives code = sum(b_k * 2^(7-k)) + f, clamped to 0..255.
+// overlapping add gives code = sum(b_k * 2^(7-k)) + f, clamped to 0..255. After reset
+// the code stays zero until the first sample has reached the add.
 module correction (
     input  logic        clk,
     input  logic        rst_n,
@@ -67,11 +68,27 @@ module correction (
                + {5'b0, weight[3], 3'b0} + {6'b0, weight[4], 2'b0} + {7'b0, weight[5], 1'b0}
                + {8'b0, weight[6]} + {9'b0, dec[14]};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Code is held at zero until sample 0 reaches the add. Before their first strobe the
+    // latches hold no decision, so without the hold the first three or four codes after reset
+    // are unknown in simulation and arbitrary in silicon.
+    logic       started;
+    logic [2:0] fill;
+
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            code <= 8'd0;
+            started <= 1'b0;
         else
-            code <= (sum > 10'd255) ? 8'd255 : sum[7:0];
+            started <= 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fill <= '0;
+            code <= 8'd0;
+        end else begin
+            fill <= {fill[1:0], started};
+            code <= !fill[2] ? 8'd0 : (sum > 10'd255) ? 8'd255 : sum[7:0];
+        end
     end
 
 endmodule
