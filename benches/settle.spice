@@ -93,6 +93,8 @@ echo "amplify_ns = $&amplify"
 let at_normal = step_start + 45e-9
 let at_long = long_start + 45e-9
 let r1 = v(r1p) - v(r1n)
+* the residue waveform for the datasheet's settling plot
+wrdata residue.txt r1
 meas tran residue find r1 at=$&at_normal
 meas tran residue_long find r1 at=$&at_long
 meas tran settled find r1 at=1150e-9

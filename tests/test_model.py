@@ -93,7 +93,7 @@ def test_ramp_inputs_follow_the_transistor_ramp():
     assert values[-1] < 0.4
 
 
-@pytest.mark.parametrize("change", [{"gain": float("nan")}, {"gain": 4.0}, {"dac_step_v": "0.4"},
+@pytest.mark.parametrize("change", [{"gain": float("nan")}, {"gain": 4.0}, {"dac_step_v": 1.5}, {"dac_step_v": "0.4"},
                                     {"curve_out_v": [0.1] * 15}, {"curve_in_v": [0.0, 0.1]}])
 def test_garbled_stage_parameters_fail(change):
     with pytest.raises(model.ModelError):
@@ -126,3 +126,10 @@ def test_sndr_of_a_pure_tone_and_of_a_bad_record():
     assert model.sndr_db(tone) == pytest.approx(60, abs=0.1)
     with pytest.raises(model.ModelError):
         model.sndr_db(tone[:10])
+
+
+def test_single_input_gives_plain_bits_as_the_pipeline_does():
+    from valence.pipeline import Pipeline
+    converter = model.Converter.from_params(params())
+    for vin in (-0.3, 0.0123, 0.25):
+        assert converter.decisions(vin) == Pipeline().decisions(vin)

@@ -55,7 +55,8 @@ class StageModel:
     def from_params(cls, params, noise=None):
         gain = _number(params, "gain")
         step = _number(params, "dac_step_v")
-        if not 1.5 < gain < 2.5 or not 0.2 < step < 0.6:
+        # wide bounds: a stage with a capacitor missing must still reach the figures
+        if not 1.0 < gain < 3.5 or not 0.1 < step < 1.0:
             raise ModelError(f"stage gain {gain} or DAC step {step} V is not a 1.5-bit stage's")
         curve_in = np.asarray(params.get("curve_in_v", ()), dtype=float)
         curve_out = np.asarray(params.get("curve_out_v", ()), dtype=float)
@@ -111,7 +112,8 @@ class Trim:
     def from_gains(cls, gains):
         if len(gains) != 2:
             raise ModelError(f"the trim needs the stage-1 gain at exactly two words, not {sorted(gains)}")
-        (first, gain_first), (second, gain_second) = sorted(gains.items())
+        # words may come back from JSON as strings
+        (first, gain_first), (second, gain_second) = sorted((int(word), gain) for word, gain in gains.items())
         if first == second:
             raise ModelError("the two trim words are the same")
         return cls((first, second), (gain_first - 1, gain_second - 1))
@@ -172,8 +174,12 @@ class Converter:
         return [self.first.with_ratio(self.trim.ratio(word))] + self.cells
 
     def decisions(self, vin, slope=0.0, word=None, shifts=None, rng=None):
-        """Decision bits of each stage and the flash thermometer for inputs vin (V, differential)."""
-        value = np.atleast_1d(np.asarray(vin, dtype=float))
+        """Decision bits of each stage and the flash thermometer for inputs vin (V, differential),
+        as arrays, or as plain bits for a single input."""
+        if np.ndim(vin) == 0:
+            bits, flash = self.decisions(np.array([vin]), slope, word, shifts, rng)
+            return [(int(high[0]), int(low[0])) for high, low in bits], tuple(int(level[0]) for level in flash)
+        value = np.asarray(vin, dtype=float)
         value = value + self.sampling.error(value, slope)
         shifts = shifts or {}
         bits = []

@@ -1,4 +1,5 @@
 """Model bench: block runs at this corner and at 27 C and 1.2 V, the trim word, then SNDR and DNL."""
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -57,6 +58,8 @@ def main():
     converter = model.Converter.from_params(corner_params, word=word)
 
     figures = model.figures(converter)
+    # for the datasheet's spectrum, made again from these parameters
+    (folder / "model_params.json").write_text(json.dumps({"word": word, "params": corner_params}, indent=1))
     print(f"word = {word}")
     for index, stage in enumerate(converter.stages(), start=1):
         print(f"stage{index}_gain = {stage.gain:.5f}")
