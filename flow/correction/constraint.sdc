@@ -4,10 +4,12 @@ current_design correction
 set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# Design values, to be replaced by the decision times measured on the converter: a
-# stage's decision changes at most 5 ns (slow) and at least 1 ns (fast) after its strobe.
+# Decision times after the strobing clock edge. The stage-cell bench with its decision buffers
+# (signoff sim stagecell, 2026-12-23, schematic, decisions saved) read 1.53 to 1.66 ns at slow and
+# 0.70 to 0.75 ns at fast. The maximum adds the comparator's 2 ns at 1 mV overdrive that the
+# comparator_decision row allows, and the minimum keeps 0.2 ns under the fast reading.
 set decision_max 5.0
-set decision_min 1.0
+set decision_min 0.5
 
 # odd stages and the flash strobe on the falling edge, even stages on the rising edge
 set falling_inputs [get_ports {dec[0] dec[1] dec[4] dec[5] dec[8] dec[9] dec[12] dec[13] dec[14]}]
