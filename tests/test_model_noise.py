@@ -119,6 +119,14 @@ def test_header_facts(tmp_path):
         model_noise.header_cap_area(".temp 27\n")
 
 
+def test_noise_deck_refuses_klu(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mdac1 a b\n.ends\n")
+    assert "noise v(o1p,o1n) vdrive1" in model_noise.noise_deck(".temp 27\n", netlist)
+    with pytest.raises(MeasureError):
+        model_noise.noise_deck(".temp 27\n.option klu\n", netlist)
+
+
 # log lines and tables
 
 def test_read_value_and_garbled_lines():

@@ -23,9 +23,9 @@ CMIM_PERIMETER = 40e-18
 FLIP_GAIN = 2.0
 NOISE_SPAN = 10.0
 
-# sine near Nyquist: 31 cycles in 64 samples puts consecutive samples half a turn and 5.6 degrees apart
+# sine near Nyquist: at 9/20 of the sample rate ten samples land 18 degrees apart around the cycle
 SAMPLE_RATE = 1 / decks.PERIOD
-SINE_HZ = 31 / 64 * SAMPLE_RATE
+SINE_HZ = 9 / 20 * SAMPLE_RATE
 SINE_PEAK = 0.4
 FIRST_SAMPLE = 2
 SAMPLES = 10
@@ -214,6 +214,14 @@ def amplifier_noise(frequency, gain, spectrum_frequency, density):
     return {"amp_out_v_rms": output, "amp_in_v_rms": output / closed, "band_hz": band, "closed_gain": closed}
 
 
+def noise_deck(header_text, netlist):
+    """The closed-loop noise deck; a KLU option from anywhere fails, as .noise must run without it."""
+    deck = thresh_bench.deck_text(NOISE_DECK, header_text, netlist)
+    if re.search(r"^\.options?\b.*\bklu\b", deck, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError("the noise deck would run with .option klu")
+    return deck
+
+
 def noise_params(header_text, netlist, folder, name):
     """kT/C and amplifier noise of stage 1 and of the stage cell, as a dict of two dicts.
 
@@ -230,7 +238,8 @@ def noise_params(header_text, netlist, folder, name):
     capacitance = {"stage1": sampling_capacitance(subckt_body(netlist_text, "mdac1"), area),
                    "stage": sampling_capacitance(subckt_body(STAGE_CELL.read_text(), "mdac2"), area)}
 
-    log, cpu = timed_run(thresh_bench.deck_text(NOISE_DECK, header_text, netlist), folder, name)
+    deck = noise_deck(header_text, netlist)
+    log, cpu = timed_run(deck, folder, name)
     result = {"cpu_s": cpu, "temp_c": temp}
     for index, stage in ((1, "stage1"), (2, "stage")):
         response = read_table(folder / f"response{index}.txt")
