@@ -238,6 +238,10 @@ def noise_params(header_text, netlist, folder, name):
     capacitance = {"stage1": sampling_capacitance(subckt_body(netlist_text, "mdac1"), area),
                    "stage": sampling_capacitance(subckt_body(STAGE_CELL.read_text(), "mdac2"), area)}
 
+    # tables of an earlier run must not stand in for a run that wrote none
+    for table in ("response1", "response2", "spectrum1", "spectrum2"):
+        (folder / f"{table}.txt").unlink(missing_ok=True)
+
     deck = noise_deck(header_text, netlist)
     log, cpu = timed_run(deck, folder, name)
     result = {"cpu_s": cpu, "temp_c": temp}
