@@ -5,7 +5,7 @@ model_sampling: stage-1 core sampling a full-scale sine near Nyquist, charge hel
 
 * reltol 1e-3 rather than the header's 1e-4 halves the run, which keeps a set within its three
 * CPU minutes. At tt it moved the early edge 24 ps against 1e-4 but the fitted aperture only 2 ps
-* (560 against 558 ps), because the held charge moves with the edge.
+* (560 against 558 ps), because the held charge moves with the edge. At slow the two agree to 1 ps.
 .option reltol=1e-3
 
 .param fin=4.5e6
