@@ -127,20 +127,23 @@ class Trim:
 
 @dataclass
 class Sampling:
-    """Stage-1 sampling error e = a0 + a1 v + b dv/dt + c v dv/dt, from a near-Nyquist sine run."""
+    """Stage-1 sampling error e = a0 + a1 v + a2 v^2 + b dv/dt + c v dv/dt, from a near-Nyquist sine run."""
     a0: float = 0.0
     a1: float = 0.0
     b: float = 0.0
     c: float = 0.0
+    a2: float = 0.0
 
     @classmethod
     def from_params(cls, params):
         if params is None:
             return cls()
-        return cls(*(_number(params, key) for key in ("a0", "a1", "b", "c")))
+        # a2 is fitted only where it halves the residual
+        return cls(*(_number(params, key) for key in ("a0", "a1", "b", "c")),
+                   _number(params, "a2") if "a2" in params else 0.0)
 
     def error(self, v, slope):
-        return self.a0 + self.a1 * v + self.b * slope + self.c * v * slope
+        return self.a0 + self.a1 * v + self.a2 * v ** 2 + self.b * slope + self.c * v * slope
 
 
 @dataclass

@@ -38,7 +38,7 @@ def parameter_set(header_text, netlist, folder, tag, extra=(), noise=False):
         "cpu_s": sum(values.get("cpu_s", 0.0) for values in results.values() if isinstance(values, dict)),
     }
     if noise:
-        params["noise"] = results["noise"]
+        params["noise"] = {"first": results["noise"]["stage1"], "cell": results["noise"]["stage"]}
         params["sampling"] = results["sampling"]
     return params
 
