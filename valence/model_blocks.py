@@ -33,10 +33,10 @@ FLASH_PINS = (VCM + 0.1, VCM - 0.1)
 
 # comparator ramps around each threshold
 COMPARATOR_WARMUP = 2
-COMPARATOR_SPAN = 0.006
+COMPARATOR_SPAN = 0.011
 COMPARATOR_STEP = 0.001
-COARSE_SPAN = 0.06
-COARSE_STEP = 0.01
+COARSE_SPAN = 0.16
+COARSE_STEP = 0.02
 
 PIN_CAP = "cap_cmim w=11.5u l=11.5u"
 REF_CAP = "cap_cmim w=36u l=36u"
@@ -456,15 +456,18 @@ def comparator_results(log_text, reads, dvdd):
             if 0.2 < level < 0.8:
                 raise BlockError(f"comparator {name} output at {row[number]} V, neither low nor high")
             bits.append(1 if level > 0.5 else 0)
-        result[name] = threshold(levels, bits)
+        try:
+            result[name] = threshold(levels, bits)
+        except BlockError as error:
+            raise BlockError(f"comparator {name}: {error}") from None
     return result
 
 
 def comparator_params(header_text, netlist, folder, name, kind="cell"):
     """Thresholds of the stage's comparators (and the flash's), input-referred, with CPU seconds.
 
-    A coarse ramp of 10 mV steps over +-60 mV finds each threshold, and a fine one of 1 mV steps
-    over +-6 mV around it gives the figure.
+    A coarse ramp of 20 mV steps over +-160 mV finds each threshold, and a fine one of 1 mV steps
+    over +-11 mV around it gives the figure.
     """
     dvdd = _dvdd(header_text)
     targets = comparator_targets(kind)
@@ -487,15 +490,18 @@ def _dvdd(header_text):
     return float(found[0])
 
 
-def stage_params(kind, header_text, netlist, folder, name, word=16, extra=()):
+def stage_params(kind, header_text, netlist, folder, name, word=16, extra=(), thresholds=True):
     """Parameters of one stage kind at the header's corner, as a dict of floats and lists."""
     folder = Path(folder)
     stage_text, samples, starts = stage_deck(kind, header_text, netlist, word, extra)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        stage_job = pool.submit(decks.run, stage_text, folder, f"{name}_stage")
-        comparator_job = pool.submit(comparator_params, header_text, netlist, folder, f"{name}_comparators", kind)
-        stage_log, comparators = stage_job.result(), comparator_job.result()
+    if thresholds:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            stage_job = pool.submit(decks.run, stage_text, folder, f"{name}_stage")
+            comparator_job = pool.submit(comparator_params, header_text, netlist, folder, f"{name}_comparators", kind)
+            stage_log, comparators = stage_job.result(), comparator_job.result()
+    else:
+        stage_log, comparators = decks.run(stage_text, folder, f"{name}_stage"), {}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = stage_results(stage_log, samples, starts)
     result.update(comparators)
@@ -504,10 +510,35 @@ def stage_params(kind, header_text, netlist, folder, name, word=16, extra=()):
     return result
 
 
-def main():
+def trim_gains(header_text, netlist, folder, corner, words=(8, 24)):
+    """Stage-1 parameters at 27 C and 1.2 V on this process with the corner's planted ratio error.
+
+    The words run side by side without the comparator runs, so cpu_s of each holds both.
+    """
+    from .trimmed_bench import TRIM_TEMP, TRIM_VDD, planted_error
+
+    header = decks.corner_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    extra = [line.replace("xadc.", "") for line in planted_error(corner)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {word: pool.submit(stage_params, "first", header, netlist, folder, f"trim_word{word}", word,
+                                  extra, False) for word in words}
+        return {word: job.result() for word, job in jobs.items()}
+
+
+def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+    # with --trim, only the stage-1 gains that the production trim starts from
+    if arguments == ["--trim"]:
+        for word, result in trim_gains(header_text, netlist, folder, os.environ["SIGNOFF_CORNER"]).items():
+            print(f"stage1_gain_word{word} = {result['gain']:.6g}")
+            print(f"stage1_stage_cpu_s_word{word} = {result['stage_cpu_s']:.1f}")
+        return 0
+    if arguments:
+        raise BlockError(f"unknown arguments {arguments}")
+
     total = 0.0
     for kind, prefix in (("first", "stage1"), ("cell", "cell")):
         result = stage_params(kind, header_text, netlist, folder, prefix)
@@ -525,7 +556,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (decks.SimulationError, KeyError, OSError) as error:
         print(f"model blocks: {error}", file=sys.stderr)
         sys.exit(1)
