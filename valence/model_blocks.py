@@ -256,13 +256,12 @@ def stage_deck(kind, header_text, netlist, word=16, extra=()):
     offset = 0.0 if first else PERIOD / 2
     changes = [max(0.0, index * PERIOD + offset - 40e-9) for index in range(count)]
     changes[0] = 0.0
+    highs = [(index * PERIOD, index * PERIOD + PERIOD / 2) for index in range(count)]
     if first:
-        highs = [(index * PERIOD, index * PERIOD + PERIOD / 2) for index in range(count)]
         stop = count * PERIOD + LONG
         amplify_phase, read_phase = "ph2", "ph2e"
         amplify_start = [index * PERIOD + PERIOD / 2 for index in range(count)]
     else:
-        highs = [(index * PERIOD, index * PERIOD + PERIOD / 2) for index in range(count)]
         highs.append((count * PERIOD, count * PERIOD + PERIOD / 2 + LONG))
         stop = count * PERIOD + PERIOD / 2 + LONG
         amplify_phase, read_phase = "ph1", "ph1e"
@@ -352,6 +351,8 @@ def stage_results(log_text, samples, amplify_start):
     for (vin, decision), res in zip(samples[:-1], residue[:-1]):
         if decision and vin in zero_at:
             dac.append((zero_at[vin], res, decision))
+    # The ramp residues near zero input settle far inside the phase, so the gain from their end
+    # values is the settled gain. The settling error comes from the long last phase alone.
     return {
         "gain": small_signal_gain(curve_in, curve_out),
         "dac_step_v": dac_step(dac),
