@@ -18,9 +18,8 @@ DROP = 0.01
 SMALL_SPAN = 0.2
 CPU_LIMIT = 180.0
 
-# Stage input at D = 0, descending so that the last point is far from the step after it. The
-# residue at the end of amplify stayed within 0.1% of a straight line up to 0.66 V (cell, tt),
-# so the ramp goes on to 0.94 V to find the 1% point.
+# Stage input at D = 0. The residue at the end of amplify stayed within 0.1% of a straight line
+# up to 0.66 V (cell, tt), so the ramp goes on to 0.94 V to find the 1% point.
 RAMP = (0.47, 0.42, 0.36, 0.28, 0.2, 0.1, 0.0, -0.1, -0.2, -0.28, -0.36, -0.42, -0.47)
 DAC_POINTS = (0.1, -0.1)
 STEP = 0.39
@@ -234,7 +233,11 @@ def schedule():
     samples = [(0.0, 0)] * WARMUP
     samples += [(vin, 1 if vin > 0 else -1) for vin in DAC_POINTS]
     samples += [(vin, 0) for vin in RAMP]
-    samples.append((STEP, 1))
+
+    # The step starts from a full-scale residue on the other side, as in normal operation.
+    # Straight after the ramp's last point (-0.92 V, far beyond any residue in operation) the
+    # cell at slow read 0.68% off its settled value.
+    samples += [(-STEP, -1), (STEP, 1)]
     return samples
 
 
