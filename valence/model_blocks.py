@@ -19,8 +19,8 @@ SMALL_SPAN = 0.2
 CPU_LIMIT = 180.0
 
 # Stage input at D = 0. The residue at the end of amplify stayed within 0.1% of a straight line
-# up to 0.66 V (cell, tt), so the ramp goes on to 0.94 V to find the 1% point.
-RAMP = (0.47, 0.42, 0.36, 0.28, 0.2, 0.1, 0.0, -0.1, -0.2, -0.28, -0.36, -0.42, -0.47)
+# up to 0.66 V (cell, tt), so the ramp goes on to 0.94 V, in 40 mV steps where the gain falls.
+RAMP = (0.47, 0.43, 0.39, 0.35, 0.31, 0.2, 0.1, 0.0, -0.1, -0.2, -0.31, -0.35, -0.39, -0.43, -0.47)
 DAC_POINTS = (0.1, -0.1)
 STEP = 0.39
 
