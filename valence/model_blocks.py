@@ -32,10 +32,8 @@ FLASH_PINS = (VCM + 0.1, VCM - 0.1)
 
 # comparator ramps around each threshold
 COMPARATOR_WARMUP = 2
-COMPARATOR_SPAN = 0.011
-COMPARATOR_STEP = 0.001
-COARSE_SPAN = 0.16
-COARSE_STEP = 0.02
+# (step, span) of each pass, V; each pass centres on the threshold that the one before found
+PASSES = (("coarse", 0.04, 0.16), ("medium", 0.005, 0.02), ("fine", 0.001, 0.003))
 
 PIN_CAP = "cap_cmim w=11.5u l=11.5u"
 REF_CAP = "cap_cmim w=36u l=36u"
@@ -470,14 +468,14 @@ def comparator_results(log_text, reads, dvdd):
 def comparator_params(header_text, netlist, folder, name, kind="cell"):
     """Thresholds of the stage's comparators (and the flash's), input-referred, with CPU seconds.
 
-    A coarse ramp of 20 mV steps over +-160 mV finds each threshold, and a fine one of 1 mV steps
-    over +-11 mV around it gives the figure.
+    Three short ramps narrow each threshold down, from 40 mV steps over +-160 mV to 1 mV steps
+    over +-3 mV, which cost less than one fine ramp over the whole range.
     """
     dvdd = _dvdd(header_text)
     targets = comparator_targets(kind)
     centres = {target: nominal for target, nominal, _ in targets}
     cpu = []
-    for stage, step, span in (("coarse", COARSE_STEP, COARSE_SPAN), ("fine", COMPARATOR_STEP, COMPARATOR_SPAN)):
+    for stage, step, span in PASSES:
         text, reads = comparator_deck(kind, header_text, netlist, centres, step, span)
         log = decks.run(text, folder, f"{name}_{stage}")
         centres = comparator_results(log, reads, dvdd)
