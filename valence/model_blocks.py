@@ -32,8 +32,10 @@ FLASH_PINS = (VCM + 0.1, VCM - 0.1)
 
 # comparator ramps around each threshold
 COMPARATOR_WARMUP = 2
-# (step, span) of each pass, V; each pass centres on the threshold that the one before found
-PASSES = (("coarse", 0.04, 0.16), ("medium", 0.005, 0.02), ("fine", 0.001, 0.003))
+# (step, span) of each pass, V. Each pass centres on the threshold that the one before found and
+# reaches one step past that pass's interval, because a decision at a level within a millivolt
+# of the threshold did not repeat from one pass to the next.
+PASSES = (("coarse", 0.04, 0.16), ("medium", 0.005, 0.025), ("fine", 0.001, 0.004))
 
 PIN_CAP = "cap_cmim w=11.5u l=11.5u"
 REF_CAP = "cap_cmim w=36u l=36u"
@@ -469,7 +471,7 @@ def comparator_params(header_text, netlist, folder, name, kind="cell"):
     """Thresholds of the stage's comparators (and the flash's), input-referred, with CPU seconds.
 
     Three short ramps narrow each threshold down, from 40 mV steps over +-160 mV to 1 mV steps
-    over +-3 mV, which cost less than one fine ramp over the whole range.
+    over +-4 mV, which cost less than one fine ramp over the whole range.
     """
     dvdd = _dvdd(header_text)
     targets = comparator_targets(kind)
