@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all setup rtl layout picture tables test pytest signoff convert sim trimwords crossings offsets clean
+.PHONY: all setup rtl layout picture tables test pytest signoff convert sim trimwords trimsearch crossings offsets plots clean
 
 all: rtl
 
@@ -54,6 +54,17 @@ sim: rtl
 # recorded sweep outside CI: stage-1 gain at the trim words around the chosen one, 27 C and 1.2 V
 trimwords: rtl
 	$(SIGNOFF) sim sweeps/trimwords.toml trimwords --corner $(CORNER)
+
+# recorded sweep outside CI: the production trim on transistors, beside the model's word
+trimsearch: rtl layout
+	$(SIGNOFF) sim sweeps/trimwords.toml trimsearch --corner $(CORNER)
+
+# the datasheet's curves and figure table from a finished sign-off run
+RUN ?= build/signoff/adc/spec
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py $(RUN) doc
+	$(PYTHON) tools/datasheet_table.py $(RUN)/values.csv
 
 # recorded sweep outside CI: the shortest bench of each block at the crossings of the corner box
 CROSSINGS ?= fast_low fast_low_bcs slow_high slow_hot fast_cold

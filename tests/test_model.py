@@ -133,3 +133,22 @@ def test_single_input_gives_plain_bits_as_the_pipeline_does():
     converter = model.Converter.from_params(params())
     for vin in (-0.3, 0.0123, 0.25):
         assert converter.decisions(vin) == Pipeline().decisions(vin)
+
+
+def test_trim_measured_at_one_word_holds_that_word_only():
+    trim = model.Trim.from_gains({"19": 2.004})
+    assert trim.ratio(19) == pytest.approx(1.004)
+    with pytest.raises(model.ModelError):
+        trim.ratio(18)
+    with pytest.raises(model.ModelError):
+        model.Trim.from_gains({8: 2.0, 16: 2.0, 24: 2.0})
+
+
+def test_borrowed_curve_keeps_its_own_gain():
+    curve = np.linspace(-0.35, 0.35, 15)
+    bent = 2 * curve - 0.5 * curve ** 3
+    native = model.StageModel.from_params(stage(2.01, curve_out_v=list(2.01 / 2 * bent)))
+    borrowed = model.StageModel.from_params(stage(2.01, curve_out_v=list(bent), curve_gain=2.0))
+    ideal = np.linspace(-0.6, 0.6, 7)
+    assert np.allclose(native.bend(ideal), borrowed.bend(ideal), atol=2e-3)
+    assert borrowed.bend(np.array([0.0]))[0] == pytest.approx(0.0, abs=1e-12)

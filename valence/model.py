@@ -41,15 +41,10 @@ class StageModel:
     settle_error: float
     threshold_high: float
     threshold_low: float
-    curve_in: np.ndarray
-    curve_out: np.ndarray
+    bend_x: np.ndarray          # ideal outputs of the measured curve
+    bend_y: np.ndarray          # the amplifier's outputs there, settled
     noise_out: float = 0.0      # amplifier noise sampled at the output, V rms (estimate from .noise)
     noise_in: float = 0.0       # kT/C of the sampling network, at the stage input, V rms
-    curve_gain: float = None    # the gain at which the curve was measured
-
-    def __post_init__(self):
-        if self.curve_gain is None:
-            self.curve_gain = self.gain
 
     @classmethod
     def from_params(cls, params, noise=None):
@@ -64,22 +59,23 @@ class StageModel:
             raise ModelError("the transfer curve needs at least five finite points, inputs and outputs alike")
         if np.any(np.diff(curve_in) <= 0) or np.any(np.diff(curve_out) <= 0):
             raise ModelError("the transfer curve must rise with its input")
+        offset = _number(params, "offset_v")
+        settle = _number(params, "settle_error")
+        # a curve borrowed from another stage brings the gain, offset and settling it was measured with
+        curve_gain = _number(params, "curve_gain") if "curve_gain" in params else gain
+        curve_offset = _number(params, "curve_offset_v") if "curve_offset_v" in params else offset
+        curve_settle = _number(params, "curve_settle_error") if "curve_settle_error" in params else settle
         noise = noise or {}
-        return cls(gain=gain, dac_step=step, offset=_number(params, "offset_v"),
-                   settle_error=_number(params, "settle_error"),
+        return cls(gain=gain, dac_step=step, offset=offset, settle_error=settle,
                    threshold_high=_number(params, "threshold_high_v"),
                    threshold_low=_number(params, "threshold_low_v"),
-                   curve_in=curve_in, curve_out=curve_out,
+                   bend_x=curve_gain * curve_in + curve_offset, bend_y=curve_out / (1 - curve_settle),
                    noise_out=float(noise.get("amp_out_v_rms", 0.0)),
                    noise_in=float(noise.get("ktc_v_rms", 0.0)))
 
     def bend(self, ideal):
-        """F: the amplifier's output for an ideal output, with the last measured slope beyond the curve.
-
-        F is fixed by the measured gain, so a stage moved to another trim ratio keeps its amplifier.
-        """
-        x = self.curve_gain * self.curve_in + self.offset
-        y = self.curve_out / (1 - self.settle_error)
+        """F: the amplifier's output for an ideal output, with the last measured slope beyond the curve."""
+        x, y = self.bend_x, self.bend_y
         inside = np.interp(ideal, x, y)
         low = y[0] + (ideal - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
         high = y[-1] + (ideal - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
@@ -95,32 +91,37 @@ class StageModel:
         return (1 - self.settle_error) * self.bend(self.gain * vin - dac * self.dac_step + self.offset)
 
     def with_ratio(self, ratio):
-        """The same stage with Cs/Cf = ratio: gain 1 + ratio, DAC step in proportion to ratio."""
+        """The same stage and amplifier with Cs/Cf = ratio: gain 1 + ratio, DAC step in proportion."""
         scale = ratio / (self.gain - 1)
         return StageModel(1 + ratio, self.dac_step * scale, self.offset, self.settle_error,
-                          self.threshold_high, self.threshold_low, self.curve_in, self.curve_out,
-                          self.noise_out, self.noise_in, self.curve_gain)
+                          self.threshold_high, self.threshold_low, self.bend_x, self.bend_y,
+                          self.noise_out, self.noise_in)
 
 
 @dataclass
 class Trim:
-    """Stage-1 Cs/Cf against the word, linear between two measured words (the bank is linear in code)."""
+    """Stage-1 Cs/Cf against the word, linear between two measured words (the bank is linear in code).
+
+    A stage measured at one word alone gives its ratio at that word only.
+    """
     words: tuple
     ratios: tuple
 
     @classmethod
     def from_gains(cls, gains):
-        if len(gains) != 2:
-            raise ModelError(f"the trim needs the stage-1 gain at exactly two words, not {sorted(gains)}")
         # words may come back from JSON as strings
-        (first, gain_first), (second, gain_second) = sorted((int(word), gain) for word, gain in gains.items())
-        if first == second:
-            raise ModelError("the two trim words are the same")
-        return cls((first, second), (gain_first - 1, gain_second - 1))
+        items = sorted((int(word), _number(gains, word)) for word in gains)
+        if len(items) not in (1, 2) or len({word for word, _ in items}) != len(items):
+            raise ModelError(f"the trim needs the stage-1 gain at one or two words, not {sorted(gains)}")
+        return cls(tuple(word for word, _ in items), tuple(gain - 1 for _, gain in items))
 
     def ratio(self, word):
         if not 0 <= word < trim.WORDS:
             raise ModelError(f"trim word {word} out of range")
+        if len(self.words) == 1:
+            if word != self.words[0]:
+                raise ModelError(f"stage 1 was measured at word {self.words[0]}, not {word}")
+            return self.ratios[0]
         (first, second), (ratio_first, ratio_second) = self.words, self.ratios
         return ratio_first + (word - first) * (ratio_second - ratio_first) / (second - first)
 

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import decks, model, model_bench, trim
+from . import decks, model, model_bench, model_blocks, trim
 from .model import ramp_worst
 from .pipeline import LSB, VREF
 
@@ -98,20 +98,19 @@ def main():
     extra = planted_error(corner)
     stage_extra = [line.replace("xadc.", "") for line in extra]
 
-    # the production procedure on the model of this process at 27 C and 1.2 V, and the model
-    # of this corner for the agreement, both from their own block runs
-    trim_header = decks.corner_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    # the production procedure on the model of this process at 27 C and 1.2 V, from its own
+    # block runs, while the stage cell of this corner runs for the model's agreement
     with ThreadPoolExecutor(max_workers=2) as pool:
-        trim_set = pool.submit(model_bench.parameter_set, trim_header, netlist, folder, "trim", stage_extra)
-        corner_set = pool.submit(model_bench.parameter_set, header_text, netlist, folder, "corner", stage_extra)
-        trim_params, corner_params = trim_set.result(), corner_set.result()
-    result = model.find_word(model.Converter.from_params(trim_params, noise=False))
-    for word, gap in result.gaps.items():
-        print(f"gap_word{word}_lsb = {gap:.3f}")
-    print(f"word = {result.word}")
-    print(f"gap_per_step_lsb = {result.gap_per_step:.4f}")
-    if result.at_limit:
-        print(f"note: trim word {result.word} is at the end of its range", file=sys.stderr)
+        cell_job = pool.submit(model_blocks.stage_params, "cell", header_text, netlist, folder, "corner_cell")
+        trim_params = model_bench.trim_set(header_text, netlist, folder, extra)
+        result = model.find_word(model.Converter.from_params(trim_params, noise=False))
+        for word, gap in result.gaps.items():
+            print(f"gap_word{word}_lsb = {gap:.3f}")
+        print(f"word = {result.word}")
+        print(f"gap_per_step_lsb = {result.gap_per_step:.4f}")
+        if result.at_limit:
+            print(f"note: trim word {result.word} is at the end of its range", file=sys.stderr)
+        cell = cell_job.result()
 
     # ramp and stage gain at this corner with that word, on transistors; the ramp runs as four
     # parts of 16 samples side by side, each after its own warm-up, with the input continuing
@@ -126,11 +125,14 @@ def main():
         log = decks.run(conversion.text(header_text, netlist), folder, f"ramp{part}")
         return decks.read_codes(log, part_samples + decks.WARMUP)[decks.WARMUP:]
 
-    with ThreadPoolExecutor(max_workers=RAMP_PARTS + 1) as pool:
+    with ThreadPoolExecutor(max_workers=RAMP_PARTS + 2) as pool:
         parts = [pool.submit(ramp_part, part) for part in range(RAMP_PARTS)]
         gain_job = pool.submit(decks.run, gain_deck(header_text, netlist, result.word, extra), folder, "gain")
+        first_job = pool.submit(model_blocks.stage_params, "first", header_text, netlist, folder, "corner_first",
+                                word=result.word, extra=stage_extra)
         ramp_codes = [code for job in parts for code in job.result()]
         gain_log = gain_job.result()
+        corner_params = model_bench.corner_set(first_job.result(), cell, result.word)
     worst = ramp_worst(ramp_codes)
     print("ramp_codes " + " ".join(str(code) for code in ramp_codes))
     print(f"ramp_worst_lsb = {worst:.3f}")

@@ -907,3 +907,41 @@ and spice/stage.spice wraps it as bootstrap_wired with the estimates on those ne
 6, stageload and the stage-2 switches of the window bench. A first version kept the devices in an
 inner subcircuit, which the converter benches could not find. They simulate mdac1's extraction,
 which holds no bootstrap, so signoff supplied no bootstrap file and with it no inner subcircuit.
+
+## Error model
+
+**The stage-1 runs dominate the model's cost.** A transient of stage 1 with the extracted core,
+stage 2 as its load, the clock generator and the bias costs about 230 CPU seconds a simulated
+microsecond, and the stage cell about 75 (`signoff sim signoff/adc.toml blocks --corner tt`,
+2026-12-23, a probe bench since folded into the model bench). The stage-1 curve needs about 2.3 us
+(four warm-up samples, a ramp of 15 points that reaches past the 1% window, DAC points and a
+settling step), so one stage-1 run takes about 530 CPU seconds and the stage cell with its
+comparator thresholds about 250, against the 3 CPU minutes a parameter set that the plan aimed at.
+We cut the runs instead of the curve. The trim set at 27 C and 1.2 V takes stage 1's gain from the
+short gain run (1 us) at words 8 and 24, and borrows the DAC step per unit of Cs/Cf, the bend and
+the thresholds from the stage cell, because the procedure keeps the stage-1 residue within +-0.2 V
+and moves its thresholds 50 mV past each input. The corner set runs stage 1 once, at the chosen
+word. The model's budget stays open in signoff/pending.
+
+**The threshold pins move under kickback.** The comparator runs of the model put the stage-1
+thresholds at +-85 mV, the stage cell's at +-63 mV and the flash's at -135, 0 and +135 mV, against
++-100 and +-200 mV from the pins (tt, 1 kohm pin source and 0.2 pF on chip, as in the macro). Each
+strobe pulls charge through the reference pair, and the average current through 1 kohm shifts the
+pins; the more comparators share a pin, the larger the shift. With two stage-1 pairs on shared pins
+the high threshold fell to about 45 mV. The converter benches hold the same pins, so every row
+judged there already carries this shift, and the redundancy of +-100 mV holds it. We have not yet
+checked the vthp and vthn pins of the macro, which serve all ten comparators of stages 2 to 6.
+
+**The sampling network is a delay.** The near-Nyquist sine on the extracted stage-1 sampling
+network (4.5 MHz, 0.8 Vpp through 50 ohm) fits a nearly pure delay of 560, 929 and 465 ps at tt,
+slow and fast, with a signal-dependent part under 3 ps/V and a fit residual of 6, 149 and 1 uV
+(`signoff sim signoff/adc.toml noiseprobe`, 2026-12-23, a probe bench since folded into the model
+bench). A delay costs no SNDR, and the held sample differs by at most 10 mV at slow from the input
+at the comparators' strobe, inside the redundancy. The residual at slow is largest on the first
+samples after the warm-up, and we have not found its cause.
+
+**Noise.** The estimate from `.noise` of the closed amplify-phase loops and kT/C of the sampling
+capacitors gives 255, 221 and 314 uV rms at the input at tt, slow and fast, against the plan's
+budget of 250 uV (`signoff sim signoff/adc.toml noiseprobe`, 2026-12-23, schematic amplifier loops,
+kT/C from the extracted capacitors). The amplifiers give more than kT/C, 183 against 102 uV in
+stage 1 at tt. Against 0.9 mV of quantisation noise this costs about 0.3 dB of SNDR.
