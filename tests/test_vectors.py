@@ -35,7 +35,7 @@ def test_the_generator_follows_its_model(tmp_path):
 
 
 def test_committed_cases_are_the_generator_output(tmp_path):
-    for path in vectors.write_vectors(Pipeline(), tmp_path):
+    for path in vectors.write_vectors(vectors.load_model(vectors.PARAMS), tmp_path):
         assert path.read_text() == (vectors.FOLDER / path.name).read_text()
     sine = vectors.read_vectors(vectors.FOLDER / vectors.FILES[0])
     ramp = vectors.read_vectors(vectors.FOLDER / vectors.FILES[1])

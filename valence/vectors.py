@@ -11,7 +11,8 @@ SINE_CYCLES = 127
 RAMP_SAMPLES = 1024
 FILES = ("logic_sine.txt", "logic_ramp.txt")
 FOLDER = Path(__file__).resolve().parent.parent / "tests" / "cases"
-GENERATOR = "python3 -m valence.vectors (valence/vectors.py)"
+GENERATOR = "python3 -m valence.vectors --params tests/cases/model_params_tt.json (valence/vectors.py)"
+PARAMS = FOLDER / "model_params_tt.json"
 
 
 class VectorError(ValueError):
@@ -114,10 +115,26 @@ def read_vectors(path):
     return table
 
 
+def load_model(path):
+    """The error model from the parameters that the model bench keeps (model_params.json)."""
+    import json
+
+    from . import model
+    saved = json.loads(Path(path).read_text())
+    return model.Converter.from_params(saved["params"], word=saved["word"], noise=False)
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    """python3 -m valence.vectors [--params MODEL_PARAMS_JSON] [FOLDER]; the ideal pipeline without --params."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    source = Pipeline()
+    if argv[:1] == ["--params"]:
+        if len(argv) < 2:
+            raise SystemExit("vectors: --params needs a file")
+        source = load_model(argv[1])
+        argv = argv[2:]
     folder = Path(argv[0]) if argv else FOLDER
-    for path in write_vectors(Pipeline(), folder):
+    for path in write_vectors(source, folder):
         print(f"{path}: {len(read_vectors(path))} vectors")
 
 
