@@ -111,7 +111,11 @@ test or run that covers the finding in this project, and says plainly where that
      - The model gets a signal-dependent tracking and aperture term, taken at each corner from a
        transistor run of the bootstraps and the stage-1 sampling network driven through 50 ohm by
        a full-scale sine near Nyquist.
-     - not built yet: listed in signoff/pending under the model
+     - model bench: the sampling network's error from a 4.5 MHz full-scale sine through 50 ohm
+       on the extracted stage-1 core at each corner, fitted as offset, gain, delay and a
+       signal-dependent delay and applied to every stage-1 sample of the model. It read a
+       nearly pure delay of 560, 929 and 465 ps at tt, slow and fast with under 3 ps/V of
+       signal dependence (`signoff sim`, 2026-12-23; design notes, Error model)
    * - S2
      - With word 16 balanced by construction and no mismatch, the search ends next to word 16 at
        every corner, so swapped trim bits or too small a range pass unseen.
@@ -143,7 +147,7 @@ test or run that covers the finding in this project, and says plainly where that
 
 The first converter on transistors was reviewed in the same way, from its netlists, its benches
 and a full sign-off run, with transients of the stage residues at slow and fast. A review of the
-work plan against the simulation budget followed (W1 to W5). Rows V1 to V11, W1, W3 and W5 are
+work plan against the simulation budget followed (W1 to W5). Rows V1 to V11 and W1 to W5 are
 listed here with the bench that covers each. Where the repair has not landed yet, the last column
 says so, and the rows that it touches stand in signoff/pending.
 
@@ -286,6 +290,17 @@ says so, and the rows that it touches stand in signoff/pending.
      - serious
      - Simulation speed is the first gate, as for V3.
      - as V3
+   * - W2
+     - The transistor trim search is four converter runs a corner before the ramp can start,
+       about 107 CPU minutes and 60 minutes of wall time a corner.
+     - serious
+     - Calibration runs on the model in CI, and the transistor search becomes a recorded make
+       target with its words beside the model's.
+     - trimmed bench: the procedure on the model from block runs at 27 C and 1.2 V chose word 9
+       at slow (`signoff sim`, 2026-12-23), the word that the transistor search chose in the
+       clean-clone run of the same day. The model's gaps were 0.083 and -1.000 LSB at words 8
+       and 24, and the transistor search's gap at word 8 was 0.083 LSB too. `make trimsearch`
+       keeps the transistor search
    * - W3
      - The 20-sample offset run costs about 100 CPU minutes, which no budget named.
      - moderate
@@ -296,6 +311,16 @@ says so, and the rows that it touches stand in signoff/pending.
        offset). With the CMFB preset
        of V9 it judges sample 3 instead of sample 5 (600 ns instead of 800 ns), which three seeds
        read within 0.004 mV of sample 5. All 20 samples stay
+   * - W4
+     - Benches share no results, so the model's block runs repeat in the model bench, in the
+       trimmed bench at the corner and at 27 C and 1.2 V, and again for a fault.
+     - moderate
+     - Each set at most 3 CPU minutes, measured. The model fault aims at model_sndr only.
+     - not met: the model bench's block runs cost 1981 CPU s at tt (`signoff sim`, 2026-12-23),
+       because a stage-1 transient with the extracted core costs about 230 CPU s a simulated
+       microsecond. The trim set borrows the stage cell's curve for stage 1, and stage 1 runs
+       once a corner, at the chosen word. Listed in signoff/pending (model_block_cost); the
+       planted fault mdac2_cf_unit_missing aims at model_sndr
    * - W5
      - V1 closed at the fast corner alone still fails at ff, 125 C, 1.08 V, where a booster
        reference of vdd less I R leaves about +-100 mV of window.

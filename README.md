@@ -14,8 +14,9 @@ pins. Clock and references come from outside the macro.
  [bias] - 20 + 5 x 10 uA, vcmi -> OTAs         [correction.sv: align + add] -> code[7:0]
 ```
 
-The design is described in `doc/design.md`, the findings of its design review in
-`doc/design_review.rst`, and the failures met on the way in `doc/design_notes.md`.
+The design is described in `doc/design.md`, the figures a user needs in `doc/datasheet.md`, the
+findings of its design review in `doc/design_review.rst`, and the failures met on the way in
+`doc/design_notes.md`.
 
 ## Results
 
@@ -89,10 +90,13 @@ trim-wiring fault):
 
     make test
 
-Three recorded sweeps run outside CI: `make offsets` (each amplifier's offset by device group,
+Four recorded sweeps run outside CI: `make offsets` (each amplifier's offset by device group,
 design notes, Residue amplifier offset), `make trimwords` (the stage-1 gain at the trim words around
-the chosen one, design notes, Where the trim lands) and `make crossings` (the shortest bench of each
-block at the crossings of the corner box, doc/crossings.md).
+the chosen one, design notes, Where the trim lands), `make trimsearch CORNER=slow` (the production
+trim on the whole converter on transistors, whose word stands beside the one that the trimmed bench
+finds on the model) and `make crossings` (the shortest bench of each block at the crossings of the
+corner box, doc/crossings.md). `make plots` draws the datasheet's curves from a finished sign-off
+run and prints its figure table.
 
 They need ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Python 3 with KLayout's module (`$PYTHON_EXE` if set),
 the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make test`
