@@ -174,3 +174,29 @@ search. The run took 710 s of analysis time and 722 CPU seconds for 4.0 us, that
 minutes a simulated microsecond, against 600 CPU seconds, all 32 codes right and 4.26 mW for the
 schematic in the same conditions (`/usr/bin/time` around `signoff sim signoff/adc.toml convert
 --corner tt`, with and without `--schematic`).
+
+## Error model
+
+`valence/model.py` is a behavioural copy of the pipeline whose every parameter comes from block
+simulations that the bench itself makes at the same corner. Each stage gives
+
+    r(v, D) = (1 - eps) F(g v - D s + r0)
+
+where g is the settled closed-loop gain, s the DAC step, r0 the output offset and eps the
+fraction left unsettled at the end of amplify. F is the amplifier's bend, read from the transfer
+curve at D = 0, so the model gives back the measured curve at D = 0 and slides along it by the DAC
+step at D = +-1. The comparators decide at their measured thresholds, the flash at its three, and
+the code is the overlapping add of `rtl/correction.sv`. Stage 1's Cs/Cf is linear in the trim word
+between two measured words. The stage-1 sample carries the sampling network's error
+e = a0 + a1 v + b dv/dt + c v dv/dt from a near-Nyquist sine, and noise enters as seeded Gaussian
+samples: kT/C at each stage input and the amplifier's sampled noise at each output, estimates from
+`.noise` because ngspice has no periodic noise analysis.
+
+The model bench (`valence/model_bench.py`) runs the stage cell with its comparators, the noise
+loops and the sampling network at the corner, and beside them the trim set at 27 C and 1.2 V. The
+production procedure on the trim set gives the word, and stage 1 then runs at the corner with that
+word. The bench prints the SNDR of a 4096-sample coherent sine at 2047/4096 of the sample rate and
+-0.5 dBFS, and the largest DNL of a code-density ramp of 64 samples a code, both with noise. The
+trimmed bench uses the same sets without noise: its word comes from the model, and the model of the
+corner converts the same 64-sample ramp as the transistors, so that `model_gap_lsb` compares the
+two worst code errors.
