@@ -63,7 +63,52 @@ The sign-off corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs
 
 ## Figures
 
-FIGURES
+Every figure names its source: the error model, the schematic (with junction areas and estimated
+wire loads), or the extracted layout of the stage-1 core, which every converter bench simulates.
+The figures come from the clean-clone sign-off run of 2026-12-23 on the design before the error
+model went in (run 1, `.ci/run`), and from `signoff sim signoff/adc.toml BENCH --corner X` runs
+of the same day for the benches that came with the model (run 2). The circuits are the same in
+both. The margin is the worst corner's distance from the limit in percent of the limit, and a
+row that misses stands in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Margin | Source | Run |
+|---|---|---|---|---|---|---|---|
+| worst code error, 32 inputs (LSB) | <= 1 | 0 | 1 | 1 | 0% | extracted | 1 |
+| power (mW) | <= 6 at tt | 4.81 | | | 20% | extracted | 1 |
+| stage-1 settling after a full-scale step (LSB) | <= 0.25 | 0.0016 | 0.133 | 0.0041 | 47% | extracted | 1 |
+| amplify window (ns) | >= 45 | 48.1 | 47.3 | 48.3 | 5% | extracted | 1 |
+| 64-sample ramp, worst code error after trim (LSB) | <= 1 | | 0.841 | | 16% | extracted | 2 |
+| stage-1 gain error after trim (%) | +-0.3 | | -0.832 (word 9) | | -177% | extracted | 2 |
+| model against transistors on the ramp (LSB) | <= 0.5 | | 0.238 | | 52% | model, extracted | 2 |
+| code error with the thresholds moved 70 mV (LSB) | <= 1 | 0 | 0 | 0 | 100% | extracted | 1 |
+| residue peak inside the 1% window (mV) | >= 50 | 168.8 | 168.2 | 61.6 | 23% | extracted | 1 |
+| input offset, mean +- 3 sigma, 20 samples (mV) | +-8 | -5.67 to +6.14 | | | 23% | extracted | 1 |
+| model SNDR near Nyquist after trim (dB) | >= 45 (stretch 47) | 47.23 | | | 5% | model | 2 |
+| model DNL (LSB) | stretch <= 0.3 | 0.430 | | | -43% | model | 2 |
+| stage-cell error (LSB) | <= 0.25 | 0.027 | 0.035 | 0.080 | 68% | schematic | 1 |
+| common mode at the first judged sample (mV) | <= 10 | 8.37 | 29.89 | 12.56 | -199% | extracted | 1 |
+| ota1, ota2 open-loop gain (dB) | >= 66 | 75.9, 75.5 | 74.6, 73.8 | 71.1, 69.9 | 6% | schematic | 1 |
+| ota1, ota2 phase margin (deg) | >= 60 | 81.0, 83.5 | 81.1, 85.1 | 82.4, 83.9 | 35% | schematic | 1 |
+| cmfb1, cmfb2 phase margin (deg) | >= 45 | 82.3, 81.8 | 63.8, 63.6 | 85.0, 83.4 | 41% | schematic | 1 |
+| booster phase margins, ota1, ota2 (deg) | >= 45 | 55.7, 62.8 | 56.5, 61.3 | 57.9, 60.6 | 24% | schematic | 1 |
+| bias start-up (us) | <= 10 | 0 | 0 | 0 | 100% | schematic | 1 |
+| comparator decision at 1 mV (ns) | <= 2 | 0.53 | 1.11 | 0.35 | 44% | schematic | 1 |
+| comparator offset, 20 samples (mV) | +-25 | -19.77 to +23.99 | | | 4% | schematic | 1 |
+| trim step, 20 samples (%) | 0.075 to 0.225 | 0.144 to 0.171 | | | 24% | schematic | 1 |
+| bootstrap on-resistance (ohm) | <= 100 | 37.9 | 65.1 | 31.7 | 35% | schematic | 1 |
+| bootstrap stress margin (V) | >= 0 | -0.111 | -0.227 | -0.083 | | schematic | 1 |
+| bootstrap junction margin (V) | >= 0 | -0.297 | -0.255 | -0.327 | | schematic | 1 |
+| clock non-overlap (ns) | >= 0.8 | 1.46 | 2.15 | 1.16 | 45% | schematic | 1 |
+| clock lead (ns) | >= 0.5 | 0.73 | 0.95 | 0.67 | 34% | schematic | 1 |
+| logic testbench failures | 0 | 0 | | | | logic (Icarus) | 2 |
+| unknown outputs after reset | 0 | 0 | | | | logic (Icarus) | 2 |
+| routed DRC violations | 0 | 0 | | | | flow | 2 |
+| setup slack, slow and fast with 5% derate (ns) | >= 0 | 43.861 | | | | flow | 2 |
+| hold slack, slow and fast with 5% derate (ns) | >= 0 | 0.197 | | | | flow | 2 |
+
+The trimmed and model rows have been run at one corner each in run 2 so far, and the table gives
+no figure where none was run. The stage-1 core alone (`signoff run signoff/mdac1.toml`) passes
+DRC, LVS and its settling row on the extracted core.
 
 ## Trim procedure
 
@@ -88,4 +133,6 @@ on the whole converter on transistors (design notes, Where the trim lands).
 
 The curves are made by `make plots` from a finished sign-off run (`tools/plots.py`).
 
-PLOTS
+The plot script needs a whole sign-off run, with the trimmed and model benches at every corner,
+and none has been drawn from such a run yet. The layout of the stage-1 core is in
+`doc/mdac1_layout.png`.
