@@ -56,8 +56,17 @@ one row that was not yet listed, gain_trimmed at slow, which now stands in `sign
 
 In the same run `signoff run signoff/mdac1.toml` checked the drawn core beside it and ended
 SIGNOFF PASS: DRC, LVS and extraction passed, settle_drawn read 0.0016, 0.134 and 0.0044 LSB at tt,
-slow and fast on the extracted core (at most 0.25), and LVS caught the planted trim-wiring fault. The model rows (model_sndr, model_agreement and the stretch rows), the
-logic bench, the reset test and the flow rows have no bench yet. The planted fault
+slow and fast on the extracted core (at most 0.25), and LVS caught the planted trim-wiring fault.
+
+That run predates the error model, the logic bench and the flow, and its trimmed bench still
+searched the trim word on transistors. With the word from the model the trimmed bench read, at
+slow, word 9 (as the transistor search), a ramp error of 0.841 LSB, a gain error of -0.832% and a
+model gap of 0.238 LSB against 0.5 (`signoff sim signoff/adc.toml trimmed --corner slow`,
+2026-12-23, extracted core). The model bench read an SNDR of 47.23 dB near Nyquist and a DNL of
+0.430 LSB at tt (`signoff sim`, model from block runs on the extracted core). The logic bench read
+no failure and no unknown output after reset, and the flow no routed violation, 43.861 ns of setup
+and 0.197 ns of hold slack at the slow and fast corners with a 5% derate (`signoff sim`). The
+datasheet (`doc/datasheet.md`) gathers these figures with their sources. The planted fault
 `ota1_booster_uncompensated` is still not caught (booster1_phase_margin barely moves without its
 200 fF), and the miss stands in `signoff/pending`.
 
