@@ -67,8 +67,9 @@ Every figure names its source: the error model, the schematic (with junction are
 wire loads), or the extracted layout of the stage-1 core, which every converter bench simulates.
 The figures come from the clean-clone sign-off run of 2026-12-23 on the design before the error
 model went in (run 1, `.ci/run`), and from `signoff sim signoff/adc.toml BENCH --corner X` runs
-of the same day for the benches that came with the model (run 2). The circuits are the same in
-both. The margin is the worst corner's distance from the limit in percent of the limit, and a
+of the same day for the benches that came with the model (run 2), and from the clean-clone run of
+commit dc24051 (run 3, `.ci/run`, its trimmed and model benches). The circuits are the same in all
+three. The margin is the worst corner's distance from the limit in percent of the limit, and a
 row that misses stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Margin | Source | Run |
@@ -77,14 +78,14 @@ row that misses stands in `signoff/pending`.
 | power (mW) | <= 6 at tt | 4.81 | | | 20% | extracted | 1 |
 | stage-1 settling after a full-scale step (LSB) | <= 0.25 | 0.0016 | 0.133 | 0.0041 | 47% | extracted | 1 |
 | amplify window (ns) | >= 45 | 48.1 | 47.3 | 48.3 | 5% | extracted | 1 |
-| 64-sample ramp, worst code error after trim (LSB) | <= 1 | | 0.841 | | 16% | extracted | 2 |
-| stage-1 gain error after trim (%) | +-0.3 | | -0.832 (word 9) | | -177% | extracted | 2 |
-| model against transistors on the ramp (LSB) | <= 0.5 | | 0.238 | | 52% | model, extracted | 2 |
+| 64-sample ramp, worst code error after trim (LSB) | <= 1 | 0.921 | 0.841 | 0.841 | 8% | extracted | 3 |
+| stage-1 gain error after trim (%) | +-0.3 | +0.005 (word 18) | -0.832 (word 9) | -0.162 (word 21) | -177% | extracted | 3 |
+| model against transistors on the ramp (LSB) | <= 0.5 | 0.000 | 0.238 | 0.238 | 52% | model, extracted | 3 |
 | code error with the thresholds moved 70 mV (LSB) | <= 1 | 0 | 0 | 0 | 100% | extracted | 1 |
 | residue peak inside the 1% window (mV) | >= 50 | 168.8 | 168.2 | 61.6 | 23% | extracted | 1 |
 | input offset, mean +- 3 sigma, 20 samples (mV) | +-8 | -5.67 to +6.14 | | | 23% | extracted | 1 |
-| model SNDR near Nyquist after trim (dB) | >= 45 (stretch 47) | 47.23 | | | 5% | model | 2 |
-| model DNL (LSB) | stretch <= 0.3 | 0.430 | | | -43% | model | 2 |
+| model SNDR near Nyquist after trim (dB) | >= 45 (stretch 47) | 47.23 | 47.45 | 46.96 | 4% | model | 3 |
+| model DNL (LSB) | stretch <= 0.3 | 0.430 | 0.393 | 0.738 | -146% | model | 3 |
 | stage-cell error (LSB) | <= 0.25 | 0.027 | 0.035 | 0.080 | 68% | schematic | 1 |
 | common mode at the first judged sample (mV) | <= 10 | 8.37 | 29.89 | 12.56 | -199% | extracted | 1 |
 | ota1, ota2 open-loop gain (dB) | >= 66 | 75.9, 75.5 | 74.6, 73.8 | 71.1, 69.9 | 6% | schematic | 1 |
@@ -106,8 +107,7 @@ row that misses stands in `signoff/pending`.
 | setup slack, slow and fast with 5% derate (ns) | >= 0 | 43.861 | | | | flow | 2 |
 | hold slack, slow and fast with 5% derate (ns) | >= 0 | 0.197 | | | | flow | 2 |
 
-The trimmed and model rows have been run at one corner each in run 2 so far, and the table gives
-no figure where none was run. The stage-1 core alone (`signoff run signoff/mdac1.toml`) passes
+The stage-1 core alone (`signoff run signoff/mdac1.toml`) passes
 DRC, LVS and its settling row on the extracted core.
 
 ## Trim procedure
