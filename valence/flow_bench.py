@@ -99,7 +99,7 @@ def main():
     violations = count_violations(required(reports / "5_route_drc.rpt").read_text(),
                                   required(logs / "5_2_route.log").read_text())
 
-    # one corner a session, so that no latency mixes the two
+    # one OpenROAD run for each corner, so that no clock latency mixes the two
     slacks = {}
     for corner, liberty in CORNERS.items():
         env = dict(os.environ,
