@@ -98,10 +98,11 @@ def test_sampling_capacitance_counts_cs_and_cf():
     assert unit == pytest.approx(100e-15, rel=0.02)
 
 
-def test_unequal_sides_or_no_capacitor_fail():
+def test_unequal_sides_add_in_power_and_no_capacitor_fails():
+    unit = 1.5e-15 * 8.11 ** 2 + 40e-18 * 4 * 8.11
     body = model_noise.subckt_body(CORE.replace("X4 sb cfb", "X4 sb xfb"), "core")
-    with pytest.raises(MeasureError):
-        model_noise.sampling_capacitance(body, 1.5e-15)
+    # one unit left on side b against two on side a: 1/(1/2 + 1/1) * 2 = 4/3 units
+    assert model_noise.sampling_capacitance(body, 1.5e-15) == pytest.approx(4 / 3 * unit)
     with pytest.raises(MeasureError):
         model_noise.sampling_capacitance("R1 sa 0 1k\n", 1.5e-15)
 

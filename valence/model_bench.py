@@ -97,6 +97,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (decks.SimulationError, model.ModelError, trim.TrimError, KeyError) as error:
+    except (decks.SimulationError, model.ModelError, model_noise.MeasureError, model_blocks.BlockError,
+            trim.TrimError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -80,9 +80,11 @@ def subckt_body(netlist_text, name):
 
 
 def sampling_capacitance(body, cap_area):
-    """Cs + Cf of each side (F): every cap_cmim from summing node sa or sb to its Cs or Cf bottom plate.
+    """Cs + Cf a side (F), every cap_cmim from summing node sa or sb to its Cs or Cf bottom plate.
 
-    The trim bridges hang a few fF more on the summing nodes; they are left out.
+    The sides add in power, so unequal sides give their harmonic mean, the capacitance of equal
+    sides with the same kT/C. The trim bridges hang a few fF more on the summing nodes; they are
+    left out.
     """
     sides = {"a": 0.0, "b": 0.0}
     text = re.sub(r"\n\+", " ", body)
@@ -98,9 +100,7 @@ def sampling_capacitance(body, cap_area):
                 sides[side] += cap_area * width * length + CMIM_PERIMETER * 2 * (width + length)
     if min(sides.values()) <= 0:
         raise MeasureError("no sampling capacitor found on a summing node")
-    if abs(sides["a"] - sides["b"]) > 0.01 * sides["a"]:
-        raise MeasureError(f"the two sides sample on {sides['a'] * 1e15:.1f} and {sides['b'] * 1e15:.1f} fF")
-    return (sides["a"] + sides["b"]) / 2
+    return 2 / (1 / sides["a"] + 1 / sides["b"])
 
 
 def _micron(line, name):

@@ -945,3 +945,12 @@ capacitors gives 255, 221 and 314 uV rms at the input at tt, slow and fast, agai
 budget of 250 uV (`signoff sim signoff/adc.toml noiseprobe`, 2026-12-23, schematic amplifier loops,
 kT/C from the extracted capacitors). The amplifiers give more than kT/C, 183 against 102 uV in
 stage 1 at tt. Against 0.9 mV of quantisation noise this costs about 0.3 dB of SNDR.
+
+**The planted model fault first stopped the bench instead of moving its figure.** With one Cf unit
+left out of one side of the stage cell, the kT/C estimate refused the unequal sides (329.5 and
+439.3 fF at slow) and the model bench ended on that error at every corner (clean-clone run of
+2026-12-23, planted faults). The sides add in power, so unequal sides now give their harmonic mean.
+The stage-cell run of that fault at tt read a gain of 2.380 and a DAC step of 0.539 V, and the model
+with those two parameters in place of the cell's, and the rest of the tt parameters, reads an SNDR of
+27.4 dB and a DNL of 2.37 LSB (computed from the run's stage log, not a bench run).
+
