@@ -163,7 +163,7 @@ mdac1 bench. The stage-cell bench holds no mdac1.
 | settle_drawn (LSB, at most 0.25) | `signoff run signoff/mdac1.toml`, extracted | 0.0132 | 0.105 | 0.0039 |
 | settle (LSB, at most 0.25) | `signoff sim signoff/adc.toml settle`, extracted | 0.0134 | 0.104 | 0.0045 |
 | settle (LSB) | the same with `--schematic` | 0.0015 | 0.011 | 0.0031 |
-| window1_mv | `signoff sim signoff/adc.toml window1`, extracted | 562.8 | | |
+| window1_mv | `signoff sim signoff/adc.toml window1` (now `sweeps/crossings.toml window1`), extracted | 562.8 | | |
 | worst code error (LSB, at most 1) | `signoff sim signoff/adc.toml convert`, extracted | 1 | | |
 | power (mW, at most 6) | the same run | 4.27 | | |
 
