@@ -330,3 +330,87 @@ says so, and the rows that it touches stand in signoff/pending.
      - window sweep at both crossings (`make crossings`, sweeps/crossings.toml): mdac1 502.5 mV
        and mdac2 488.5 mV at ff, 125 C, 1.08 V after the V1 repair (`signoff sim
        sweeps/crossings.toml window`); mdac2 short of 500 mV, listed in signoff/pending
+
+The converter with the stage-1 core drawn and extracted, the error model, the logic and its flow
+were reviewed from their netlists, benches and documents, from a full sign-off run on a clean clone
+(32 of 36 specification items met) and from stage-1 gain transients at slow on the extracted core.
+Rows X1 to X7 follow. Where the repair has not landed yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - gain_trimmed reads -0.832% at slow. Read at 90, 95 and 97 ns of each cycle, the stage-1
+       gain at slow is 1.9685, 1.9796 and 1.9826 from cycle 5 to cycle 25, so the residue is
+       still rising when it is read (a tail of about 9 ns). The trim transmission gates measure
+       250 kohm at 0.55 V at ss, -40 C and 1.08 V, and widening them ten times only halves the
+       error: a second tail of about 8 ns remains at D = -1 and +1 as at D = 0. The settle row
+       does not see either, because its full-scale step keeps the plates away from mid-rail.
+     - serious
+     - Trim switches that conduct at mid-rail at slow, the second tail found and removed, and a
+       gain deck that reads the residue where stage 2 samples it, at D = -1, 0 and +1, with the
+       residue 5 ns earlier within 0.1%.
+     - X1_COVER
+   * - X2
+     - The trim_step row judged a copy of the trim bank with wire estimates. On the extracted core
+       the trim gaps at words 8 and 24 give about 0.106% of Cf a step against 0.15%, because the
+       bridge's far node runs about 170 um across the capacitor rows.
+     - moderate
+     - The trimstep bench instantiates the stage-1 core, so that it is judged on the extraction
+       with its 20-sample mismatch run, and the banks are drawn compact beside their bridges, which
+       are sized for 0.15% extracted.
+     - X2_COVER
+   * - X3
+     - The sign-off run does not fit CI: 110 minutes and 619 CPU minutes on 8 cores for
+       `.ci/run` (74 for the specification rows, 36 for the planted faults), 117.9 minutes in an
+       earlier clean-clone run, against CI's limit of 120. The model fault reruns the model
+       bench, whose block runs cost about 45 CPU minutes a corner.
+     - serious
+     - `.ci/run` within 60 minutes on 8 cores on a quiet machine, 45 minutes the target and 200
+       CPU minutes the aim. The model bench's block runs and those of the trimmed bench at most 8
+       CPU minutes a corner, with no serial run over 5 CPU minutes.
+     - X3_COVER
+   * - X4
+     - Comparator kickback moves the threshold pins: the model's comparator runs put stage 1 at
+       +-85 mV, the stage cell at +-63 mV and the flash at +-135 mV, against +-100 and +-200 mV
+       from the pins (1 kohm and 0.2 pF). The windows budget spends its 100 mV of redundancy
+       without any pull-in, the stage 2 to 6 pins serve ten comparators and were characterised
+       with two, and the flash's 65 mV is about 0.33 LSB of DNL.
+     - moderate
+     - Measure the pull-in on the macro's own pins at every corner, put it into the windows
+       budget, and hold the thresholds with a lower source impedance at the comparators or a
+       threshold input that draws no net charge.
+     - not repaired yet. The converter benches carry the shift on the macro's pins, and the
+       threshold rows hold with it. Listed in signoff/pending (threshold_pullin)
+   * - X5
+     - The bias start-up row cannot fail, because the supply ramp starts the core without its
+       start-up device (0 us at every corner and crossing). The vcmi buffer is a unity-gain
+       feedback amplifier with no stability row. The ota bench's operating point converges only
+       by ngspice's transient fallback.
+     - moderate
+     - Hold the bias core at zero current through the ramp and judge the start-up from its
+       release, with a planted fault that removes the start-up device; a loop-gain and
+       phase-margin row for the vcmi buffer; an operating point that converges in the ota bench.
+     - not repaired yet. Listed in signoff/pending (startup_release, vcmi_stability,
+       ota_operating_point)
+   * - X6
+     - Figures disagree between the documents (the review table's S2 and S4, V4 against V9, the
+       datasheet's runs against the README's), and the datasheet's curves were never drawn.
+     - moderate
+     - One whole run names every figure, and the README table and the datasheet's tables and
+       curves are made from its report by the project's scripts.
+     - not repaired yet. Listed in signoff/pending (datasheet_plots)
+   * - X7
+     - The drawn core covers 350 by 726 um (0.254 mm2) for about 4,300 um2 of gate and
+       4,800 um2 of MIM, and its long wires load the summing nodes and the trim bridges and cost
+       simulation time in every converter bench.
+     - note
+     - A floor plan that keeps every matched pair and the common centroid and shortens the
+       wires, with its area as a figure of the drawn core.
+     - not repaired yet. Listed in signoff/pending (core_floorplan)

@@ -305,6 +305,13 @@ cshunt=1e-17` or with xmu 0.45. cshunt also ran the cut thresh deck through (the
 it is the next candidate for the converter decks. It puts 0.01 fF on every node, a hundredth of
 the smallest wire estimate. It has not been tried on the decision stops.
 
+We then ran the whole convert bench at slow on the extracted core twice side by side, as it is and
+with `.option cshunt=1e-17` added to benches/convert.spice (`signoff sim signoff/adc.toml convert
+--corner slow`, 2026-12-23, about ten simulations on the machine). As it is, the deck ran through
+on the damped trapezoidal rule in 1,079 s of analysis time, worst code error 1 LSB and 2.517 mW.
+With cshunt it stopped at 3.955 us on a too-small timestep and ran again with gear. cshunt moves
+the stop rather than removing it, so no deck uses it.
+
 **The convert bench goes through the deck runner.** With the extracted stage-1 core, the convert
 deck at slow stopped at 3.0015 us, 1.5 ns after a clock edge, like the ramp part above (`signoff
 sim signoff/adc.toml convert --corner slow`). A plain deck has no second run, so a stop on a
