@@ -1,147 +1,110 @@
-trimstep testbench: stage-1 feedback capacitor against the trim word
-.param vcm=0.55 vcmi=0.3 t0=0 t1=0 t2=0 t3=0 t4=0
+trimstep: stage-1 residue at trim words 15, 16 and 17, the input held inside D = 0
+.include ../spice/stage.spice
+.include ../spice/stageload.spice
+.include ../spice/clockgen.spice
 
-* supplies and levels
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vcm vcm_s 0 {vcm}
+.option klu
+
+* supplies and references ramp up in 30 ns with a point every nanosecond, as in the mdac1 deck
+Vavdd avdd 0 pwl(0 0 1n 0 2n {1*vdd/30} 3n {2*vdd/30} 4n {3*vdd/30} 5n {4*vdd/30} 6n {5*vdd/30} 7n
++ {6*vdd/30} 8n {7*vdd/30} 9n {8*vdd/30} 10n {9*vdd/30} 11n {10*vdd/30} 12n {11*vdd/30} 13n
++ {12*vdd/30} 14n {13*vdd/30} 15n {14*vdd/30} 16n {15*vdd/30} 17n {16*vdd/30} 18n {17*vdd/30} 19n
++ {18*vdd/30} 20n {19*vdd/30} 21n {20*vdd/30} 22n {21*vdd/30} 23n {22*vdd/30} 24n {23*vdd/30} 25n
++ {24*vdd/30} 26n {25*vdd/30} 27n {26*vdd/30} 28n {27*vdd/30} 29n {28*vdd/30} 30n {29*vdd/30} 31n
++ {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n 0 2n {1*dvdd/30} 3n {2*dvdd/30} 4n {3*dvdd/30} 5n {4*dvdd/30} 6n {5*dvdd/30}
++ 7n {6*dvdd/30} 8n {7*dvdd/30} 9n {8*dvdd/30} 10n {9*dvdd/30} 11n {10*dvdd/30} 12n {11*dvdd/30} 13n
++ {12*dvdd/30} 14n {13*dvdd/30} 15n {14*dvdd/30} 16n {15*dvdd/30} 17n {16*dvdd/30} 18n {17*dvdd/30}
++ 19n {18*dvdd/30} 20n {19*dvdd/30} 21n {20*dvdd/30} 22n {21*dvdd/30} 23n {22*dvdd/30} 24n
++ {23*dvdd/30} 25n {24*dvdd/30} 26n {25*dvdd/30} 27n {26*dvdd/30} 28n {27*dvdd/30} 29n {28*dvdd/30}
++ 30n {29*dvdd/30} 31n {dvdd})
+Vrefp vrefp_s 0 pwl(0 0 1n 0 31n 0.75)
+Rrefp vrefp_s vrefp 5
+Vrefn vrefn_s 0 pwl(0 0 1n 0 31n 0.35)
+Rrefn vrefn_s vrefn 5
+Vcm vcm_s 0 pwl(0 0 1n 0 31n 0.55)
 Rcm vcm_s vcm 5
+XCdrefp vrefp 0 cap_cmim w=36u l=36u
+XCdrefn vrefn 0 cap_cmim w=36u l=36u
+XCdvcm vcm 0 cap_cmim w=36u l=36u
 
-* Cf bottom plate driven through 50 ohm; the summing node held at vcmi as the amplifier holds it
-Vdrive drive 0 DC {vcm} AC 1
-Rdrive drive cfa 50
-Vsense sa_s 0 {vcmi}
-Rsense sa_s sa 5
+* 10 MS/s clock, sampling while it is high
+Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
+Rclk clk_s clk 50
 
-* trim word
-Vtrim0 trim0 0 {t0*vdd}
-Vtrim1 trim1 0 {t1*vdd}
-Vtrim2 trim2 0 {t2*vdd}
-Vtrim3 trim3 0 {t3*vdd}
-Vtrim4 trim4 0 {t4*vdd}
-Xtinv0 trimb0 trim0 vdd vss sg13g2_inv_1
-Xtinv1 trimb1 trim1 vdd vss sg13g2_inv_1
-Xtinv2 trimb2 trim2 vdd vss sg13g2_inv_1
-Xtinv3 trimb3 trim3 vdd vss sg13g2_inv_1
-Xtinv4 trimb4 trim4 vdd vss sg13g2_inv_1
+* Two warm-up cycles after the ramp, while the CMFB preset runs out, then one sample a cycle:
+* word 16 at -80 mV, words 15, 16 and 17 at +80 mV. The word 16 samples give the offset and the
+* stage gain, and 16 sits between 15 and 17 so that the drift of the last cycles splits between
+* both steps. Pins and input change 5 ns into each sample phase.
+Vinp inp_s 0 pwl(0 0.59 305n 0.59 306n 0.51 405n 0.51 406n 0.59)
+Vinn inn_s 0 pwl(0 0.51 305n 0.51 306n 0.59 405n 0.59 406n 0.51)
+Rinp inp_s vinp 50
+Rinn inn_s vinn 50
+Vtrim4 trim4_s 0 pwl(0 0 1n 0 31n {vdd} 405n {vdd} 406n 0 505n 0 506n {vdd})
+Vtrim3 trim3_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0)
+Vtrim2 trim2_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0)
+Vtrim1 trim1_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0)
+Vtrim0 trim0_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0 605n 0 606n {vdd})
+Rtrim4 trim4_s trim4 1k
+Rtrim3 trim3_s trim3 1k
+Rtrim2 trim2_s trim2 1k
+Rtrim1 trim1_s trim1 1k
+Rtrim0 trim0_s trim0 1k
 
-* Cf, four 100 fF units, as in mdac1
-XCf0 sa cfa cap_cmim w=8.11u l=8.11u
-XCf1 sa cfa cap_cmim w=8.11u l=8.11u
-XCf2 sa cfa cap_cmim w=8.11u l=8.11u
-XCf3 sa cfa cap_cmim w=8.11u l=8.11u
+* decisions held at D = 0 (dh low, dl high), into the stage-1 DAC decode
+Rdh 0 dh 1k
+Rdl avdd dl 1k
+Xdlb dlb dl avdd 0 sg13g2_inv_1
+Xup upb dh ph2 avdd 0 sg13g2_nand2_1
+Xupi up upb avdd 0 sg13g2_inv_1
+Xdn dn dl ph2b avdd 0 sg13g2_nor2_1
+Xdni dnb dn avdd 0 sg13g2_inv_1
+Xmid midr dlb dh ph2b avdd 0 sg13g2_nor3_1
+Xmidb midb midr avdd 0 sg13g2_inv_2
+Xmidd mid midb avdd 0 sg13g2_inv_2
 
-* bridge and binary trim groups, as in mdac1
-XCb sa tfa cap_cmim w=4.42u l=4.42u
-XCu0_0 tfa x0 cap_cmim w=1.15u l=1.15u
-XMn0 x0 trim0 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMp0 x0 trimb0 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMcn0 x0 trimb0 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMcp0 x0 trim0 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu1_0 tfa x1 cap_cmim w=1.15u l=1.15u
-XCu1_1 tfa x1 cap_cmim w=1.15u l=1.15u
-XMn1 x1 trim1 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMp1 x1 trimb1 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMcn1 x1 trimb1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMcp1 x1 trim1 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu2_0 tfa x2 cap_cmim w=1.15u l=1.15u
-XCu2_1 tfa x2 cap_cmim w=1.15u l=1.15u
-XCu2_2 tfa x2 cap_cmim w=1.15u l=1.15u
-XCu2_3 tfa x2 cap_cmim w=1.15u l=1.15u
-XMn2 x2 trim2 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMp2 x2 trimb2 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMcn2 x2 trimb2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMcp2 x2 trim2 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu3_0 tfa x3 cap_cmim w=1.15u l=1.15u
-XCu3_1 tfa x3 cap_cmim w=1.15u l=1.15u
-XCu3_2 tfa x3 cap_cmim w=1.15u l=1.15u
-XCu3_3 tfa x3 cap_cmim w=1.15u l=1.15u
-XCu3_4 tfa x3 cap_cmim w=1.15u l=1.15u
-XCu3_5 tfa x3 cap_cmim w=1.15u l=1.15u
-XCu3_6 tfa x3 cap_cmim w=1.15u l=1.15u
-XCu3_7 tfa x3 cap_cmim w=1.15u l=1.15u
-XMn3 x3 trim3 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMp3 x3 trimb3 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMcn3 x3 trimb3 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMcp3 x3 trim3 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCu4_0 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_1 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_2 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_3 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_4 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_5 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_6 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_7 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_8 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_9 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_10 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_11 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_12 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_13 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_14 tfa x4 cap_cmim w=1.15u l=1.15u
-XCu4_15 tfa x4 cap_cmim w=1.15u l=1.15u
-XMn4 x4 trim4 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMp4 x4 trimb4 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMcn4 x4 trimb4 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMcp4 x4 trim4 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xclock dvdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clockgen
+Xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
+Xcore avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn csa csb r1p r1n ph1 ph1b ph1e ph2 ph2b
++ mid midb up upb dn dnb trim4 trim3 trim2 trim1 trim0 mdac1
+Xload avdd 0 vcmi r1p r1n ph2 ph2b ph2e stageload
 
-* wire estimates of mdac1
-Cwsa sa vss 10f
-Cwcfa cfa vss 8f
-Cwtfa tfa vss 3f
+* the other bias outputs into OTA-like diode loads
+XMl2 ib2 ib2 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl3 ib3 ib3 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl4 ib4 ib4 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl5 ib5 ib5 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMl6 ib6 ib6 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+.csparam half = {dvdd/2}
 
 .control
 set num_threads=1
+save r1p r1n ph2
+tran 0.2n 700n 0 0.5n uic
+rusage totaltime
 
-* effective Cf at every word, from the charge into the held summing node at 1 MHz
-let cf = vector(32)
-let w = 0
-repeat 32
-  let rest = w
-  let b4 = floor(rest / 16)
-  let rest = rest - 16 * b4
-  let b3 = floor(rest / 8)
-  let rest = rest - 8 * b3
-  let b2 = floor(rest / 4)
-  let rest = rest - 4 * b2
-  let b1 = floor(rest / 2)
-  let b0 = rest - 2 * b1
-  alterparam t4 = $&b4
-  alterparam t3 = $&b3
-  alterparam t2 = $&b2
-  alterparam t1 = $&b1
-  alterparam t0 = $&b0
-  reset
-  ac lin 1 1meg 1meg
-  let cf[w] = abs(imag(i(Vsense))) / (2 * pi * 1e6)
-  destroy all
-  let w = w + 1
-end
-
-* steps on either side of word 16, in percent of Cf at 16
-let step_low = (cf[16] - cf[15]) / cf[16] * 100
-let step_high = (cf[17] - cf[16]) / cf[16] * 100
-echo "step_pct = $&step_low"
-echo "step_pct = $&step_high"
-
-* every unit step against the mean step from word 0 to 31
-let mean_step = (cf[31] - cf[0]) / 31
-let mean_step_pct = mean_step / cf[16] * 100
-let worst = 0
-let w = 0
-repeat 31
-  let dev = abs((cf[w + 1] - cf[w]) / mean_step - 1)
-  if dev > worst
-    let worst = dev
-  end
-  let w = w + 1
-end
-let step_error_pct = worst * 100
-let cf16_ff = cf[16] * 1e15
-let range_pct = (cf[31] - cf[0]) / cf[16] * 100
-echo "cf16_ff = $&cf16_ff"
-echo "mean_step_pct = $&mean_step_pct"
-echo "range_pct = $&range_pct"
-echo "step_error_pct = $&step_error_pct"
+* residue 45 ns into the amplify phases of cycles 3 to 6, in mV
+let r1 = v(r1p) - v(r1n)
+meas tran start3 when v(ph2)=$&half rise=1 td=340n
+meas tran start4 when v(ph2)=$&half rise=1 td=440n
+meas tran start5 when v(ph2)=$&half rise=1 td=540n
+meas tran start6 when v(ph2)=$&half rise=1 td=640n
+let at3 = start3 + 45n
+let at4 = start4 + 45n
+let at5 = start5 + 45n
+let at6 = start6 + 45n
+meas tran res3 find r1 at=$&at3
+meas tran res4 find r1 at=$&at4
+meas tran res5 find r1 at=$&at5
+meas tran res6 find r1 at=$&at6
+let w16n = res3 * 1000
+let w15p = res4 * 1000
+let w16p = res5 * 1000
+let w17p = res6 * 1000
+echo "residue_w16n_mv = $&w16n"
+echo "residue_w15p_mv = $&w15p"
+echo "residue_w16p_mv = $&w16p"
+echo "residue_w17p_mv = $&w17p"
 .endc
 .end

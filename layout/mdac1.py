@@ -193,6 +193,9 @@ SIGNAL = ["sa", "sb", "outp", "outn", "csa", "csb", "cfa", "cfb", "inp", "inn", 
 # Supplies, references, biases and the trim word; every other net switches. A switching net never
 # lies beside a signal net: a ps spine next to the sb spine gave the core 1.2 mV of offset (offset bench, extracted).
 QUIET = {"vdd", "vss", "vcm", "vcmi", "vrefp", "vrefn", "ibias", "vbcm"}
+# Both summing-node spines stand at the left edge, beside the trim bridges. From the middle of its
+# pins the sb spine stood 70 um into the banks, and its bank tracks picked up 2.6 fF of bit 4.
+SUMMING = {"sa": -1.2, "sb": -3.6}
 
 
 def quiet(net):
@@ -326,7 +329,7 @@ def cap_rows():
     array = []
     for bank in ("fa", "sa", "sb", "fb"):
         top = "t" + bank
-        array.append([("bridge", BRIDGE, "s" + bank[1], top)] + [("dummy", TRIM_UNIT)]
+        array.append([("bridge", BRIDGE, top, "s" + bank[1])]
                      + [("trim", TRIM_UNIT, top, f"x{bank}{bit}") for bit in trim_order()] + [("dummy", TRIM_UNIT)])
     for line in MAIN:
         row = []
@@ -405,6 +408,7 @@ class Core:
         self.pins = {}            # channel: [(net, x, y, layer of the strap)]
         self.channels = {}        # channel: (bottom y, track count set later)
         self.used = set()
+        self.targets = dict(SUMMING)   # spine x wanted by net, where not the middle of its pins
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
@@ -529,6 +533,32 @@ class Core:
             self.pin(channel, item[3], x - 0.4, y - 0.4, M4)
         return side + 3.9
 
+    def bank_row(self, row, y, name):
+        """A trim bank: the bridge, its 31 units and a closing dummy. The bridge's top plate and the
+        units' top plates are one TopMetal1 strip, so the far node has no track and no spine."""
+        y = self.channel(name, y) + 1.2
+        x = 1.0
+        bridge, units, dummy = row[0], row[1:-1], row[-1]
+        bridge_side, unit_side = bridge[1][1], units[0][1][1]
+        for item in (bridge, *units):
+            self.kit.pcell(*item[1][:4])
+            self.places.append((tuple(item[1][:4]), x, y))
+            self.pin(name, item[3], x - 0.4, y - 0.4, M4)
+            last = x
+            # 3 um of clear Metal5 after the bridge: at the usual 0.6 um its plate (the summing node)
+            # took 0.2 fF straight from the first unit, a third of a step on bit 4 alone
+            x += bridge_side + 4.2 if item is bridge else unit_side + 1.8
+
+        # the strip runs over the units' plates and into the bridge's own TopMetal1
+        middle = y + unit_side / 2
+        self.box(TM1, 1.0 + bridge_side / 2, middle - 0.82, last + unit_side + 0.055, middle + 0.82)
+        end = x + self.cap(dummy, x, y, name)
+
+        # far-plate spines just past the bank, clear of the summing-node spines at the left edge
+        for item in units:
+            self.targets[item[3]] = end
+        return y + bridge_side + 1.2
+
     def channel(self, name, y):
         self.channels[name] = y
         return snap(y + 0.9 + PITCH * self.tracks.get(name, 1))
@@ -547,7 +577,8 @@ class Core:
             below, above = f"row{index}.below", f"row{index}.above"
             if isinstance(row, str) and row.startswith("caps:"):
                 for number, line in enumerate(caps[row]):
-                    y = self.cap_row(line, y, f"{row}{number}.below")
+                    place = self.bank_row if line[0][0] == "bridge" else self.cap_row
+                    y = place(line, y, f"{row}{number}.below")
                 continue
             y = self.channel(below, y) + 0.6
             if row == "cells":
@@ -569,6 +600,7 @@ class Core:
                 straps[pin[0]] = straps.get(pin[0], 0) + 1
             order = spread(sorted(straps, key=lambda net: (-straps[net], net)))
             found[name] = order if name.endswith(".above") else order[::-1]
+
         return found
 
     def columns(self, spined):
@@ -584,7 +616,7 @@ class Core:
         taken, near_signal, found = set(), set(), {}
         for net in sorted(spined, key=lambda net: (net not in SIGNAL, -len(xs[net]), net)):
             middle = sorted(xs[net])[len(xs[net]) // 2]
-            target = round(middle / SPINE)
+            target = round(self.targets.get(net, middle) / SPINE)
             for step in range(10000):
                 column = target + (step + 1) // 2 * (1 if step % 2 else -1)
                 if column in blocked or column in taken or (not quiet(net) and column in near_signal):
