@@ -138,7 +138,7 @@ DEVICES = {
 
 # Cs and Cf units, bridge and trim units, trim switches (kind, W, L, fingers)
 UNIT = ("cmim", 8.11, 8.11, 1)
-BRIDGE = ("cmim", 4.42, 4.42, 1)
+BRIDGE = ("cmim", 4.28, 4.28, 1)
 TRIM_UNIT = ("cmim", 1.15, 1.15, 1)
 TRIM_N = ("nmos", 0.5, 0.13, 1)
 TRIM_P = ("pmos", 1, 0.13, 1)
@@ -190,8 +190,9 @@ TAP_EVERY = 8.0      # device width between substrate or well taps
 # channel has them, so that the a and b sides couple into supplies and biases, not into each other.
 SIGNAL = ["sa", "sb", "outp", "outn", "csa", "csb", "cfa", "cfb", "inp", "inn", "tfa", "tfb", "tsa", "tsb", "cmfb",
           "ota.gnp", "ota.gnn", "ota.gpp", "ota.gpn", "ota.foldp", "ota.foldn", "ota.srcp", "ota.srcn"]
-# Supplies, references, biases and the trim word; every other net switches. A switching net never
-# lies beside a signal net: a ps spine next to the sb spine gave the core 1.2 mV of offset (offset bench, extracted).
+# Supplies, references and biases; every other net switches. A switching net never lies beside a
+# signal net: a ps spine next to the sb spine gave the core 1.2 mV of offset (offset bench, extracted).
+# The trim word counts as switching too, because a trim search changes it between conversions.
 QUIET = {"vdd", "vss", "vcm", "vcmi", "vrefp", "vrefn", "ibias", "vbcm"}
 # Both summing-node spines stand at the left edge, beside the trim bridges. From the middle of its
 # pins the sb spine stood 70 um into the banks, and its bank tracks picked up 2.6 fF of bit 4.
@@ -199,7 +200,7 @@ SUMMING = {"sa": -1.2, "sb": -3.6}
 
 
 def quiet(net):
-    return net in QUIET or (net.startswith(("trim", "ota.")) and net not in SIGNAL)
+    return net in QUIET or (net.startswith("ota.") and net not in SIGNAL)
 
 
 def spread(nets):

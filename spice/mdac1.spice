@@ -65,7 +65,7 @@ Xtinv4 trimb4 trim4 vdd vss sg13g2_inv_1
 * trim banks: 30 fF bridge, binary units of 2.17 fF (1.15 um, the smallest square that the kit's MIM.f area rule allows)
 * a set bit ties its far plate to the Cf bottom plate, a clear bit to vcm; step about 0.54 fF
 * the Cs bank is the same bank wired to word 16, so word 16 balances Cs and Cf
-XCbfa tfa sa cap_cmim w=4.42u l=4.42u
+XCbfa tfa sa cap_cmim w=4.28u l=4.28u
 XCfa0u0 tfa xfa0 cap_cmim w=1.15u l=1.15u
 XMfa0n xfa0 trim0 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfa0p xfa0 trimb0 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -117,7 +117,7 @@ XMfa4n xfa4 trim4 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u
 XMfa4p xfa4 trimb4 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMfa4cn xfa4 trimb4 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfa4cp xfa4 trim4 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCbsa tsa sa cap_cmim w=4.42u l=4.42u
+XCbsa tsa sa cap_cmim w=4.28u l=4.28u
 XCsa0u0 tsa xsa0 cap_cmim w=1.15u l=1.15u
 XMsa0n xsa0 vss csa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMsa0p xsa0 vdd csa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -169,7 +169,7 @@ XMsa4n xsa4 vdd csa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u p
 XMsa4p xsa4 vss csa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMsa4cn xsa4 vss vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMsa4cp xsa4 vdd vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCbfb tfb sb cap_cmim w=4.42u l=4.42u
+XCbfb tfb sb cap_cmim w=4.28u l=4.28u
 XCfb0u0 tfb xfb0 cap_cmim w=1.15u l=1.15u
 XMfb0n xfb0 trim0 cfb vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfb0p xfb0 trimb0 cfb vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -221,7 +221,7 @@ XMfb4n xfb4 trim4 cfb vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u
 XMfb4p xfb4 trimb4 cfb vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMfb4cn xfb4 trimb4 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfb4cp xfb4 trim4 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCbsb tsb sb cap_cmim w=4.42u l=4.42u
+XCbsb tsb sb cap_cmim w=4.28u l=4.28u
 XCsb0u0 tsb xsb0 cap_cmim w=1.15u l=1.15u
 XMsb0n xsb0 vss csb vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMsb0p xsb0 vdd csb vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
