@@ -32,20 +32,20 @@ XCdvcm vcm 0 cap_cmim w=36u l=36u
 Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)
 Rclk clk_s clk 50
 
-* Three warm-up cycles after the ramp at word 16, while the CMFB preset runs out and the common
+* Four warm-up cycles after the ramp at word 16, while the CMFB preset runs out and the common
 * mode settles, then one sample a cycle: words 15, 16 and 17 at +80 mV, each after a cycle at
-* +80 mV, and word 16 at -80 mV last for the offset and the stage gain. A sign change leaves
-* about 0.1 mV in the next residue, so no step is read across one.
+* +80 mV, and word 16 at -80 mV last for the offset and the stage gain. The residue still creeps
+* by 6 uV from cycle 5 to 6 and by 2 uV from 6 to 7, against steps of about 120 uV.
 * Pins and input change 5 ns into each sample phase.
-Vinp inp_s 0 pwl(0 0.59 705n 0.59 706n 0.51)
-Vinn inn_s 0 pwl(0 0.51 705n 0.51 706n 0.59)
+Vinp inp_s 0 pwl(0 0.59 805n 0.59 806n 0.51)
+Vinn inn_s 0 pwl(0 0.51 805n 0.51 806n 0.59)
 Rinp inp_s vinp 50
 Rinn inn_s vinn 50
-Vtrim4 trim4_s 0 pwl(0 0 1n 0 31n {vdd} 405n {vdd} 406n 0 505n 0 506n {vdd})
-Vtrim3 trim3_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0)
-Vtrim2 trim2_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0)
-Vtrim1 trim1_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0)
-Vtrim0 trim0_s 0 pwl(0 0 405n 0 406n {vdd} 505n {vdd} 506n 0 605n 0 606n {vdd} 705n {vdd} 706n 0)
+Vtrim4 trim4_s 0 pwl(0 0 1n 0 31n {vdd} 505n {vdd} 506n 0 605n 0 606n {vdd})
+Vtrim3 trim3_s 0 pwl(0 0 505n 0 506n {vdd} 605n {vdd} 606n 0)
+Vtrim2 trim2_s 0 pwl(0 0 505n 0 506n {vdd} 605n {vdd} 606n 0)
+Vtrim1 trim1_s 0 pwl(0 0 505n 0 506n {vdd} 605n {vdd} 606n 0)
+Vtrim0 trim0_s 0 pwl(0 0 505n 0 506n {vdd} 605n {vdd} 606n 0 705n 0 706n {vdd} 805n {vdd} 806n 0)
 Rtrim4 trim4_s trim4 1k
 Rtrim3 trim3_s trim3 1k
 Rtrim2 trim2_s trim2 1k
@@ -82,27 +82,27 @@ XMl6 ib6 ib6 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68
 .control
 set num_threads=1
 save r1p r1n ph2
-tran 0.2n 800n 0 0.5n uic
+tran 0.2n 900n 0 0.5n uic
 rusage totaltime
 
-* residue 45 ns into the amplify phases of cycles 4 to 7, in mV to 0.1 uV
+* residue 45 ns into the amplify phases of cycles 5 to 8, in mV to 0.1 uV
 let r1 = v(r1p) - v(r1n)
-meas tran start4 when v(ph2)=$&half rise=1 td=440n
 meas tran start5 when v(ph2)=$&half rise=1 td=540n
 meas tran start6 when v(ph2)=$&half rise=1 td=640n
 meas tran start7 when v(ph2)=$&half rise=1 td=740n
-let at4 = start4 + 45n
+meas tran start8 when v(ph2)=$&half rise=1 td=840n
 let at5 = start5 + 45n
 let at6 = start6 + 45n
 let at7 = start7 + 45n
-meas tran res4 find r1 at=$&at4
+let at8 = start8 + 45n
 meas tran res5 find r1 at=$&at5
 meas tran res6 find r1 at=$&at6
 meas tran res7 find r1 at=$&at7
-let residue_w15p_mv = res4 * 1000
-let residue_w16p_mv = res5 * 1000
-let residue_w17p_mv = res6 * 1000
-let residue_w16n_mv = res7 * 1000
+meas tran res8 find r1 at=$&at8
+let residue_w15p_mv = res5 * 1000
+let residue_w16p_mv = res6 * 1000
+let residue_w17p_mv = res7 * 1000
+let residue_w16n_mv = res8 * 1000
 set numdgt=10
 print residue_w15p_mv
 print residue_w16p_mv
