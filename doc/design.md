@@ -83,9 +83,9 @@ edge 3.5 cycles after the sample.
 ## Trim
 
 Stage 1 carries a 5-bit trim on Cf. On each side five binary groups of 2.17 fF units (1 to 16
-units) connect through a 30 fF bridge to the summing node. A set bit ties its far plates to the Cf
-bottom plate and a clear bit to vcm, so the added capacitance is linear in the word, about 0.54 fF
-(0.13%) a step. Cs carries the same bank wired to word 16, so word 16 balances Cs and Cf and both
+units) connect through a 28 fF bridge to the summing node. A set bit ties its far plates to the Cf
+bottom plate and a clear bit to vcm, so the added capacitance is linear in the word, about 0.62 fF
+(0.15%) a step on the extracted core. Cs carries the same bank wired to word 16, so word 16 balances Cs and Cf and both
 banks see the same parasitics.
 
 The production procedure (`valence/trim.py`) converts 12 inputs spread over exactly 1 LSB around
@@ -100,7 +100,7 @@ is never trimmed.
 
 The stage-1 core mdac1 is the one drawn block. `layout/mdac1.py` places the kit's PCells in rows
 with gdstk and wires them on fixed tracks, and `make layout` writes build/gds/mdac1.gds. The block
-is 350 by 726 um (doc/mdac1_layout.png). Every device size sits in the device table at the top of
+is 326 by 722 um (doc/mdac1_layout.png shows an earlier cut of 350 by 726 um). Every device size sits in the device table at the top of
 the script, so a resize is one edit there beside the one in the schematic, and the rows then move
 by themselves. The offset resize of ota1 (input pair, booster devices, fixed sinks and the vbn
 mirror) changed 20 entries and redrew with DRC, LVS and extraction passing in under half a minute.
@@ -120,33 +120,39 @@ From the bottom, the rows hold:
 Cs and Cf form a 6 by 6 array of 100 fF units. The inner 4 by 4 holds the four Cs and four Cf
 units of each side in common centroid about the array centre, side a on the outer rows and side b
 on the inner ones, and a ring of 20 dummies with both plates on vss surrounds it. Each trim bank
-is a line of its 31 units behind its 30 fF bridge, in ruler order (4 3 4 2 4 3 4 1 and so on), so
-that the centroid of every bit lies on the middle unit, which is bit 0. A dummy unit closes each
-end of the line.
+is a line of its 31 units after its 28 fF bridge (4.28 um square), in ruler order (4 3 4 2 4 3 4 1
+and so on), so that the centroid of every bit lies on the middle unit, which is bit 0. A dummy unit
+closes the far end. The bridge's top plate and the units' top plates are one TopMetal1 strip,
+which is the whole far node, and the bridge's bottom plate is the summing node. The units stand at
+2.95 um pitch, and the bridge is followed by 3 um of clear Metal5 so that its plate does not couple
+into the first unit. The summing-node spines stand at the left edge beside the bridges, and the
+far-plate spines just past the end of the banks.
 
 Between the rows run channels of horizontal Metal3 tracks at 0.9 um pitch. Transistors reach
 their tracks through Metal2 straps and capacitors through Metal4, and a net that spans channels
 climbs a vertical Metal4 spine near the middle of its pins. The a and b devices of every pair are
 mirrored about the centre of their row, so their straps have the same length. A signal net (the
 summing nodes, outputs, capacitor and trim plates, and ota1's fold, source and booster nodes) gets
-quiet neighbours in its channel, that is supplies, references, biases or the trim word, and never
+quiet neighbours in its channel, that is supplies, references or biases, and never
 takes a spine column next to another signal net or a switching one. The spines are still placed
 one net at a time, so the two sides do not get the same wiring. Magic's totals from each net to
-all others (`signoff extract signoff/mdac1.toml mdac1`, extracted) are:
+all others (`signoff extract signoff/mdac1.toml mdac1`, extracted, 2026-12-24) are:
 
 | Nets (a, b) | a (fF) | b (fF) |
 |---|---|---|
-| sa, sb | 101.0 | 84.3 |
-| outp, outn | 145.4 | 153.7 |
-| csa, csb | 155.4 | 162.4 |
-| cfa, cfb | 143.3 | 131.3 |
-| tfa, tfb | 49.2 | 48.3 |
-| inp, inn | 37.8 | 26.3 |
+| sa, sb | 88.7 | 84.3 |
+| outp, outn | 149.1 | 175.5 |
+| csa, csb | 137.7 | 148.6 |
+| cfa, cfb | 126.9 | 148.0 |
+| tfa, tfb | 14.9 | 14.9 |
+| inp, inn | 36.6 | 26.5 |
 
-The core carries 5.88 pF of wiring in all (figure mdac1.wiring_fF). The difference between the
-sides costs little so far. With no mismatch, the offset bench reads +0.09 mV at stage 1 on the
-extracted core and 0.0001 mV on the schematic (`signoff sim signoff/adc.toml offset --corner tt
---samples 0`, with and without `--schematic`).
+The core carries 5.80 pF of wiring in all (figure mdac1.wiring_fF). The difference between the sides
+costs little so far. Most of the 21 fF between cfa and cfb is 30 fF from cfb to the vdd spine beside
+it, which loads outn but moves no charge on the summing node. Before the trim banks were redrawn,
+with no mismatch, the offset bench read +0.09 mV at stage 1 on the extracted core and 0.0001 mV on
+the schematic (`signoff sim signoff/adc.toml offset --corner tt --samples 0`, with and without
+`--schematic`).
 
 The extracted netlist keeps the drain and source areas and perimeters of every transistor. Magic
 splits the 314 schematic transistors into their 645 fingers, none with a zero area, and the drain

@@ -908,6 +908,35 @@ and spice/stage.spice wraps it as bootstrap_wired with the estimates on those ne
 inner subcircuit, which the converter benches could not find. They simulate mdac1's extraction,
 which holds no bootstrap, so signoff supplied no bootstrap file and with it no inner subcircuit.
 
+**Trim bridge far node across the cap rows.** Each trim bank was a line of its 31 units and two
+dummies at 5.05 um pitch behind its bridge, and the far node (tfa, tsa, tsb, tfb) ran as a Metal3
+track under the whole line, about 170 um, with a TopVia1 stack and a Metal4 strap at every unit.
+Magic gave it 49 fF of wiring (30 fF of it to vss) beside 97 fF of bridge and units, and the track
+also ran past the bit 4 and bit 3 plates (7.6 and 4.0 fF), so the bits were no longer binary. From
+the extracted capacitances alone, word 15 to 16 moved Cf by -0.03 to 0.00% and word 16 to 17 by
+0.14 to 0.17% (`signoff extract signoff/mdac1.toml mdac1`, 2026-12-23), and the design review read
+0.106% a step from the code gaps at words 8 and 24. We now take the far node on the bridge's top
+plate, and the units' top plates and the bridge's top plate form one TopMetal1 strip, so the far
+node has no track, via or spine at all. The units stand at 2.95 um pitch (0.6 um of Metal5
+between plates), which makes a bank 99 um long. The far node now carries 14.9 fF, 7.3 fF of it to
+vss and the rest to the units' own bottom plates in proportion to their count.
+
+**Summing node beside the far plates.** The bridge's bottom plate is the summing node now. At
+0.6 um from the first unit it took 0.2 fF straight from bit 4, about a third of a step on that
+bit alone, so 3 um of clear Metal5 now follows the bridge. The sb spine, placed at the middle of
+its pins, stood 70 um into the banks, and its bank tracks ran beside the bit 4 tracks (2.6 fF
+from xfb4 and from xsb4, against 0.2 fF on side a). Both summing-node spines now stand at the left
+edge beside the bridges (SUMMING in `layout/mdac1.py`), and the spines of the far plates just past
+the end of the banks. Every far plate now couples less than 0.1 fF into its summing node.
+
+**Trim word beside the CMFB.** The spine rules counted the trim word as quiet, so its spines
+stood beside the summing nodes, cmfb and the boosters (trim1 15.5 fF to sa and to sb, trim0
+6.8 fF to cmfb and 8.6 fF to ota.gnp). A word change then kicked the CMFB, and in the trimstep
+deck the residue after a change read 76, 22 and 6 uV low in the next three cycles (by hand from
+the bench's deck at tt, extracted). The trim word now counts as a switching net, and the largest
+couplings left are 5.6 fF from trimb4 to an inner node of a booster and 2.6 fF from trim0 to a
+CMFB reference plate, which is reset every cycle.
+
 ## Error model
 
 **The stage-1 runs dominate the model's cost.** A transient of stage 1 with the extracted core,
