@@ -384,6 +384,31 @@ loop read a crossover near 350 kHz: the copies share vcm, so each copy's injecti
 others through it, and Tian's method needs the copies independent. vcm stays an ideal source in
 this bench.
 
+**The trim-step bench judged a copy.** The trimstep deck built its own bank from the schematic's
+devices with estimated wiring and read Cf from an AC run, so it said nothing about the drawn bank
+(0.144 to 0.171% in the sign-off run of 2026-12-23). It now runs the extracted mdac1 in normal
+operation: clocks from clockgen through 50 ohm, the bias block, the stage-1 DAC decode held at
+D = 0, stageload as the next stage's input, and the trim pins driven through 1 kohm. After the
+supply ramp and four warm-up cycles it samples +80 mV at words 15, 16 and 17 and then -80 mV at
+word 16, one sample a cycle. `valence/trim_step.py` takes the offset and the stage gain G from the
+two word 16 samples, the gain at 15 and 17 from the others, and gives each step as a fraction of
+Cf at word 16 from Cf proportional to 1 / (G - 1), for example (G15 - G16) / (G15 - 1). Each step
+moves the 160 mV residue by about 120 uV, so the deck prints the residues to 0.1 uV. Warm-up is
+the cost: with word 16 held, the residue still moved 64, 20, 6 and 2 uV between cycles 3 and 7
+(by hand from the deck at tt, extracted), and a cycle costs about 25 CPU seconds.
+
+| Run (tt, extracted, no mismatch) | Step 15 to 16 (%) | Step 16 to 17 (%) |
+|---|---|---|
+| bench, bridge 4.28 um | 0.1477 | 0.1604 |
+| the same words again, cycles 10 to 12 after a -80 mV sample | 0.1389 | 0.1575 |
+| bench, bridge 4.42 um | 0.1518 | 0.1660 |
+| bench, schematic (bridge 4.42 um) | 0.1630 | 0.1629 |
+
+The bench rows come from `signoff sim signoff/adc.toml trimstep --corner tt --samples 0`
+(2026-12-24, with `--schematic` for the last), the repeat from the same deck run by hand with four
+more cycles. A sample takes 227 s of analysis time (8,630 timepoints for 900 ns, the machine
+shared by about a dozen simulations), against an aim of 60 s.
+
 ## Output swing at fast
 
 **Codes compress near both ends at fast.** The convert bench gave 3 LSB at fast (codes 3, 251,
@@ -920,6 +945,24 @@ plate, and the units' top plates and the bridge's top plate form one TopMetal1 s
 node has no track, via or spine at all. The units stand at 2.95 um pitch (0.6 um of Metal5
 between plates), which makes a bank 99 um long. The far node now carries 14.9 fF, 7.3 fF of it to
 vss and the rest to the units' own bottom plates in proportion to their count.
+
+**Bridge size for 0.15%.** With the far node short the 30 fF bridge gave too large a step, so
+the bridge is now 4.28 um square (28.2 fF). The table gives the step of each side from the
+extracted capacitances (the charge that each bit moves into the summing node, bits held ideally
+at their plate or at vcm), with `make layout` and `signoff extract signoff/mdac1.toml mdac1` at
+each size, and the bench's figures where it ran (trimstep bench, tt, no mismatch, extracted).
+
+| Bridge (um) | Bridge (fF) | From capacitances, 15 to 16 (%) | 16 to 17 (%) | Bench, 15 to 16 (%) | 16 to 17 (%) |
+|---|---|---|---|---|---|
+| 4.15 | 26.5 | 0.139 to 0.147 | 0.144 to 0.150 | | |
+| 4.28 | 28.2 | 0.145 to 0.153 | 0.150 to 0.156 | 0.148 | 0.160 |
+| 4.42 | 30.0 | 0.152 to 0.159 | 0.157 to 0.163 | 0.152 | 0.166 |
+| 4.56 | 31.9 | 0.158 to 0.166 | 0.164 to 0.170 | | |
+
+A step moves by about 0.005% for 0.1 um of bridge. Wider trim switches add junction capacitance
+on the far plates, which the switches drive, so they move the step only through the wiring that
+they add next to the far node. The far node is TopMetal1 over the units, so that should stay
+small, and the table shows how far to move the bridge once an extraction says otherwise.
 
 **Summing node beside the far plates.** The bridge's bottom plate is the summing node now. At
 0.6 um from the first unit it took 0.2 fF straight from bit 4, about a third of a step on that
