@@ -192,7 +192,8 @@ SIGNAL = ["sa", "sb", "outp", "outn", "csa", "csb", "cfa", "cfb", "inp", "inn", 
           "ota.gnp", "ota.gnn", "ota.gpp", "ota.gpn", "ota.foldp", "ota.foldn", "ota.srcp", "ota.srcn"]
 # Supplies, references and biases; every other net switches. A switching net never lies beside a
 # signal net: a ps spine next to the sb spine gave the core 1.2 mV of offset (offset bench, extracted).
-# The trim word counts as switching too, because a trim search changes it between conversions.
+# The trim word switches too: a trim search changes it between conversions, and trim spines beside
+# cmfb and the summing nodes kicked the CMFB for three cycles after every change.
 QUIET = {"vdd", "vss", "vcm", "vcmi", "vrefp", "vrefn", "ibias", "vbcm"}
 # Both summing-node spines stand at the left edge, beside the trim bridges. From the middle of its
 # pins the sb spine stood 70 um into the banks, and its bank tracks picked up 2.6 fF of bit 4.
@@ -601,7 +602,6 @@ class Core:
                 straps[pin[0]] = straps.get(pin[0], 0) + 1
             order = spread(sorted(straps, key=lambda net: (-straps[net], net)))
             found[name] = order if name.endswith(".above") else order[::-1]
-
         return found
 
     def columns(self, spined):
