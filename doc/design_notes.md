@@ -410,7 +410,7 @@ more cycles. A sample takes 227 s of analysis time (8,630 timepoints for 900 ns,
 shared by about a dozen simulations), against an aim of 60 s. The 20 mismatch samples at tt
 (`signoff sim signoff/adc.toml trimstep --corner tt`, 2026-12-24, extracted mdac1) read 0.132 to
 0.163% below word 16 and 0.152 to 0.173% above it, all inside the row's 0.075 to 0.225%, and took
-28.6 minutes of wall time with eight samples running at once on the shared machine.
+22 minutes of wall time with eight samples running at once on the shared machine.
 
 ## Output swing at fast
 
