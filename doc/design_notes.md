@@ -968,7 +968,9 @@ they add next to the far node. The far node is TopMetal1 over the units, so that
 small, and the table shows how far to move the bridge once an extraction says otherwise. With the
 bridge at 4.28 um, `signoff run signoff/mdac1.toml` ended SIGNOFF PASS on 2026-12-24: DRC, LVS and
 extraction passed, LVS caught the planted trim-wiring fault, and settle_drawn read 0.0020, 0.125
-and 0.0096 LSB at tt, slow and fast (extracted, at most 0.25). The block is 326 by 722 um.
+and 0.0096 LSB at tt, slow and fast (extracted, at most 0.25), and the settle bench read 0.0020 LSB
+with an amplify window of 48.1 ns (`signoff sim signoff/adc.toml settle --corner tt`, extracted
+mdac1). The block is 326 by 722 um.
 
 **Summing node beside the far plates.** The bridge's bottom plate is the summing node now. At
 0.6 um from the first unit it took 0.2 fF straight from bit 4, about a third of a step on that
