@@ -402,7 +402,7 @@ the cost: with word 16 held, the residue still moved 64, 20, 6 and 2 uV between 
 | bench, bridge 4.28 um | 0.1477 | 0.1604 |
 | the same words again, cycles 10 to 12 after a -80 mV sample | 0.1389 | 0.1575 |
 | bench, bridge 4.42 um | 0.1518 | 0.1660 |
-| bench, schematic (bridge 4.42 um) | 0.1630 | 0.1629 |
+| bench with three warm-up cycles, schematic (bridge 4.42 um) | 0.1630 | 0.1629 |
 
 The bench rows come from `signoff sim signoff/adc.toml trimstep --corner tt --samples 0`
 (2026-12-24, with `--schematic` for the last), the repeat from the same deck run by hand with four
@@ -953,14 +953,15 @@ vss and the rest to the units' own bottom plates in proportion to their count.
 the bridge is now 4.28 um square (28.2 fF). The table gives the step of each side from the
 extracted capacitances (the charge that each bit moves into the summing node, bits held ideally
 at their plate or at vcm), with `make layout` and `signoff extract signoff/mdac1.toml mdac1` at
-each size, and the bench's figures where it ran (trimstep bench, tt, no mismatch, extracted).
+each size (2026-12-24). The trimstep bench ran at 4.28 and 4.42 um, and its figures stand under
+Benches (The trim-step bench judged a copy).
 
-| Bridge (um) | Bridge (fF) | From capacitances, 15 to 16 (%) | 16 to 17 (%) | Bench, 15 to 16 (%) | 16 to 17 (%) |
-|---|---|---|---|---|---|
-| 4.15 | 26.5 | 0.139 to 0.147 | 0.144 to 0.150 | | |
-| 4.28 | 28.2 | 0.145 to 0.153 | 0.150 to 0.156 | 0.148 | 0.160 |
-| 4.42 | 30.0 | 0.152 to 0.159 | 0.157 to 0.163 | 0.152 | 0.166 |
-| 4.56 | 31.9 | 0.158 to 0.166 | 0.164 to 0.170 | | |
+| Bridge (um) | Bridge (fF) | Step 15 to 16 (%) | Step 16 to 17 (%) |
+|---|---|---|---|
+| 4.15 | 26.5 | 0.139 to 0.147 | 0.144 to 0.150 |
+| 4.28 | 28.2 | 0.145 to 0.153 | 0.150 to 0.156 |
+| 4.42 | 30.0 | 0.152 to 0.159 | 0.157 to 0.163 |
+| 4.56 | 31.9 | 0.158 to 0.166 | 0.164 to 0.170 |
 
 A step moves by about 0.005% for 0.1 um of bridge. Wider trim switches add junction capacitance
 on the far plates, which the switches drive, so they move the step only through the wiring that
@@ -980,8 +981,8 @@ from xfb4 and from xsb4, against 0.2 fF on side a). Both summing-node spines now
 edge beside the bridges (SUMMING in `layout/mdac1.py`), and the spines of the far plates just past
 the end of the banks. Every far plate now couples less than 0.1 fF into its summing node.
 
-**Trim word beside the CMFB.** The spine rules counted the trim word as quiet, so its spines
-stood beside the summing nodes, cmfb and the boosters (trim1 15.5 fF to sa and to sb, trim0
+**Trim word beside the CMFB.** The spine rules counted the trim word as quiet, and once the
+summing-node spines moved to the left edge the trim spines stood beside them, cmfb and the boosters (trim1 15.5 fF to sa and to sb, trim0
 6.8 fF to cmfb and 8.6 fF to ota.gnp). A word change then kicked the CMFB, and in the trimstep
 deck the residue after a change read 76, 22 and 6 uV low in the next three cycles (by hand from
 the bench's deck at tt, extracted). The trim word now counts as a switching net, and the largest
