@@ -391,6 +391,34 @@ loop read a crossover near 350 kHz: the copies share vcm, so each copy's injecti
 others through it, and Tian's method needs the copies independent. vcm stays an ideal source in
 this bench.
 
+**The trim-step bench judged a copy.** The trimstep deck built its own bank from the schematic's
+devices with estimated wiring and read Cf from an AC run, so it said nothing about the drawn bank
+(0.144 to 0.171% in the sign-off run of 2026-12-23). It now runs the extracted mdac1 in normal
+operation: clocks from clockgen through 50 ohm, the bias block, the stage-1 DAC decode held at
+D = 0, stageload as the next stage's input, and the trim pins driven through 1 kohm. After the
+supply ramp and four warm-up cycles it samples +80 mV at words 15, 16 and 17 and then -80 mV at
+word 16, one sample a cycle. `valence/trim_step.py` takes the offset and the stage gain G from the
+two word 16 samples, the gain at 15 and 17 from the others, and gives each step as a fraction of
+Cf at word 16 from Cf proportional to 1 / (G - 1), for example (G15 - G16) / (G15 - 1). Each step
+moves the 160 mV residue by about 120 uV, so the deck prints the residues to 0.1 uV. Warm-up is
+the cost: with word 16 held, the residue still moved 64, 20, 6 and 2 uV between cycles 3 and 7
+(by hand from the deck at tt, extracted), and a cycle costs about 25 CPU seconds.
+
+| Run (tt, extracted, no mismatch) | Step 15 to 16 (%) | Step 16 to 17 (%) |
+|---|---|---|
+| bench, bridge 4.28 um | 0.1477 | 0.1604 |
+| the same words again, cycles 10 to 12 after a -80 mV sample | 0.1389 | 0.1575 |
+| bench, bridge 4.42 um | 0.1518 | 0.1660 |
+| bench with three warm-up cycles, schematic (bridge 4.42 um) | 0.1630 | 0.1629 |
+
+The bench rows come from `signoff sim signoff/adc.toml trimstep --corner tt --samples 0`
+(2026-12-24, with `--schematic` for the last), the repeat from the same deck run by hand with four
+more cycles. A sample takes 227 s of analysis time (8,630 timepoints for 900 ns, the machine
+shared by about a dozen simulations), against an aim of 60 s. The 20 mismatch samples at tt
+(`signoff sim signoff/adc.toml trimstep --corner tt`, 2026-12-24, extracted mdac1) read 0.132 to
+0.163% below word 16 and 0.152 to 0.173% above it, all inside the row's 0.075 to 0.225%, and took
+22 minutes of wall time with eight samples running at once on the shared machine.
+
 ## Output swing at fast
 
 **Codes compress near both ends at fast.** The convert bench gave 3 LSB at fast (codes 3, 251,
@@ -914,6 +942,59 @@ and spice/stage.spice wraps it as bootstrap_wired with the estimates on those ne
 6, stageload and the stage-2 switches of the window bench. A first version kept the devices in an
 inner subcircuit, which the converter benches could not find. They simulate mdac1's extraction,
 which holds no bootstrap, so signoff supplied no bootstrap file and with it no inner subcircuit.
+
+**Trim bridge far node across the cap rows.** Each trim bank was a line of its 31 units and two
+dummies at 5.05 um pitch behind its bridge, and the far node (tfa, tsa, tsb, tfb) ran as a Metal3
+track under the whole line, about 170 um, with a TopVia1 stack and a Metal4 strap at every unit.
+Magic gave it 49 fF of wiring (30 fF of it to vss) beside 97 fF of bridge and units, and the track
+also ran past the bit 4 and bit 3 plates (7.6 and 4.0 fF), so the bits were no longer binary. From
+the extracted capacitances alone, word 15 to 16 moved Cf by -0.03 to 0.00% and word 16 to 17 by
+0.14 to 0.17% (`signoff extract signoff/mdac1.toml mdac1`, 2026-12-23), and the design review read
+0.106% a step from the code gaps at words 8 and 24. We now take the far node on the bridge's top
+plate, and the units' top plates and the bridge's top plate form one TopMetal1 strip, so the far
+node has no track, via or spine at all. The units stand at 2.95 um pitch (0.6 um of Metal5
+between plates), which makes a bank 99 um long. The far node now carries 14.9 fF, 7.3 fF of it to
+vss and the rest to the units' own bottom plates in proportion to their count.
+
+**Bridge size for 0.15%.** With the far node short the 30 fF bridge gave too large a step, so
+the bridge is now 4.28 um square (28.2 fF). The table gives the step of each side from the
+extracted capacitances (the charge that each bit moves into the summing node, bits held ideally
+at their plate or at vcm), with `make layout` and `signoff extract signoff/mdac1.toml mdac1` at
+each size (2026-12-24). The trimstep bench ran at 4.28 and 4.42 um, and its figures stand under
+Benches (The trim-step bench judged a copy).
+
+| Bridge (um) | Bridge (fF) | Step 15 to 16 (%) | Step 16 to 17 (%) |
+|---|---|---|---|
+| 4.15 | 26.5 | 0.139 to 0.147 | 0.144 to 0.150 |
+| 4.28 | 28.2 | 0.145 to 0.153 | 0.150 to 0.156 |
+| 4.42 | 30.0 | 0.152 to 0.159 | 0.157 to 0.163 |
+| 4.56 | 31.9 | 0.158 to 0.166 | 0.164 to 0.170 |
+
+A step moves by about 0.005% for 0.1 um of bridge. Wider trim switches add junction capacitance
+on the far plates, which the switches drive, so they move the step only through the wiring that
+they add next to the far node. The far node is TopMetal1 over the units, so that should stay
+small, and the table shows how far to move the bridge once an extraction says otherwise. With the
+bridge at 4.28 um, `signoff run signoff/mdac1.toml` ended SIGNOFF PASS on 2026-12-24: DRC, LVS and
+extraction passed, LVS caught the planted trim-wiring fault, and settle_drawn read 0.0020, 0.125
+and 0.0096 LSB at tt, slow and fast (extracted, at most 0.25), and the settle bench read 0.0020 LSB
+with an amplify window of 48.1 ns (`signoff sim signoff/adc.toml settle --corner tt`, extracted
+mdac1). The block is 326 by 722 um.
+
+**Summing node beside the far plates.** The bridge's bottom plate is the summing node now. At
+0.6 um from the first unit it took 0.2 fF straight from bit 4, about a third of a step on that
+bit alone, so 3 um of clear Metal5 now follows the bridge. The sb spine, placed at the middle of
+its pins, stood 70 um into the banks, and its bank tracks ran beside the bit 4 tracks (2.6 fF
+from xfb4 and from xsb4, against 0.2 fF on side a). Both summing-node spines now stand at the left
+edge beside the bridges (SUMMING in `layout/mdac1.py`), and the spines of the far plates just past
+the end of the banks. Every far plate now couples less than 0.1 fF into its summing node.
+
+**Trim word beside the CMFB.** The spine rules counted the trim word as quiet, and once the
+summing-node spines moved to the left edge the trim spines stood beside them, cmfb and the boosters (trim1 15.5 fF to sa and to sb, trim0
+6.8 fF to cmfb and 8.6 fF to ota.gnp). A word change then kicked the CMFB, and in the trimstep
+deck the residue after a change read 76, 22 and 6 uV low in the next three cycles (by hand from
+the bench's deck at tt, extracted). The trim word now counts as a switching net, and the largest
+couplings left are 5.6 fF from trimb4 to an inner node of a booster and 2.6 fF from trim0 to a
+CMFB reference plate, which is reset every cycle.
 
 ## Error model
 
