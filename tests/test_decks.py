@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from valence import decks, trimmed_bench
+from valence import decks, trim_condition
 
 
 def test_read_codes_in_order():
@@ -33,11 +33,55 @@ def test_corner_header_moves_temperature_and_supply():
 
 
 def test_planted_error_differs_in_sign_between_corners():
-    assert trimmed_bench.PLANTED["tt"][2] > 0 > trimmed_bench.PLANTED["slow"][2]
-    lines = trimmed_bench.planted_error("slow")
+    assert trim_condition.PLANTED["tt"][2] > 0 > trim_condition.PLANTED["slow"][2]
+    lines = trim_condition.planted_error("slow")
     assert any("xadc.xs1.xcore.sa xadc.xs1.xcore.cfa" in line for line in lines)
+    top = trim_condition.planted_error("tt", prefix="")
+    assert any(line.startswith("XCplanta xs1.xcore.sa xs1.csa ") for line in top)
     with pytest.raises(decks.SimulationError):
-        trimmed_bench.planted_error("nokit")
+        trim_condition.planted_error("nokit")
+
+
+def test_trim_header_is_27_c_and_1v2():
+    moved = trim_condition.trim_header(".lib x mos_ss\n.temp -40\n.param vdd=1.08\n.param dvdd=1.08\n")
+    assert ".temp 27" in moved and ".param vdd=1.2" in moved and ".param dvdd=1.2" in moved
+
+
+def test_fill_sets_params_and_includes(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "leaf_includes", lambda netlist: "* leaves")
+    template = tmp_path / "bench.spice"
+    template.write_text("bench: title\n.include ../spice/stage.spice\n.param count=8\n.include stimulus.spice\n.end\n")
+    stimulus = tmp_path / "run_stimulus.spice"
+    text = decks.fill(template, "* header\n", "net.spice", {"count": 12}, {"stimulus.spice": stimulus})
+    lines = text.splitlines()
+    assert lines[:3] == ["bench: title", "* header", "* leaves"]
+    assert f".include {decks.ROOT / 'spice' / 'stage.spice'}" in lines
+    assert ".param count=12" in lines and f".include {stimulus.resolve()}" in lines
+    with pytest.raises(decks.SimulationError, match="hold"):
+        decks.fill(template, "* header\n", "net.spice", {"hold": 1})
+    with pytest.raises(decks.SimulationError, match="other.spice"):
+        decks.fill(template, "* header\n", "net.spice", includes={"other.spice": stimulus})
+    with pytest.raises(decks.SimulationError):
+        decks.fill(tmp_path / "missing.spice", "* header\n", "net.spice")
+
+
+def test_run_cpu_adds_a_run_and_its_retries(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "RUN_CPU", {tmp_path / "gain.sp": 10.0, tmp_path / "gain_gear.sp": 5.0,
+                                           tmp_path / "gain_word8.sp": 100.0, tmp_path / "cell.sp": 2.0})
+    assert decks.run_cpu(tmp_path, ["gain"]) == pytest.approx(15.0)
+    assert decks.run_cpu(tmp_path, ["gain", "cell"]) == pytest.approx(17.0)
+    with pytest.raises(decks.SimulationError):
+        decks.run_cpu(tmp_path, ["missing"])
+    with pytest.raises(decks.SimulationError):
+        decks.run_cpu(tmp_path / "other", ["gain"])
+
+
+def test_a_real_child_is_timed_on_its_own(tmp_path):
+    import subprocess
+    import sys
+    process = subprocess.Popen([sys.executable, "-c", "sum(range(3000000)); raise SystemExit(3)"])
+    code, seconds = decks._reap(process, None)
+    assert code == 3 and 0 < seconds < 30
 
 
 STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 1.5e-07\n"

@@ -114,7 +114,6 @@ def test_log_lines_read_and_fail():
     rows = blocks.read_lines(LOG, "sample", 2, 3)
     assert rows[1] == [6.49e-07, -0.62, 0.0]
     assert blocks.read_value(LOG, "settled_v") == pytest.approx(0.3801)
-    assert blocks.read_cpu(LOG) == pytest.approx(12.5)
     with pytest.raises(blocks.BlockError):
         blocks.read_lines(LOG, "sample", 3, 3)
     with pytest.raises(blocks.BlockError):
@@ -125,32 +124,168 @@ def test_log_lines_read_and_fail():
         blocks.read_lines(LOG + "meas tran res failed!\n", "sample", 2, 3)
     with pytest.raises(blocks.BlockError):
         blocks.read_value(LOG, "missing_v")
+
+
+def synthetic_rows(kind="first", gain=2.0, offset=0.002, step=0.4):
+    """Residues of the model's stage, r(v, D) = F(g v - D s + r0), with the bend F(u) = wide(u / 2)."""
+    rows = []
+    for samples in blocks.schedule(kind):
+        for vin, decision in samples[blocks.WARMUP:]:
+            rows.append((vin, decision, wide((gain * vin - step * decision + offset) / 2)))
+    return rows
+
+
+def test_schedule_holds_every_ramp_point_once_and_ends_on_the_step():
+    for kind in ("first", "cell"):
+        runs = blocks.schedule(kind)
+        judged = [sample for samples in runs for sample in samples[blocks.WARMUP:]]
+        assert sorted(vin for vin, decision in judged if decision == 0) == sorted(blocks.RAMP)
+        assert runs[0][-2:] == [(-blocks.STEP, -1), (blocks.STEP, 1)]
+        assert all(samples[:blocks.WARMUP] == [(0.0, 0)] * blocks.WARMUP for samples in runs)
+    assert len(blocks.schedule("first")) == 2 and len(blocks.schedule("cell")) == 1
     with pytest.raises(blocks.BlockError):
-        blocks.read_cpu("no time here")
+        blocks.schedule("flash")
 
 
-def test_stage_results_from_a_synthetic_log():
-    samples = blocks.schedule()[blocks.WARMUP:]
-    starts = [index * 1e-7 for index in range(len(samples))]
-    lines = []
-    for index, ((vin, decision), start) in enumerate(zip(samples, starts)):
-        residue = wide(vin) + 0.002 - 0.4 * decision
-        if index == len(samples) - 1:
-            residue *= 0.999
-        lines.append(f"sample {index} {start + 49e-9:.4e} {residue:.8f} {decision}")
-    settled = wide(blocks.STEP) + 0.002 - 0.4
-    lines.append(f"settled_v = {settled:.8f}")
-    result = blocks.stage_results("\n".join(lines), samples, starts)
+def test_stage_results_from_synthetic_rows():
+    rows = synthetic_rows()
+    # the held sample is the last one and settles 0.1% short
+    *rest, (vin, decision, residue) = rows
+    rows = rest + [(vin, decision, residue * 0.999)]
+    result = blocks.stage_results(rows, residue, halfway=residue * 0.9999)
     assert result["gain"] == pytest.approx(2, rel=1e-6)
     assert result["window_v"] == pytest.approx(wide(0.33), rel=0.03)
     assert result["dac_step_v"] == pytest.approx(0.4, rel=1e-4)
     assert result["offset_v"] == pytest.approx(0.002, abs=1e-6)
     assert result["settle_error"] == pytest.approx(-0.001, rel=1e-3)
+    assert result["hold_drift"] == pytest.approx(-1e-4, rel=1e-3)
     assert result["curve_in_v"] == sorted(result["curve_in_v"])
-    # a forced decision that did not happen fails
-    wrong = "\n".join(lines).replace(f"sample {len(samples) - 1} ", "X", 1)
     with pytest.raises(blocks.BlockError):
-        blocks.stage_results(wrong, samples, starts)
-    flipped = "\n".join(lines).replace(" 1\nsample", " -1\nsample", 1)
+        blocks.stage_results(rows + [rows[0]], residue)
+
+
+def test_dac_step_from_curve_known_answer_and_sign():
+    x = [-0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4]
+    y = [2 * v + 0.001 for v in x]
+    points = [(0.39, 1, 2 * 0.39 + 0.001 - 0.45), (-0.39, -1, -2 * 0.39 + 0.001 + 0.45)]
+    assert blocks.dac_step_from_curve(x, y, 2.0, 0.001, 0.0, points) == pytest.approx(0.45, rel=1e-9)
+    # a bent curve is taken back through the bend: F(u) = u - 0.5 u^3
+    bent = [2 * v - 0.5 * (2 * v) ** 3 for v in np.linspace(-0.45, 0.45, 91)]
+    target = 0.78 - 0.4
+    point = (0.39, 1, target - 0.5 * target ** 3)
+    assert blocks.dac_step_from_curve(list(np.linspace(-0.45, 0.45, 91)), bent, 2.0, 0.0, 0.0,
+                                      [point]) == pytest.approx(0.4, rel=1e-3)
     with pytest.raises(blocks.BlockError):
-        blocks.stage_results(flipped, samples, starts)
+        blocks.dac_step_from_curve(x, y, 2.0, 0.0, 0.0, [(0.1, 0, 0.2)])
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_step_from_curve(x, y, 2.0, 0.0, 0.0, [(0.39, 1, 5.0)])
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_step_from_curve(x, y, 2.0, 0.0, 0.0, [])
+
+
+STAGE_LOG = """sample 0 1.01e-07 0.1999 0
+sample 1 2.01e-07 -0.3799 -1
+"""
+
+
+def test_read_stage_rows_checks_instant_and_decision():
+    samples, starts = [(0.1, 0), (-0.39, -1)], [0.5e-7, 1.5e-7]
+    assert blocks.read_stage_rows(STAGE_LOG, samples, starts) == [(0.1, 0, 0.1999), (-0.39, -1, -0.3799)]
+    with pytest.raises(blocks.BlockError):
+        blocks.read_stage_rows(STAGE_LOG, samples, [0.5e-7, 2.5e-7])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_stage_rows(STAGE_LOG.replace("-0.3799 -1", "-0.3799 0"), samples, starts)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_stage_rows(STAGE_LOG.splitlines()[0], samples, starts)
+
+
+def gain_rows(slopes, tail=0.0):
+    rows = []
+    for (low, high, decision), slope in zip(blocks.GAIN_PAIRS, slopes):
+        for vin in (low, high):
+            residue = 2 * vin - 0.4 * decision + (slope - 2) * (vin - (low + high) / 2)
+            rows.append([0.0, residue, residue * (1 - tail), decision])
+    return rows
+
+
+def test_segment_slopes_known_answer_and_decisions():
+    slopes = blocks.segment_slopes(gain_rows([1.99, 2.0, 2.004]))
+    assert slopes == pytest.approx([1.99, 2.0, 2.004], rel=1e-9)
+    wrong = gain_rows([2.0] * 3)
+    wrong[0][3] = 0
+    with pytest.raises(blocks.BlockError):
+        blocks.segment_slopes(wrong)
+    with pytest.raises(blocks.BlockError):
+        blocks.segment_slopes(gain_rows([2.0] * 3)[:4])
+
+
+def test_worst_slope_is_farthest_from_two_in_both_orders():
+    assert blocks.worst_slope([1.99, 2.0, 2.004]) == pytest.approx(1.99)
+    assert blocks.worst_slope([2.004, 2.0, 1.99]) == pytest.approx(1.99)
+    assert blocks.worst_slope([1.999, 2.011]) == pytest.approx(2.011)
+    assert blocks.worst_slope([2.011, 1.999]) == pytest.approx(2.011)
+    with pytest.raises(blocks.BlockError):
+        blocks.worst_slope([])
+    with pytest.raises(blocks.BlockError):
+        blocks.worst_slope([2.0, float("nan")])
+
+
+def test_tail_is_the_largest_share_in_percent():
+    rows = gain_rows([2.0] * 3)
+    rows[2][2] = rows[2][1] * 1.002
+    rows[4][2] = rows[4][1] * (1 - 0.0005)
+    assert blocks.tail_pct(rows) == pytest.approx(0.2, rel=1e-6)
+    assert blocks.tail_pct(list(reversed(rows))) == pytest.approx(0.2, rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.tail_pct([])
+    with pytest.raises(blocks.BlockError):
+        blocks.tail_pct([[0.0, 0.0, 0.0001, 0]])
+
+
+def test_moved_gains_follow_the_trim_gain_per_word():
+    moved = blocks.moved_gains(1.99, {8: 1.98, 24: 2.02}, 16)
+    assert moved == {8: pytest.approx(1.97), 24: pytest.approx(2.01)}
+    assert blocks.moved_gains(1.99, {"24": 2.02, "8": 1.98}) == moved
+    with pytest.raises(blocks.BlockError):
+        blocks.moved_gains(1.99, {8: 1.98, 8.0: 2.0})
+    with pytest.raises(blocks.BlockError):
+        blocks.moved_gains(float("nan"), {8: 1.98, 24: 2.02})
+
+
+GAIN_LOG = """sample 0 3.01e-07 -0.29970 -0.29975 -1
+sample 1 4.012e-07 0.09990 0.09989 -1
+"""
+
+
+def test_read_gain_rows_at_stage_two_sampling():
+    rows = blocks.read_gain_rows(GAIN_LOG, 2)
+    assert rows[1] == [4.012e-07, 0.0999, 0.09989, -1.0]
+    with pytest.raises(blocks.BlockError):
+        blocks.read_gain_rows(GAIN_LOG.replace("4.012e-07", "3.5e-07"), 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_gain_rows(GAIN_LOG, 3)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_gain_rows(GAIN_LOG.replace("0.09989", "0.0998x"), 2)
+
+
+def test_gain_samples_switch_words_after_the_warm_up():
+    samples = blocks.gain_samples((8, 24), (blocks.GAIN_PAIRS[1],))
+    assert samples == [(0.0, 8)] * blocks.WARMUP + [(-0.05, 8), (0.05, 8), (-0.05, 24), (0.05, 24)]
+
+
+def test_trim_sources_switch_only_the_bits_that_change():
+    lines = blocks._trim_sources([8, 8, 24], [0.0, 1e-7, 2.1e-7])
+    assert lines[3] == "Vtrim3 trim3 0 {vdd}"
+    assert lines[4].startswith("Vtrim4 trim4 0 pwl(0 {0.0*vdd} 210.000n {0.0*vdd} 211.000n {1.0*vdd}")
+    assert lines[0] == "Vtrim0 trim0 0 0"
+
+
+def test_comparator_results_of_the_merged_deck():
+    reads = [(copy, [-0.01, 0.0, 0.01]) for copy, _, _, _ in blocks.COMPARATORS]
+    count = len(reads)
+    log = "\n".join(f"strobe {index} " + " ".join([f"{1.2 * (index > 0):.1f}"] * count) for index in range(3))
+    result = blocks.comparator_results(log, reads, 1.2)
+    assert set(result) == {copy for copy, _, _, _ in blocks.COMPARATORS}
+    assert result["flash_mid"] == pytest.approx(-0.005)
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_results(log.replace("strobe 1 1.2", "strobe 1 0.6"), reads, 1.2)

@@ -3,12 +3,12 @@ import pytest
 from valence import decks, trim_words
 
 
-def test_gain_error_from_the_log():
-    assert trim_words.gain_error_pct("x\nstage_gain = 2.004\n") == pytest.approx(0.2)
-    assert trim_words.gain_error_pct("stage_gain = 1.996\n") == pytest.approx(-0.2)
+def test_gain_error_from_the_gain():
+    assert trim_words.gain_error_pct(2.004) == pytest.approx(0.2)
+    assert trim_words.gain_error_pct(1.996) == pytest.approx(-0.2)
 
 
-@pytest.mark.parametrize("log", ["", "stage_gain = 2.0\nstage_gain = 2.0\n", "stage_gain = nan-ish\n"])
-def test_gain_error_fails_on_a_missing_or_doubled_gain(log):
-    with pytest.raises((decks.SimulationError, ValueError)):
-        trim_words.gain_error_pct(log)
+@pytest.mark.parametrize("gain", [None, float("nan"), "2.0", 0.0, True])
+def test_gain_error_fails_on_a_missing_or_garbled_gain(gain):
+    with pytest.raises(decks.SimulationError):
+        trim_words.gain_error_pct(gain)

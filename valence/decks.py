@@ -3,6 +3,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,8 +26,60 @@ STEP_CONTROL = re.compile(r"^\.option reltol=1e-3 method=\w+.*$", re.MULTILINE)
 RETRIES = (("gear", ".option reltol=1e-3 method=gear"), ("tight", ".option reltol=1e-4 method=gear"))
 
 
+# CPU seconds of every ngspice run of this process, by deck path
+RUN_CPU = {}
+_RUN_CPU_LOCK = threading.Lock()
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def fill(template, header, netlist, params=None, includes=None):
+    """A plain bench deck with the corner's header and cells, its `.param` and `.include` lines filled.
+
+    Includes of ../spice/ become absolute. A `.include NAME` with NAME in `includes` points at the
+    file given for it, and every param and include asked for must be found in the deck.
+    """
+    params, includes = params or {}, includes or {}
+    template = Path(template)
+    if not template.is_file():
+        raise SimulationError(f"no deck {template}")
+    lines = template.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{template} is empty")
+    body, found = [], set()
+    for line in lines[1:]:
+        include = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if include and include.group(1).startswith("../spice/"):
+            line = f".include {ROOT / 'spice' / include.group(1)[len('../spice/'):]}"
+        elif include and include.group(1) in includes:
+            line = f".include {Path(includes[include.group(1)]).resolve()}"
+            found.add(include.group(1))
+        param = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if param and param.group(1) in params:
+            line = f".param {param.group(1)}={params[param.group(1)]}"
+            found.add(param.group(1))
+        body.append(line.replace("$ROOT", str(ROOT)))
+    missing = (set(params) | set(includes)) - found
+    if missing:
+        raise SimulationError(f"{template.name} has no .param or .include line for {', '.join(sorted(missing))}")
+    return "\n".join([lines[0], header.rstrip(), leaf_includes(netlist)] + body) + "\n"
+
+
+def run_cpu(folder, names):
+    """Total CPU seconds of the finished runs `names` in `folder`, their retries included."""
+    folder = Path(folder).resolve()
+    total, seen = 0.0, 0
+    with _RUN_CPU_LOCK:
+        for deck, seconds in RUN_CPU.items():
+            if deck.parent == folder and any(deck.stem in (name, f"{name}_gear", f"{name}_tight")
+                                              for name in names):
+                total += seconds
+                seen += 1
+    if seen < len(names):
+        raise SimulationError(f"CPU time of {len(names)} runs asked for, {seen} recorded")
+    return total
 
 
 def leaf_includes(netlist):
@@ -206,9 +260,29 @@ def _run_once(deck_text, folder, name, timeout):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    return (folder / f"{name}.log").read_text(errors="replace"), result.returncode
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        code, seconds = _reap(process, timeout)
+    with _RUN_CPU_LOCK:
+        RUN_CPU[deck.resolve()] = seconds
+    return (folder / f"{name}.log").read_text(errors="replace"), code
+
+
+def _reap(process, timeout):
+    """Exit code and CPU seconds of one child, from wait4 on it alone, so that runs side by side
+    in other threads do not count."""
+    deadline = None if timeout is None else time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, 0 if deadline is None else os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise SimulationError(f"ngspice ran past {timeout} s")
+        time.sleep(1)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def read_codes(log_text, count):

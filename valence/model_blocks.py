@@ -1,34 +1,41 @@
 """Block parameters of the stages and comparators for the error model, from short transients."""
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import decks
+from . import decks, trim_condition
 
 PERIOD = decks.PERIOD
 VCM = decks.VCM
-WARMUP = 4
-LONG = 100e-9
+BENCHES = decks.ROOT / "benches"
+STAGE_DECKS = {"first": BENCHES / "model_stage1.spice", "cell": BENCHES / "model_cell.spice"}
+COMPARATOR_DECK = BENCHES / "model_comparators.spice"
+GAIN_DECK = BENCHES / "stage1_gain.spice"
+
+# Two warm-up samples are enough now that the CMFB starts preset; the differential residue
+# hardly sees the 20 mV of common mode left after them.
+WARMUP = 2
+HOLD = 50e-9
+# a part without the step still ends in a held phase, read as a normal one
+SHORT_HOLD = 10e-9
 DROP = 0.01
 SMALL_SPAN = 0.2
-CPU_LIMIT = 180.0
+RUN_CPU_LIMIT = 300.0
 
-# Stage input at D = 0. The residue at the end of amplify stayed within 0.1% of a straight line
-# up to 0.66 V (cell, tt), so the ramp goes on to 0.94 V, in 40 mV steps where the gain falls.
-RAMP = (0.47, 0.43, 0.39, 0.35, 0.31, 0.2, 0.1, 0.0, -0.1, -0.2, -0.31, -0.35, -0.39, -0.43, -0.47)
-DAC_POINTS = (0.1, -0.1)
+# Stage input at D = 0. The 1% window lies near 0.34 V of input at tt and nearer zero at the
+# other corners, so the ramp keeps its 40 mV steps from 0.31 to 0.43 V. Beyond the last point
+# the model carries on with the last slope.
+RAMP = (0.43, 0.39, 0.35, 0.31, 0.2, 0.1, 0.0, -0.1, -0.2, -0.31, -0.35, -0.39, -0.43)
 STEP = 0.39
 
 # threshold pins: far apart force D = 0, both at vcm give the sign of the input
 WIDE = (VCM + 0.4, VCM - 0.4)
 SIGN = (VCM, VCM)
 NOMINAL = (VCM + 0.05, VCM - 0.05)
-FLASH_PINS = (VCM + 0.1, VCM - 0.1)
 
 # comparator ramps around each threshold
 COMPARATOR_WARMUP = 2
@@ -37,8 +44,9 @@ COMPARATOR_WARMUP = 2
 # of the threshold did not repeat from one pass to the next.
 PASSES = (("coarse", 0.04, 0.16), ("medium", 0.005, 0.025), ("fine", 0.001, 0.004))
 
-PIN_CAP = "cap_cmim w=11.5u l=11.5u"
-REF_CAP = "cap_cmim w=36u l=36u"
+# stage-1 gain deck: input pairs at D = -1, 0 and +1, and the tail read 5 ns before the instant
+GAIN_PAIRS = ((-0.35, -0.15, -1), (-0.05, 0.05, 0), (0.15, 0.35, 1))
+IDEAL_GAIN = 2.0
 
 
 class BlockError(decks.SimulationError):
@@ -75,6 +83,71 @@ def value_at_zero(inputs, outputs):
     if not x[0] <= 0 <= x[-1]:
         raise BlockError("the curve does not span zero input")
     return float(np.interp(0.0, x, y))
+
+
+def dac_step_from_curve(curve_in, curve_out, gain, offset, settle, points):
+    """Mean DAC step from residues at D = +-1, each taken back through the D = 0 curve.
+
+    The model has r(v, D) = (1 - eps) F(g v - D s + r0), with F read from the D = 0 curve, so each
+    point (vin, D, residue) gives s = (g vin + r0 - F^-1(residue / (1 - eps))) / D.
+    """
+    x, y = _curve(curve_in, curve_out)
+    if not points:
+        raise BlockError("no DAC points")
+    ideal = gain * x + offset
+    bent = y / (1 - settle)
+    steps = []
+    for vin, decision, residue in points:
+        if decision not in (-1, 1):
+            raise BlockError(f"a DAC point needs D = +1 or -1, got {decision}")
+        target = residue / (1 - settle)
+        if not bent[0] <= target <= bent[-1]:
+            raise BlockError(f"residue {residue} V at D = {decision:+d} lies outside the D = 0 curve")
+        steps.append((gain * vin + offset - float(np.interp(target, bent, ideal))) / decision)
+    return float(np.mean(steps))
+
+
+def segment_slopes(rows, pairs=GAIN_PAIRS):
+    """Slope of each input pair from gain-deck rows (instant, residue, residue 5 ns before, D)."""
+    if len(rows) != 2 * len(pairs):
+        raise BlockError(f"{len(rows)} gain samples for {len(pairs)} pairs")
+    slopes = []
+    for index, (low, high, decision) in enumerate(pairs):
+        first, second = rows[2 * index], rows[2 * index + 1]
+        for vin, row in ((low, first), (high, second)):
+            if abs(row[3] - decision) > 0.5:
+                raise BlockError(f"vin = {vin} V decided {row[3]:+.0f}, not {decision:+d}")
+        slopes.append((second[1] - first[1]) / (high - low))
+    return slopes
+
+
+def worst_slope(slopes, ideal=IDEAL_GAIN):
+    """The slope farthest from the ideal gain."""
+    if not slopes or not all(np.isfinite(slopes)):
+        raise BlockError("no finite slopes")
+    return float(max(slopes, key=lambda slope: abs(slope - ideal)))
+
+
+def tail_pct(rows):
+    """Largest |residue 5 ns before the instant - residue at it| over the samples, in % of the residue at it."""
+    if not rows:
+        raise BlockError("no gain samples")
+    worst = 0.0
+    for _, residue, before, _ in rows:
+        if not abs(residue) > 1e-3:
+            raise BlockError(f"residue {residue} V is too small to refer a tail to")
+        worst = max(worst, abs(before - residue) / abs(residue))
+    return 100 * worst
+
+
+def moved_gains(gain, trim_gains, word=trim_condition.MIDDLE_WORD):
+    """Stage-1 gains at the trim words from a gain at `word`, with the trim gain per word of trim_gains."""
+    items = sorted((int(key), float(value)) for key, value in trim_gains.items())
+    if len(items) != 2 or items[0][0] == items[1][0] or not np.all(np.isfinite([gain] + [g for _, g in items])):
+        raise BlockError(f"no trim gain per word from {trim_gains}")
+    (low, low_gain), (high, high_gain) = items
+    per_word = (high_gain - low_gain) / (high - low)
+    return {low: gain + (low - word) * per_word, high: gain + (high - word) * per_word}
 
 
 def dac_step(points):
@@ -183,13 +256,6 @@ def read_value(log_text, name):
         raise BlockError(f"{name} reads {found[0]}") from None
 
 
-def read_cpu(log_text):
-    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)\s*$", log_text, re.MULTILINE)
-    if len(found) != 1:
-        raise BlockError(f"the analysis time is printed {len(found)} times")
-    return float(found[0])
-
-
 # deck parts
 
 def _pwl(times, values, edge=1e-9):
@@ -201,170 +267,156 @@ def _pwl(times, values, edge=1e-9):
 
 
 def _clock(highs, stop):
-    """Clock through 50 ohm, high over each (start, end) in highs, with 0.5 ns edges."""
+    """Clock source, high over each (start, end) in highs, with 0.5 ns edges."""
     points = ["0 0"]
     for start, end in highs:
-        points.append(f"{start * 1e9:.1f}n 0 {start * 1e9 + 0.5:.1f}n {{dvdd}} "
-                      f"{end * 1e9:.1f}n {{dvdd}} {end * 1e9 + 0.5:.1f}n 0")
+        rise = f"{start * 1e9:.1f}n 0 " if start > 0 else ""
+        points.append(f"{rise}{start * 1e9 + 0.5:.1f}n {{dvdd}} {end * 1e9:.1f}n {{dvdd}} {end * 1e9 + 0.5:.1f}n 0")
     points.append(f"{stop * 1e9:.1f}n 0")
-    return [decks.wrap("Vclk clk_s 0 pwl(" + " ".join(points) + ")"), "Rclk clk_s clk 50"]
+    return decks.wrap("Vclk clk_s 0 pwl(" + " ".join(points) + ")")
 
 
-def _supplies():
-    lines = ["Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})", "Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})"]
-    for name, value in (("vrefp", 0.75), ("vrefn", 0.35), ("vcm", VCM)):
-        lines += [f"V{name} {name}_s 0 {value}", f"R{name} {name}_s {name} 5", f"XCd{name} {name} 0 {REF_CAP}"]
+def _trim_sources(words, times):
+    """Trim pins holding words[k] from times[k] on."""
+    lines = []
+    for bit in range(5):
+        levels = [1.0 if (word >> bit) & 1 else 0.0 for word in words]
+        if len(set(levels)) == 1:
+            lines.append(f"Vtrim{bit} trim{bit} 0 {'{vdd}' if levels[0] else '0'}")
+        else:
+            points = [f"0 {{{levels[0]}*vdd}}"]
+            for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
+                if before != after:
+                    points.append(f"{when * 1e9:.3f}n {{{before}*vdd}} {(when + 1e-9) * 1e9:.3f}n {{{after}*vdd}}")
+            lines.append(decks.wrap(f"Vtrim{bit} trim{bit} 0 pwl(" + " ".join(points) + ")"))
     return lines
 
 
-def _pin(name, source):
-    """A threshold pin through 1 kohm with its 0.2 pF on chip."""
-    return [f"R{name} {source} {name} 1k", f"XC{name} {name} 0 {PIN_CAP}"]
+def _filled(template, header_text, netlist, folder, name, params, stimulus):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}_stimulus.spice"
+    path.write_text("\n".join(stimulus) + "\n")
+    return decks.fill(template, header_text, netlist, params, {"stimulus.spice": path})
 
 
-def _diode_loads(indices):
-    return [f"XMl{index} ib{index} ib{index} avdd avdd sg13_lv_pmos w={8 if index == 1 else 4}u l=1u "
-            f"ad={2.72 if index == 1 else 1.36}p as={2.72 if index == 1 else 1.36}p "
-            f"pd={16.68 if index == 1 else 8.68}u ps={16.68 if index == 1 else 8.68}u" for index in indices]
+def schedule(kind="first"):
+    """Runs of a stage kind, each a list of (stage input, forced decision): warm-up, ramp at D = 0, step.
 
-
-def schedule():
-    """Stage input and forced decision of every sample: warm-up, DAC points, ramp at D = 0, step."""
-    samples = [(0.0, 0)] * WARMUP
-    samples += [(vin, 1 if vin > 0 else -1) for vin in DAC_POINTS]
-    samples += [(vin, 0) for vin in RAMP]
-
-    # The step starts from a full-scale residue on the other side, as in normal operation.
-    # Straight after the ramp's last point (-0.92 V, far beyond any residue in operation) the
-    # cell at slow read 0.68% off its settled value.
-    samples += [(-STEP, -1), (STEP, 1)]
-    return samples
-
-
-def stage_deck(kind, header_text, netlist, word=16, extra=()):
-    """One transient of a stage with its decision forced, residue printed at each end of amplify.
-
-    Stage 1 samples while clk is high and is read where ph2e falls, when stage 2 opens its
-    summing nodes. The cell samples while clk is low and is read where ph1e falls. The amplify
-    phase of the last sample is held LONG longer, and the residue near its end is the settled one.
+    Stage 1 runs in two parts side by side, each with its own warm-up, because one run of the
+    whole curve on the extracted core costs more than 5 CPU minutes. The step comes last and
+    starts from a full-scale residue on the other side, as in normal operation. Straight after
+    a ramp point of -0.92 V of residue the cell at slow read 0.68% off its settled value.
     """
-    if kind not in ("first", "cell"):
+    if kind not in STAGE_DECKS:
         raise BlockError(f"no stage kind {kind!r}")
-    first = kind == "first"
-    samples = schedule()
-    count = len(samples)
-    root = decks.ROOT / "spice"
+    warm = [(0.0, 0)] * WARMUP
+    step = [(-STEP, -1), (STEP, 1)]
+    rising = [(vin, 0) for vin in sorted(vin for vin in RAMP if vin >= 0)]
+    falling = [(vin, 0) for vin in sorted((vin for vin in RAMP if vin < 0), reverse=True)]
+    if kind == "first":
+        return [warm + rising + step, warm + falling]
+    return [warm + list(reversed(rising)) + falling + step]
 
-    # sample k is taken in cycle k (first) or in the second half of cycle k (cell)
+
+def stage_deck(kind, header_text, netlist, folder, name, samples, word=trim_condition.MIDDLE_WORD, extra=(),
+               hold=HOLD):
+    """One transient of a stage with its decision forced; returns the deck and each judged sample's
+    amplify start.
+
+    Stage 1 samples while clk is high and is read where ph2e falls, when stage 2 opens its summing
+    nodes. The cell samples while clk is low and is read where ph1e falls.
+    """
+    first = kind == "first"
+    count = len(samples)
     offset = 0.0 if first else PERIOD / 2
     changes = [max(0.0, index * PERIOD + offset - 40e-9) for index in range(count)]
     changes[0] = 0.0
     highs = [(index * PERIOD, index * PERIOD + PERIOD / 2) for index in range(count)]
     if first:
-        stop = count * PERIOD + LONG
-        amplify_phase, read_phase = "ph2", "ph2e"
+        stop = count * PERIOD + hold
         amplify_start = [index * PERIOD + PERIOD / 2 for index in range(count)]
     else:
-        highs.append((count * PERIOD, count * PERIOD + PERIOD / 2 + LONG))
-        stop = count * PERIOD + PERIOD / 2 + LONG
-        amplify_phase, read_phase = "ph1", "ph1e"
+        highs.append((count * PERIOD, count * PERIOD + PERIOD / 2 + hold))
+        stop = count * PERIOD + PERIOD / 2 + hold
         amplify_start = [(index + 1) * PERIOD for index in range(count)]
     inputs = [vin for vin, _ in samples]
     pins = [SIGN if decision else WIDE for _, decision in samples]
 
-    lines = [f"model blocks: {'stage 1' if first else 'stage cell'} with its decision forced", header_text.rstrip(),
-             ".option klu", decks.leaf_includes(netlist)]
-    lines += [f".include {root / name}.spice" for name in
-              (("stage1", "stage", "stageload", "clockgen") if first else ("stage", "stageload", "clockgen"))]
-    lines += _supplies()
-    lines += ["Vthigh thigh_s 0 " + _pwl(changes, [pair[0] for pair in pins]),
-              "Vtlow tlow_s 0 " + _pwl(changes, [pair[1] for pair in pins])]
+    stimulus = [_clock(highs, stop),
+                "Vinp inp_s 0 " + _pwl(changes, [VCM + vin / 2 for vin in inputs]),
+                "Vinn inn_s 0 " + _pwl(changes, [VCM - vin / 2 for vin in inputs]),
+                "Vthigh thigh_s 0 " + _pwl(changes, [pair[0] for pair in pins]),
+                "Vtlow tlow_s 0 " + _pwl(changes, [pair[1] for pair in pins])]
     if first:
-        for pin, source in (("vt1hp", "thigh_s"), ("vt1ln", "thigh_s"), ("vt1hn", "tlow_s"), ("vt1lp", "tlow_s")):
-            lines += _pin(pin, source)
-        lines += [f"Vthp vthp_s 0 {NOMINAL[0]}", f"Vthn vthn_s 0 {NOMINAL[1]}"]
-        lines += _pin("vthp", "vthp_s") + _pin("vthn", "vthn_s")
-        for bit in range(5):
-            lines.append(f"Vtrim{bit} trim{bit} 0 {'{vdd}' if (word >> bit) & 1 else '0'}")
-    else:
-        lines += _pin("vthp", "thigh_s") + _pin("vthn", "tlow_s")
-    lines += _clock(highs, stop)
-    lines += ["Vinp inp_s 0 " + _pwl(changes, [VCM + vin / 2 for vin in inputs]),
-              "Vinn inn_s 0 " + _pwl(changes, [VCM - vin / 2 for vin in inputs]),
-              "Rinp inp_s vinp 50", "Rinn inn_s vinn 50",
-              "Xclock dvdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clockgen",
-              "Xbias avdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias"]
-    if first:
-        lines += ["Xs1 avdd 0 ib1 vcmi vcm vrefp vrefn vinp vinn outp outn vt1hp vt1hn vt1lp vt1ln",
-                  "+ ph1 ph1b ph1e ph1eb ph2 ph2b trim4 trim3 trim2 trim1 trim0 dh dl stage1",
-                  "Xs2 avdd 0 ib2 vcmi vcm vrefp vrefn outp outn r2p r2n vthp vthn",
-                  "+ ph2 ph2b ph2e ph2eb ph1 ph1b d2h d2l stage",
-                  "Xload avdd 0 vcmi r2p r2n ph1 ph1b ph1e stageload",
-                  "Xb2h dec3 d2h dvdd 0 sg13g2_buf_1", "Xb2l dec2 d2l dvdd 0 sg13g2_buf_1"]
-        lines += _diode_loads(range(3, 7))
-    else:
-        lines += ["Xstage avdd 0 ib2 vcmi vcm vrefp vrefn vinp vinn outp outn vthp vthn",
-                  "+ ph2 ph2b ph2e ph2eb ph1 ph1b dh dl stage",
-                  "Xload avdd 0 vcmi outp outn ph1 ph1b ph1e stageload"]
-        lines += _diode_loads((1, 3, 4, 5, 6))
-    lines += ["Xbh dech dh dvdd 0 sg13g2_buf_1", "Xbl decl dl dvdd 0 sg13g2_buf_1"]
-    lines += list(extra)
-    lines += [".csparam half = {dvdd/2}", "", ".control", "set num_threads=1",
-              f"save outp outn dech decl {amplify_phase} {read_phase}",
-              f"tran 0.5n {stop * 1e9:.1f}n 0 1n uic", "rusage time",
-              "let vr = v(outp) - v(outn)",
-              "let dbit = (v(dech) gt half) + (v(decl) gt half) - 1"]
-
-    # every sample but the last at its own end of amplify
-    for index in range(WARMUP, count - 1):
-        start = amplify_start[index]
-        lines += ["let tend = 0", f"meas tran tend when v({read_phase})=$&half fall=1 td={start:.4e}",
-                  "meas tran res find vr at=$&tend", "meas tran dec find dbit at=$&tend",
-                  f'echo "sample {index - WARMUP} $&tend $&res $&dec"']
-
-    # The last amplify phase is held long: the residue is read at the instant where the one
-    # before it ended, counted from the rise of the amplify phase, and again 2 ns before its end.
-    before, last = amplify_start[count - 2], amplify_start[count - 1]
-    lines += [f"meas tran rise_before when v({amplify_phase})=$&half rise=1 td={before - 10e-9:.4e}",
-              f"meas tran end_before when v({read_phase})=$&half fall=1 td={before:.4e}",
-              f"meas tran rise_last when v({amplify_phase})=$&half rise=1 td={last - 10e-9:.4e}",
-              "let tend = rise_last + end_before - rise_before",
-              "meas tran res find vr at=$&tend", "meas tran dec find dbit at=$&tend",
-              f"meas tran settled find vr at={stop - 2e-9:.4e}",
-              f'echo "sample {count - 1 - WARMUP} $&tend $&res $&dec"',
-              'echo "settled_v = $&settled"', ".endc", ".end"]
-    return "\n".join(lines) + "\n", samples[WARMUP:], amplify_start[WARMUP:]
+        stimulus += _trim_sources([word], [0.0])
+    stimulus += list(extra)
+    params = {"first": WARMUP, "count": count, "hold": f"{hold:.4g}"}
+    text = _filled(STAGE_DECKS[kind], header_text, netlist, folder, name, params, stimulus)
+    return text, amplify_start[WARMUP:]
 
 
-def stage_results(log_text, samples, amplify_start):
-    """The stage's parameters from its log."""
+def read_stage_rows(log_text, samples, amplify_start):
+    """(vin, forced D, residue) of every judged sample of one stage run, checked against its schedule."""
     rows = read_lines(log_text, "sample", len(samples), 3)
     for (vin, decision), (when, _, got), start in zip(samples, rows, amplify_start):
         if not start < when < start + 60e-9:
             raise BlockError(f"the residue of vin = {vin} V was read at {when:.4e} s, outside its amplify phase")
         if abs(got - decision) > 0.5:
             raise BlockError(f"vin = {vin} V decided {got:+.0f}, not the forced {decision:+d}")
-    settled = read_value(log_text, "settled_v")
-    residue = [row[1] for row in rows]
-    ramp = [(vin, res) for (vin, decision), res in zip(samples, residue) if decision == 0]
-    curve_in = [vin for vin, _ in sorted(ramp)]
-    curve_out = [res for _, res in sorted(ramp)]
-    zero_at = dict(ramp)
-    dac = []
-    for (vin, decision), res in zip(samples[:-1], residue[:-1]):
-        if decision and vin in zero_at:
-            dac.append((zero_at[vin], res, decision))
+    return [(vin, decision, row[1]) for (vin, decision), row in zip(samples, rows)]
+
+
+def stage_results(rows, settled, halfway=None):
+    """The stage's parameters from the judged samples of all its runs, the last one held long."""
+    ramp = sorted((vin, residue) for vin, decision, residue in rows if decision == 0)
+    if len({vin for vin, _ in ramp}) != len(ramp):
+        raise BlockError("two ramp points at one input")
+    curve_in = [vin for vin, _ in ramp]
+    curve_out = [residue for _, residue in ramp]
+    gain = small_signal_gain(curve_in, curve_out)
+    offset = value_at_zero(curve_in, curve_out)
+    settle = settle_fraction(rows[-1][2], settled)
+    forced = [(vin, decision, residue) for vin, decision, residue in rows if decision]
+
     # The ramp residues near zero input settle far inside the phase, so the gain from their end
     # values is the settled gain. The settling error comes from the long last phase alone.
-    return {
-        "gain": small_signal_gain(curve_in, curve_out),
-        "dac_step_v": dac_step(dac),
-        "offset_v": value_at_zero(curve_in, curve_out),
+    result = {
+        "gain": gain,
+        "dac_step_v": dac_step_from_curve(curve_in, curve_out, gain, offset, settle, forced),
+        "offset_v": offset,
         "curve_in_v": curve_in,
         "curve_out_v": curve_out,
         "window_v": gain_window(curve_in, curve_out),
-        "settle_error": settle_fraction(residue[-1], settled),
+        "settle_error": settle,
     }
+    if halfway is not None:
+        result["hold_drift"] = settle_fraction(halfway, settled)
+    return result
+
+
+def stage_params(kind, header_text, netlist, folder, name, word=trim_condition.MIDDLE_WORD, extra=()):
+    """Parameters of one stage kind at the header's corner, as a dict of floats and lists."""
+    folder = Path(folder)
+    runs = schedule(kind)
+    names = [f"{name}_stage" if len(runs) == 1 else f"{name}_stage{part}" for part in range(len(runs))]
+    decks_and_starts = [stage_deck(kind, header_text, netlist, folder, run_name, samples, word, extra,
+                                   HOLD if part == 0 else SHORT_HOLD)
+                        for part, (run_name, samples) in enumerate(zip(names, runs))]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        logs = list(pool.map(lambda item: decks.run(item[0][0], folder, item[1]), zip(decks_and_starts, names)))
+    rows = []
+    for log, samples, (_, starts) in zip(logs, runs, decks_and_starts):
+        rows += read_stage_rows(log, samples[WARMUP:], starts)
+
+    # the part with the step is listed first for stage 1, so the held sample is put last
+    held = logs[0] if kind == "first" else logs[-1]
+    if kind == "first":
+        rows = rows[len(runs[0]) - WARMUP:] + rows[:len(runs[0]) - WARMUP]
+    result = stage_results(rows, read_value(held, "settled_v"), read_value(held, "halfway_v"))
+    result["runs_cpu_s"] = [decks.run_cpu(folder, [run_name]) for run_name in names]
+    result["cpu_s"] = sum(result["runs_cpu_s"])
+    return result
 
 
 def _levels(centre, step, span):
@@ -372,88 +424,34 @@ def _levels(centre, step, span):
     return [centre + step * index for index in range(-count, count + 1)]
 
 
-def comparator_targets(kind):
-    """(name, nominal threshold, output) of every comparator that a stage kind measures."""
-    if kind not in ("first", "cell"):
-        raise BlockError(f"no stage kind {kind!r}")
-    targets = [("high", 0.1, "h"), ("low", -0.1, "l")]
-    if kind == "cell":
-        targets += [("flash_low", -0.2, "d0"), ("flash_mid", 0.0, "d1"), ("flash_high", 0.2, "d2")]
-    return targets
+# (copy in the deck, kind, key, nominal threshold) of every comparator that the model takes
+COMPARATORS = (("s1_high", "first", "threshold_high_v", 0.1), ("s1_low", "first", "threshold_low_v", -0.1),
+               ("cell_high", "cell", "threshold_high_v", 0.1), ("cell_low", "cell", "threshold_low_v", -0.1),
+               ("flash_low", "cell", "threshold_flash_low_v", -0.2), ("flash_mid", "cell", "threshold_flash_mid_v", 0.0),
+               ("flash_high", "cell", "threshold_flash_high_v", 0.2))
 
 
-def comparator_deck(kind, header_text, netlist, centres, step, span):
-    """Comparators as the stages and the flash wire them, each with its own input ramp.
-
-    Every comparator is strobed where ph1e falls, as in stages 1, 3 and 5 and the flash, and its
-    decision is read 45 ns later. A stage pair (strobe inverter and both comparators) is placed
-    once for the high threshold and once for the low one, and the cell kind adds one flash per
-    flash threshold. Each ramp runs from centre - span to centre + span in steps of step.
-    """
-    targets = comparator_targets(kind)
-    pins = ("vt1hp", "vt1hn", "vt1lp", "vt1ln") if kind == "first" else ("vthp", "vthn", "vthn", "vthp")
+def comparator_deck(header_text, netlist, folder, name, centres, step, span):
+    """Every comparator of the model on its own input ramp from centre - span to centre + span."""
     count = COMPARATOR_WARMUP + len(_levels(0.0, step, span))
     changes = [max(0.0, index * PERIOD - 40e-9) for index in range(count)]
-    stop = count * PERIOD
-
-    lines = ["model blocks: comparator thresholds", header_text.rstrip(), ".option klu",
-             decks.leaf_includes(netlist), f".include {decks.ROOT / 'spice' / 'flash.spice'}"]
-    lines += _supplies()
-    lines += [f"Vthigh thigh_s 0 {NOMINAL[0]}", f"Vtlow tlow_s 0 {NOMINAL[1]}"]
-    if kind == "cell":
-        lines += [f"Vflp vflp_s 0 {FLASH_PINS[0]}", f"Vfln vfln_s 0 {FLASH_PINS[1]}"]
-
-    # The early phase comes from kit cells, not the clock generator, which took ten times the
-    # CPU time of the comparators themselves.
-    lines += ["Vclk clk_s 0 pulse(0 {dvdd} 0 0.5n 0.5n 49.5n 100n)", "Rclk clk_s clk 50",
-              "Xph1e ph1e clk dvdd 0 sg13g2_buf_4", "Xph1eb ph1eb ph1e dvdd 0 sg13g2_inv_4",
-              "Cwph1e ph1e 0 20f", "Cwph1eb ph1eb 0 20f"]
-    reads = []
-    for name, _, output in targets:
-        levels = _levels(centres[name], step, span)
+    stimulus, reads = [], []
+    for copy, _, _, _ in COMPARATORS:
+        levels = _levels(centres[copy], step, span)
         levels = [levels[0]] * COMPARATOR_WARMUP + levels
-        lines += [f"Vi{name}p i{name}p_s 0 " + _pwl(changes, [VCM + level / 2 for level in levels]),
-                  f"Vi{name}n i{name}n_s 0 " + _pwl(changes, [VCM - level / 2 for level in levels]),
-                  f"Ri{name}p i{name}p_s i{name}p 50", f"Ri{name}n i{name}n_s i{name}n 50"]
-        # Each copy has its own pins, because comparator kickback on a shared pin moves the
-        # threshold of every comparator on it.
-        if name.startswith("flash"):
-            lines += _pin(f"{name}_vflp", "vflp_s") + _pin(f"{name}_vfln", "vfln_s")
-            lines.append(f"X{name} avdd 0 i{name}p i{name}n {name}_vflp {name}_vfln vcm ph1eb "
-                         f"{name}_d2 {name}_d1 {name}_d0 flash")
-            lines += [f"X{name}_{bit} {name}_{bit}b {name}_{bit} dvdd 0 sg13g2_buf_1" for bit in ("d2", "d1", "d0")]
-            node = f"{name}_{output}"
-        else:
-            nets = [f"{name}_{pin}" for pin in pins]
-            for pin in dict.fromkeys(nets):
-                lines += _pin(pin, "thigh_s" if pin.endswith(("vt1hp", "vt1ln", "vthp")) else "tlow_s")
-            lines += [f"X{name}_strobe {name}_strobe ph1e avdd 0 sg13g2_inv_2",
-                      f"X{name}_ch avdd 0 i{name}p i{name}n {nets[0]} {nets[1]} {name}_strobe {name}_dh {name}_dhb comparator",
-                      f"X{name}_cl avdd 0 i{name}p i{name}n {nets[2]} {nets[3]} {name}_strobe {name}_dl {name}_dlb comparator",
-                      f"X{name}_bh {name}_bh {name}_dh dvdd 0 sg13g2_buf_1",
-                      f"X{name}_bl {name}_bl {name}_dl dvdd 0 sg13g2_buf_1"]
-            lines += [f"C{name}_{net} {name}_{net} 0 10f" for net in ("dh", "dl", "dhb", "dlb")]
-            node = f"{name}_d{output}"
-        reads.append((name, node, levels[COMPARATOR_WARMUP:]))
-
-    lines += [".csparam half = {dvdd/2}", "", ".control", "set num_threads=1",
-              "save " + " ".join(node for _, node, _ in reads),
-              f"tran 0.5n {stop * 1e9:.1f}n 0 1n uic", "rusage time"]
-    values = " ".join(f"$&q{number}" for number in range(len(reads)))
-    for index in range(COMPARATOR_WARMUP, count):
-        when = index * PERIOD + 95e-9
-        for number, (_, node, _) in enumerate(reads):
-            lines.append(f"meas tran q{number} find v({node}) at={when:.4e}")
-        lines.append(f'echo "strobe {index - COMPARATOR_WARMUP} {values}"')
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", reads
+        stimulus += [f"Vi{copy}p i{copy}p_s 0 " + _pwl(changes, [VCM + level / 2 for level in levels]),
+                     f"Vi{copy}n i{copy}n_s 0 " + _pwl(changes, [VCM - level / 2 for level in levels])]
+        reads.append((copy, levels[COMPARATOR_WARMUP:]))
+    text = _filled(COMPARATOR_DECK, header_text, netlist, folder, name,
+                   {"first": COMPARATOR_WARMUP, "count": count}, stimulus)
+    return text, reads
 
 
 def comparator_results(log_text, reads, dvdd):
     """Threshold of each comparator from its decisions, V."""
-    rows = read_lines(log_text, "strobe", len(reads[0][2]), len(reads))
+    rows = read_lines(log_text, "strobe", len(reads[0][1]), len(reads))
     result = {}
-    for number, (name, _, levels) in enumerate(reads):
+    for number, (name, levels) in enumerate(reads):
         bits = []
         for row in rows:
             level = row[number] / dvdd
@@ -467,23 +465,26 @@ def comparator_results(log_text, reads, dvdd):
     return result
 
 
-def comparator_params(header_text, netlist, folder, name, kind="cell"):
-    """Thresholds of the stage's comparators (and the flash's), input-referred, with CPU seconds.
+def comparator_params(header_text, netlist, folder, name):
+    """Thresholds of the stage-1, cell and flash comparators, input-referred, as {'first': ..., 'cell': ...}.
 
     Three short ramps narrow each threshold down, from 40 mV steps over +-160 mV to 1 mV steps
     over +-4 mV, which cost less than one fine ramp over the whole range.
     """
     dvdd = _dvdd(header_text)
-    targets = comparator_targets(kind)
-    centres = {target: nominal for target, nominal, _ in targets}
-    cpu = []
+    centres = {copy: nominal for copy, _, _, nominal in COMPARATORS}
+    names = []
     for stage, step, span in PASSES:
-        text, reads = comparator_deck(kind, header_text, netlist, centres, step, span)
-        log = decks.run(text, folder, f"{name}_{stage}")
+        run_name = f"{name}_{stage}"
+        text, reads = comparator_deck(header_text, netlist, folder, run_name, centres, step, span)
+        log = decks.run(text, folder, run_name)
         centres = comparator_results(log, reads, dvdd)
-        cpu.append(read_cpu(log))
-    result = {f"threshold_{target}_v": value for target, value in centres.items()}
-    result["comparator_cpu_s"] = sum(cpu)
+        names.append(run_name)
+    result = {"first": {}, "cell": {}}
+    for copy, kind, key, _ in COMPARATORS:
+        result[kind][key] = centres[copy]
+    result["runs_cpu_s"] = [decks.run_cpu(folder, [run_name]) for run_name in names]
+    result["cpu_s"] = sum(result["runs_cpu_s"])
     return result
 
 
@@ -494,67 +495,74 @@ def _dvdd(header_text):
     return float(found[0])
 
 
-def stage_params(kind, header_text, netlist, folder, name, word=16, extra=(), thresholds=True):
-    """Parameters of one stage kind at the header's corner, as a dict of floats and lists."""
-    folder = Path(folder)
-    stage_text, samples, starts = stage_deck(kind, header_text, netlist, word, extra)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if thresholds:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            stage_job = pool.submit(decks.run, stage_text, folder, f"{name}_stage")
-            comparator_job = pool.submit(comparator_params, header_text, netlist, folder, f"{name}_comparators", kind)
-            stage_log, comparators = stage_job.result(), comparator_job.result()
-    else:
-        stage_log, comparators = decks.run(stage_text, folder, f"{name}_stage"), {}
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = stage_results(stage_log, samples, starts)
-    result.update(comparators)
-    result["stage_cpu_s"] = read_cpu(stage_log)
-    result["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return result
+def gain_samples(words=(trim_condition.MIDDLE_WORD,), pairs=GAIN_PAIRS):
+    """(input, word) of every sample of the gain deck: the warm-up at the first word, then each pair
+    at each word."""
+    samples = [(0.0, words[0])] * WARMUP
+    for word in words:
+        for low, high, _ in pairs:
+            samples += [(low, word), (high, word)]
+    return samples
 
 
-def trim_gains(header_text, netlist, folder, corner, words=(8, 24)):
-    """Stage-1 parameters at 27 C and 1.2 V on this process with the corner's planted ratio error.
+def gain_deck(header_text, netlist, folder, name, samples, extra=()):
+    """Stage 1 with stage 2 as load, converting `samples` (input, word) in turn.
 
-    The words run side by side without the comparator runs, so cpu_s of each holds both.
+    The trim pins change 10 ns into a sample phase, after stage 2 has taken the residue before.
     """
-    from .trimmed_bench import TRIM_TEMP, TRIM_VDD, planted_error
+    count = len(samples)
+    times = [0.0] + [index * PERIOD + 10e-9 for index in range(1, count)]
+    stimulus = ["Vinp inp_s 0 " + decks.pwl([VCM + vin / 2 for vin, _ in samples]),
+                "Vinn inn_s 0 " + decks.pwl([VCM - vin / 2 for vin, _ in samples])]
+    stimulus += _trim_sources([word for _, word in samples], times)
+    stimulus += list(extra)
+    return _filled(GAIN_DECK, header_text, netlist, folder, name, {"first": WARMUP, "count": count}, stimulus)
 
-    header = decks.corner_header(header_text, temp=TRIM_TEMP, vdd=TRIM_VDD)
-    extra = [line.replace("xadc.", "") for line in planted_error(corner)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {word: pool.submit(stage_params, "first", header, netlist, folder, f"trim_word{word}", word,
-                                  extra, False) for word in words}
-        return {word: job.result() for word, job in jobs.items()}
+
+def read_gain_rows(log_text, count):
+    """(instant, residue, residue 5 ns before, D) of each judged gain sample, in order."""
+    rows = read_lines(log_text, "sample", count, 4)
+    for index, (instant, _, _, _) in enumerate(rows):
+        cycle = (WARMUP + index) * PERIOD
+        if not cycle + 60e-9 < instant < cycle + 120e-9:
+            raise BlockError(f"gain sample {index} was read at {instant:.4e} s, not where stage 2 samples it")
+    return rows
+
+
+def gain_params(header_text, netlist, folder, name, words=(trim_condition.MIDDLE_WORD,), pairs=GAIN_PAIRS,
+                extra=()):
+    """Stage-1 gain at each word: the worst segment slope, every slope and the tail."""
+    samples = gain_samples(words, pairs)
+    log = decks.run(gain_deck(header_text, netlist, folder, name, samples, extra), folder, name)
+    rows = read_gain_rows(log, len(samples) - WARMUP)
+    result = {"cpu_s": decks.run_cpu(folder, [name]), "words": {}}
+    size = 2 * len(pairs)
+    for number, word in enumerate(words):
+        part = rows[number * size:(number + 1) * size]
+        slopes = segment_slopes(part, pairs)
+        result["words"][word] = {"gain": worst_slope(slopes), "slopes": slopes, "tail_pct": tail_pct(part)}
+    return result
 
 
 def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-
-    # with --trim, only the stage-1 gains that the production trim starts from
-    if arguments == ["--trim"]:
-        for word, result in trim_gains(header_text, netlist, folder, os.environ["SIGNOFF_CORNER"]).items():
-            print(f"stage1_gain_word{word} = {result['gain']:.6g}")
-            print(f"stage1_stage_cpu_s_word{word} = {result['stage_cpu_s']:.1f}")
-        return 0
     if arguments:
         raise BlockError(f"unknown arguments {arguments}")
 
     total = 0.0
+    comparators = comparator_params(header_text, netlist, folder, "comparators")
     for kind, prefix in (("first", "stage1"), ("cell", "cell")):
         result = stage_params(kind, header_text, netlist, folder, prefix)
+        result.update(comparators[kind])
         for key, value in result.items():
             if isinstance(value, float):
                 print(f"{prefix}_{key} = {value:.6g}")
         print(f"{prefix}_curve " + " ".join(f"{vin:+.3f}:{res:+.5f}"
                                              for vin, res in zip(result["curve_in_v"], result["curve_out_v"])))
-        if result["cpu_s"] > CPU_LIMIT:
-            print(f"note: the {kind} set took {result['cpu_s']:.0f} CPU s, over {CPU_LIMIT:.0f}", file=sys.stderr)
         total += result["cpu_s"]
-    print(f"cpu_s = {total:.1f}")
+    print(f"cpu_s = {total + comparators['cpu_s']:.1f}")
     return 0
 
 

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -23,12 +22,13 @@ CMIM_PERIMETER = 40e-18
 FLIP_GAIN = 2.0
 NOISE_SPAN = 10.0
 
-# sine near Nyquist: at 9/20 of the sample rate ten samples land 18 degrees apart around the cycle
+# Sine near Nyquist: at 9/20 of the sample rate the samples step 162 degrees around the cycle.
+# Seven samples are the fewest that can fit the quadratic term with two to spare.
 SAMPLE_RATE = 1 / decks.PERIOD
 SINE_HZ = 9 / 20 * SAMPLE_RATE
 SINE_PEAK = 0.4
 FIRST_SAMPLE = 2
-SAMPLES = 10
+SAMPLES = 7
 
 
 class MeasureError(ValueError):
@@ -189,21 +189,10 @@ def read_value(log_text, name):
         raise MeasureError(f"{name} reads {found[0]}, not a number") from None
 
 
-def child_cpu():
-    """CPU seconds of this process's finished children so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def timed_run(deck_text, folder, name):
-    """decks.run, with the CPU seconds of its ngspice.
-
-    The figure is this process's child time, so two runs must not overlap in one process
-    (main gives each set a process of its own).
-    """
-    start = child_cpu()
+    """decks.run, with the CPU seconds of its ngspice."""
     log = decks.run(deck_text, folder, name)
-    return log, child_cpu() - start
+    return log, decks.run_cpu(folder, [name])
 
 
 def amplifier_noise(frequency, gain, spectrum_frequency, density):

@@ -7,12 +7,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import decks, trim, trimmed_bench
+from . import decks, trim, trim_condition
 
 
 def search(header_text, netlist, folder, extra):
     """Gaps at both words and the chosen word; each word and decision point is its own transient."""
-    trim_header = decks.corner_header(header_text, temp=trimmed_bench.TRIM_TEMP, vdd=trimmed_bench.TRIM_VDD)
+    trim_header = trim_condition.trim_header(header_text)
     plan = trim.plan()
     nominal = trim.threshold_pins(trim.Sample("high", 0.0, 0))
     warm = [0.0] * decks.WARMUP
@@ -26,11 +26,11 @@ def search(header_text, netlist, folder, extra):
         log = decks.run(conversion.text(trim_header, netlist), folder, f"trim_word{word}_{point}")
         return decks.read_codes(log, len(conversion.inputs))[decks.WARMUP:]
 
-    jobs = [(word, point) for word in trimmed_bench.SEARCH_WORDS for point in trim.POINTS]
+    jobs = [(word, point) for word in trim_condition.TRIM_WORDS for point in trim.POINTS]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         results = dict(zip(jobs, pool.map(run, jobs)))
     measured, gaps_by_word = {}, {}
-    for word in trimmed_bench.SEARCH_WORDS:
+    for word in trim_condition.TRIM_WORDS:
         word_codes, index = [], {point: 0 for point in trim.POINTS}
         for sample in plan:
             word_codes.append(results[(word, sample.point)][index[sample.point]])
@@ -44,7 +44,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    extra = trimmed_bench.planted_error(os.environ["SIGNOFF_CORNER"])
+    extra = trim_condition.planted_error(os.environ["SIGNOFF_CORNER"])
     gaps_by_word, result = search(header_text, netlist, folder, extra)
     for word, gaps in gaps_by_word.items():
         print(f"gap_high_word{word}_lsb = {gaps['high']:.3f}")

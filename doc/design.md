@@ -192,11 +192,32 @@ e = a0 + a1 v + b dv/dt + c v dv/dt from a near-Nyquist sine, and noise enters a
 samples: kT/C at each stage input and the amplifier's sampled noise at each output, estimates from
 `.noise` because ngspice has no periodic noise analysis.
 
-The model bench (`valence/model_bench.py`) runs the stage cell with its comparators, the noise
-loops and the sampling network at the corner, and beside them the trim set at 27 C and 1.2 V. The
-production procedure on the trim set gives the word, and stage 1 then runs at the corner with that
-word. The bench prints the SNDR of a 4096-sample coherent sine at 2047/4096 of the sample rate and
--0.5 dBFS, and the largest DNL of a code-density ramp of 64 samples a code, both with noise. The
+The model bench (`valence/model_bench.py`) starts every block run at once. At the corner it runs
+stage 1 at word 16, the stage cell, the comparators, the noise loops and the sampling network, and
+beside them the trim set at 27 C and 1.2 V: one stage-1 gain run that switches the trim pins from
+word 8 to word 24, the stage cell and the comparators. The production procedure on the trim set
+gives the word, and stage 1 of the corner is moved from word 16 to that word by the trim set's gain
+per word. The bench prints the SNDR of a 4096-sample coherent sine at 2047/4096 of the sample rate
+and -0.5 dBFS, and the largest DNL of a code-density ramp of 64 samples a code, both with noise. The
 trimmed bench uses the same sets without noise: its word comes from the model, and the model of the
 corner converts the same 64-sample ramp as the transistors, so that `model_gap_lsb` compares the
 two worst code errors.
+
+The block runs are plain decks under `benches/` (`model_stage1.spice`, `model_cell.spice`,
+`model_comparators.spice`, `stage1_gain.spice`). `valence/model_blocks.py` fills their `.param`
+lines and writes each run's inputs, pins and trim words into a stimulus file that the deck
+includes, so a run can be repeated by hand from its folder.
+
+The stage-1 gain deck (`benches/stage1_gain.spice`) reads the residue where ph2e falls, which is
+the instant at which stage 2 opens its summing nodes and holds what stage 1 gave it. Its inputs
+come in pairs at D = -1, 0 and +1, and the gain is the slope of the pair farthest from 2:
+
+| Pair (V) | D | Ideal residues (V) |
+|---|---|---|
+| -0.35, -0.15 | -1 | -0.30, +0.10 |
+| -0.05, +0.05 | 0 | -0.10, +0.10 |
+| +0.15, +0.35 | +1 | -0.10, +0.30 |
+
+The deck also reads the residue 5 ns before that instant, and `tail_pct` is the largest difference
+over the six samples, in percent of the residue at the instant. The design must hold it within
+0.1%. The trim set uses the same deck with the D = 0 pair alone at each of its two words.
