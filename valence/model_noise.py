@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, thresh_bench
+from . import decks
 
 BOLTZMANN = 1.380649e-23
 NOISE_DECK = decks.ROOT / "benches" / "model_noise.spice"
@@ -205,7 +205,7 @@ def amplifier_noise(frequency, gain, spectrum_frequency, density):
 
 def noise_deck(header_text, netlist):
     """The closed-loop noise deck; a KLU option from anywhere fails, as .noise must run without it."""
-    deck = thresh_bench.deck_text(NOISE_DECK, header_text, netlist)
+    deck = decks.fill(NOISE_DECK, header_text, netlist)
     if re.search(r"^\.options?\b.*\bklu\b", deck, re.MULTILINE | re.IGNORECASE):
         raise MeasureError("the noise deck would run with .option klu")
     return deck
@@ -345,7 +345,7 @@ def sampling_params(header_text, netlist, folder, name):
     """Signal-dependent tracking and aperture error of the stage-1 sampling network, as a dict."""
     folder = Path(folder)
     params = {"fin": f"{SINE_HZ:.8g}", "amplitude": f"{SINE_PEAK / 2:g}", "first": FIRST_SAMPLE, "count": SAMPLES}
-    log, cpu = timed_run(thresh_bench.deck_text(SAMPLING_DECK, header_text, netlist, params), folder, name)
+    log, cpu = timed_run(decks.fill(SAMPLING_DECK, header_text, netlist, params), folder, name)
     samples = read_samples(log, FIRST_SAMPLE, SAMPLES)
     points = sample_errors(samples)
     result = fit_samples(points)
