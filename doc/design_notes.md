@@ -710,6 +710,26 @@ stage subtracts less than its reference step or amplifies by more than 2. The ca
 found yet: neither the reference and vcm switches of stages 2 to 6 nor the slewing of ota2, which
 still runs at 10 uA and so at 5.6 uA at slow, has been simulated on its own.
 
+**The gain deck reads what stage 2 holds.** The stage-1 gain deck read the residue at 97 ns of each
+cycle for inputs of +-50 mV. At slow the residue is still rising there, so any instant other than
+stage 2's own hides or invents error. The deck (`benches/stage1_gain.spice`) now reads the residue
+where ph2e falls, at pairs of inputs at D = -1, 0 and +1, and takes the slope farthest from 2 as
+the stage gain (design, Error model). It also reads the residue 5 ns earlier, and `tail_pct` is the
+largest difference in percent of the residue. We ran the deck by hand on the extracted core with
+the bench's planted ratio error of each corner, at the word the trimmed bench last chose there
+(ngspice with signoff's `.spiceinit`, 2026-12-24; the tt header from `signoff sim signoff/adc.toml
+model --corner tt`, the slow one written as signoff writes it for ss, wcs passives, -40 C and 1.08 V):
+
+| Corner, word | Slope at D = -1, 0, +1 | stage_gain | gain_error_pct | tail_pct | CPU s |
+|---|---|---|---|---|---|
+| tt, 18 | 2.00030, 1.99986, 1.99973 | 2.00030 | +0.015 | 0.029 | 348 |
+| slow, 9 | 1.97435, 1.98860, 1.99321 | 1.97435 | -1.283 | 0.655 | 380 |
+
+At slow the D = 0 pair alone gives -0.57%, against -0.832% read at 97 ns, and the worst segment is
+at D = -1. The tail is largest on the first judged sample (-0.35 V in, -0.2956 V out, 1.9 mV
+below its value 5 ns earlier), and the design must hold it within 0.1%. It is open under
+gain_trimmed.
+
 ## Common-mode start-up
 
 **The output common mode took eight cycles to settle.** The switched-capacitor CMFB powers up
@@ -953,4 +973,66 @@ left out of one side of the stage cell, the kT/C estimate refused the unequal si
 The stage-cell run of that fault at tt read a gain of 2.380 and a DAC step of 0.539 V, and the model
 with those two parameters in place of the cell's, and the rest of the tt parameters, reads an SNDR of
 27.4 dB and a DNL of 2.37 LSB (computed from the run's stage log, not a bench run).
+
+**The block runs start at once and stage 1 no longer waits for the word.** The model bench used to
+run the trim set first and then a serial stage-1 run of 2.3 us at the chosen word. Every block run
+now starts at the beginning. Stage 1 of the corner runs at word 16 and is moved to the chosen word
+by the trim set's gain per word, because the bank is linear in the word. The trim gains at words 8
+and 24 come from one gain run that switches the trim pins 10 ns into a sample phase, after stage 2
+has taken the residue before. The stage-1, cell and flash comparators share one deck of three
+passes at each condition, so the trim set now has stage 1's own thresholds instead of the cell's.
+The stage runs keep two warm-up samples instead of four and a ramp of 13 points instead of 15
+(the points at +-0.47 V are gone). The DAC step comes from the two step samples at +-0.39 V, each
+taken back through the D = 0 curve, so the separate DAC points are gone too. The sampling run
+judges 7 samples instead of 10, the fewest that still fit the quadratic term with two to spare.
+Stage 1 runs in two parts side by side, each with its own warm-up.
+
+The table compares the model bench at tt before and after (before: the parameters of
+`tests/cases/model_params_tt.json`, from `signoff sim signoff/adc.toml model --corner tt` of
+2026-12-23, whose cell runs a partial rerun on the current design matched to the last digit;
+after: the same command on 2026-12-24, both with the extracted stage-1 core and the rest schematic).
+
+| Figure at tt | Before | After |
+|---|---|---|
+| trim gain at word 8, word 24 (27 C, 1.2 V) | 2.00852, 1.98705 (read at 97 ns) | 2.00950, 1.98679 (read where ph2e falls) |
+| word | 15 | 16 |
+| stage-1 gain, DAC step (V) | 1.99800, 0.39949 | 1.99825, 0.39955 |
+| stage-1 offset (mV), settle error | +0.086, -1.8e-5 | -0.103, -1.1e-5 |
+| stage-1 1% window (V) | 0.682 | 0.726 |
+| cell gain, DAC step (V) | 1.99831, 0.39949 | 1.99834, 0.39964 |
+| cell 1% window (V), settle error | 0.725, -3.2e-5 | 0.742, -2.9e-5 |
+| thresholds: stage 1, cell, flash (mV) | +-85, +-63, -135/0/+135 | the same |
+| aperture (ps), fit residual (uV) | 560.3, 6.3 | 562.2, 4.4 |
+| SNDR (dB), DNL (LSB) | 47.23, 0.430 | 47.23, 0.419 |
+
+The hold of the last sample went from 100 to 50 ns, and the residue halfway through it equals the
+settled one to six digits. The windows moved because the large residues remember the sample before
+them: the +0.43 V point read 0.8438 V after +0.47 V in the old ramp and 0.8483 V after +0.39 V in
+the new one (stage 1), 0.8484 and 0.8521 V in the cell. Residues in operation stay within
++-0.5 V, so the SNDR and DNL do not see it, but the window is now read without a saturated sample
+before it. The word moved by one step with the trim gains, read at the new instant after two
+warm-up samples, and with stage 1's own thresholds in the trim set.
+
+**The stage-1 runs still dominate, at about 380 CPU seconds a simulated microsecond.** The CPU
+seconds of each block run at tt after the change, from each ngspice child's own rusage (every run
+on two cores shared by up to nine simulations, so somewhat above a quiet machine):
+
+| Block run (tt) | Simulated | CPU s |
+|---|---|---|
+| stage-1 gain, words 8 and 24 (27 C, 1.2 V) | 0.61 us | 236 |
+| stage cell (27 C, 1.2 V) | 1.8 us | 217 |
+| comparators, three passes (27 C, 1.2 V) | 3.5 us | 156 |
+| stage 1 at word 16, part with the step | 1.15 us | 432 |
+| stage 1 at word 16, other part | 0.81 us | 304 |
+| stage cell | 1.8 us | 219 |
+| comparators, three passes | 3.5 us | 156 |
+| noise (.noise of both amplify-phase loops) | | 8 |
+| sampling network, 9 cycles | 0.96 us | 130 |
+| all block runs (block_cpu_s) | | 1858 |
+
+That is 1858 CPU s against 2723 in the clean-clone run, and still far above the 8 CPU minutes a
+corner that the model bench must fit. Stage 1 on the extracted core alone costs 972 CPU s in
+three runs, and two of its runs take more than 5 CPU minutes. At 375 to 390 CPU s a simulated
+microsecond, the short trim-gain run alone takes half of the 8 minutes, so the budget leaves no
+room for a stage-1 curve at the corner. This stays open (signoff/pending, model_block_cost).
 
