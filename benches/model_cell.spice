@@ -4,7 +4,7 @@ model_cell: stage cell with its decision forced, residue read where the next sta
 .include ../spice/clockgen.spice
 .option klu
 
-.param first=2
+.param first=4
 .param count=17
 .param hold=50e-9
 

@@ -5,7 +5,7 @@ model_stage1: stage 1 on its core with its decision forced, residue read where s
 .include ../spice/clockgen.spice
 .option klu
 
-.param first=2
+.param first=4
 .param count=17
 .param hold=50e-9
 

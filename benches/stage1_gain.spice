@@ -7,8 +7,8 @@ stage1_gain: stage 1 on its core with stage 2 as load, residue read where stage 
 * reads fractions of a millivolt, so it keeps the header's reltol 1e-4 and gear
 .option klu
 
-.param first=2
-.param count=8
+.param first=4
+.param count=10
 
 Vavdd avdd 0 pwl(0 0 1n 0 31n {vdd})
 Vdvdd dvdd 0 pwl(0 0 1n 0 31n {dvdd})

@@ -16,9 +16,9 @@ STAGE_DECKS = {"first": BENCHES / "model_stage1.spice", "cell": BENCHES / "model
 COMPARATOR_DECK = BENCHES / "model_comparators.spice"
 GAIN_DECK = BENCHES / "stage1_gain.spice"
 
-# Two warm-up samples are enough now that the CMFB starts preset; the differential residue
-# hardly sees the 20 mV of common mode left after them.
-WARMUP = 2
+# Four warm-up samples, as before the CMFB preset. With two, the first judged stage-1 sample at
+# slow (-0.35 V in) came out 4.3 mV short of its value after four.
+WARMUP = 4
 HOLD = 50e-9
 # a part without the step still ends in a held phase, read as a normal one
 SHORT_HOLD = 10e-9
