@@ -252,16 +252,18 @@ def test_moved_gains_follow_the_trim_gain_per_word():
         blocks.moved_gains(float("nan"), {8: 1.98, 24: 2.02})
 
 
-GAIN_LOG = """sample 0 3.01e-07 -0.29970 -0.29975 -1
-sample 1 4.012e-07 0.09990 0.09989 -1
+FIRST_READ = (blocks.WARMUP + 1) * 1e-7 + 1e-9
+GAIN_LOG = f"""sample 0 {FIRST_READ:.4e} -0.29970 -0.29975 -1
+sample 1 {FIRST_READ + 1e-7:.4e} 0.09990 0.09989 -1
 """
 
 
 def test_read_gain_rows_at_stage_two_sampling():
     rows = blocks.read_gain_rows(GAIN_LOG, 2)
-    assert rows[1] == [4.012e-07, 0.0999, 0.09989, -1.0]
+    assert rows[1] == [pytest.approx(FIRST_READ + 1e-7), 0.0999, 0.09989, -1.0]
+    early = f"{FIRST_READ + 0.5e-7:.4e}"
     with pytest.raises(blocks.BlockError):
-        blocks.read_gain_rows(GAIN_LOG.replace("4.012e-07", "3.5e-07"), 2)
+        blocks.read_gain_rows(GAIN_LOG.replace(f"{FIRST_READ + 1e-7:.4e}", early), 2)
     with pytest.raises(blocks.BlockError):
         blocks.read_gain_rows(GAIN_LOG, 3)
     with pytest.raises(blocks.BlockError):
