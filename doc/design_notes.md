@@ -722,13 +722,21 @@ model --corner tt`, the slow one written as signoff writes it for ss, wcs passiv
 
 | Corner, word | Slope at D = -1, 0, +1 | stage_gain | gain_error_pct | tail_pct | CPU s |
 |---|---|---|---|---|---|
-| tt, 18 | 2.00030, 1.99986, 1.99973 | 2.00030 | +0.015 | 0.029 | 348 |
-| slow, 9 | 1.97435, 1.98860, 1.99321 | 1.97435 | -1.283 | 0.655 | 380 |
+| tt, 18 | 1.99975, 1.99975, 1.99970 | 1.99970 | -0.015 | 0.029 | 379 |
+| slow, 9 | 1.99631, 1.98776, 1.99309 | 1.98776 | -0.612 | 0.391 | 447 |
 
-At slow the D = 0 pair alone gives -0.57%, against -0.832% read at 97 ns, and the worst segment is
-at D = -1. The tail is largest on the first judged sample (-0.35 V in, -0.2956 V out, 1.9 mV
-below its value 5 ns earlier), and the design must hold it within 0.1%. It is open under
-gain_trimmed.
+At slow the worst pair is the one at D = 0, against -0.832% read at 97 ns with +-50 mV, and the
+largest tail is on the residue of +0.1 V at D = -1 (0.39 mV in the last 5 ns). The design must hold
+the tail within 0.1%, and it does not yet at slow (gain_trimmed in signoff/pending).
+
+**Two warm-up samples are not enough for stage 1 at slow.** With the CMFB preset we tried two
+warm-up samples instead of four in the stage and gain decks. At tt the stage cell's curve did not
+move by more than 0.01 mV, stage 1's by 0.2 mV, and the gain deck's D = -1 slope at word 18 read
+2.00030 against 1.99975. At slow the gain deck's first judged sample
+(-0.35 V in, D = -1) read -0.2956 V after two warm-up samples and -0.2999 V after four, still
+moving by 1.9 mV in its last 5 ns, so the D = -1 slope read 1.9744 instead of 1.9963 and the gain
+error -1.283% instead of -0.612% (same deck and word, by hand as above, 380 and 447 CPU s). The
+stage and gain decks keep four warm-up samples.
 
 ## Common-mode start-up
 
@@ -981,8 +989,7 @@ by the trim set's gain per word, because the bank is linear in the word. The tri
 and 24 come from one gain run that switches the trim pins 10 ns into a sample phase, after stage 2
 has taken the residue before. The stage-1, cell and flash comparators share one deck of three
 passes at each condition, so the trim set now has stage 1's own thresholds instead of the cell's.
-The stage runs keep two warm-up samples instead of four and a ramp of 13 points instead of 15
-(the points at +-0.47 V are gone). The DAC step comes from the two step samples at +-0.39 V, each
+The stage runs have a ramp of 13 points instead of 15 (the points at +-0.47 V are gone). The DAC step comes from the two step samples at +-0.39 V, each
 taken back through the D = 0 curve, so the separate DAC points are gone too. The sampling run
 judges 7 samples instead of 10, the fewest that still fit the quadratic term with two to spare.
 Stage 1 runs in two parts side by side, each with its own warm-up.
@@ -991,27 +998,33 @@ The table compares the model bench at tt before and after (before: the parameter
 `tests/cases/model_params_tt.json`, from `signoff sim signoff/adc.toml model --corner tt` of
 2026-12-23, whose cell runs a partial rerun on the current design matched to the last digit;
 after: the same command on 2026-12-24, both with the extracted stage-1 core and the rest schematic).
+Stage 1 was measured at word 15 before, and at word 16 and moved to word 15 after.
 
 | Figure at tt | Before | After |
 |---|---|---|
-| trim gain at word 8, word 24 (27 C, 1.2 V) | 2.00852, 1.98705 (read at 97 ns) | 2.00950, 1.98679 (read where ph2e falls) |
-| word | 15 | 16 |
-| stage-1 gain, DAC step (V) | 1.99800, 0.39949 | 1.99825, 0.39955 |
-| stage-1 offset (mV), settle error | +0.086, -1.8e-5 | -0.103, -1.1e-5 |
-| stage-1 1% window (V) | 0.682 | 0.726 |
-| cell gain, DAC step (V) | 1.99831, 0.39949 | 1.99834, 0.39964 |
-| cell 1% window (V), settle error | 0.725, -3.2e-5 | 0.742, -2.9e-5 |
+| trim gain at word 8, word 24 (27 C, 1.2 V) | 2.00852, 1.98705 (read at 97 ns) | 2.00826, 1.98667 (read where ph2e falls) |
+| word | 15 | 15 |
+| stage-1 gain at word 15 | 1.99800 | 1.99881 |
+| stage-1 DAC step (V), at the word run | 0.39949 (word 15) | 0.39937 (word 16) |
+| stage-1 offset (mV), settle error | +0.086, -1.8e-5 | +0.066, -1.1e-5 |
+| stage-1 1% window (V) | 0.682 | 0.725 |
+| cell gain, DAC step (V) | 1.99831, 0.39949 | 1.99830, 0.39963 |
+| cell 1% window (V), settle error | 0.725, -3.2e-5 | 0.741, -2.9e-5 |
 | thresholds: stage 1, cell, flash (mV) | +-85, +-63, -135/0/+135 | the same |
 | aperture (ps), fit residual (uV) | 560.3, 6.3 | 562.2, 4.4 |
-| SNDR (dB), DNL (LSB) | 47.23, 0.430 | 47.23, 0.419 |
+| SNDR (dB), DNL (LSB) | 47.23, 0.430 | 47.34, 0.403 |
 
-The hold of the last sample went from 100 to 50 ns, and the residue halfway through it equals the
-settled one to six digits. The windows moved because the large residues remember the sample before
-them: the +0.43 V point read 0.8438 V after +0.47 V in the old ramp and 0.8483 V after +0.39 V in
-the new one (stage 1), 0.8484 and 0.8521 V in the cell. Residues in operation stay within
-+-0.5 V, so the SNDR and DNL do not see it, but the window is now read without a saturated sample
-before it. The word moved by one step with the trim gains, read at the new instant after two
-warm-up samples, and with stage 1's own thresholds in the trim set.
+The stage-1 gain at word 15 differs by 0.04%. The run at word 16 read 1.99746, and the trim set
+gives -0.00135 a word, while the old run at word 15 read 1.99800 directly. The hold of the last
+sample went from 100 to 50 ns, and the residue halfway through it equals the settled one to six
+digits. The windows moved because the large residues remember the sample before them: the +0.43 V
+point read 0.8438 V after +0.47 V in the old ramp and 0.8483 V after +0.39 V in the new one (stage
+1), 0.8484 and 0.8519 V in the cell. Residues in operation stay within +-0.5 V, so the SNDR and DNL
+hardly see it, but the window is now read without a saturated sample before it.
+
+With the planted fault `mdac2_cf_unit_missing` the same command read a cell gain of 2.3808 and a
+DAC step of 0.5489 V (the step now comes from the step samples), word 0, and an SNDR of 27.34 dB,
+so model_sndr still fails (2133 CPU s of block runs, with two warm-up samples).
 
 **The stage-1 runs still dominate, at about 380 CPU seconds a simulated microsecond.** The CPU
 seconds of each block run at tt after the change, from each ngspice child's own rusage (every run
@@ -1019,20 +1032,21 @@ on two cores shared by up to nine simulations, so somewhat above a quiet machine
 
 | Block run (tt) | Simulated | CPU s |
 |---|---|---|
-| stage-1 gain, words 8 and 24 (27 C, 1.2 V) | 0.61 us | 236 |
-| stage cell (27 C, 1.2 V) | 1.8 us | 217 |
-| comparators, three passes (27 C, 1.2 V) | 3.5 us | 156 |
-| stage 1 at word 16, part with the step | 1.15 us | 432 |
-| stage 1 at word 16, other part | 0.81 us | 304 |
-| stage cell | 1.8 us | 219 |
-| comparators, three passes | 3.5 us | 156 |
-| noise (.noise of both amplify-phase loops) | | 8 |
-| sampling network, 9 cycles | 0.96 us | 130 |
-| all block runs (block_cpu_s) | | 1858 |
+| stage-1 gain, words 8 and 24 (27 C, 1.2 V) | 0.81 us | 305 |
+| stage cell (27 C, 1.2 V) | 2.0 us | 240 |
+| comparators, three passes (27 C, 1.2 V) | 3.5 us | 155 |
+| stage 1 at word 16, part with the step | 1.35 us | 475 |
+| stage 1 at word 16, other part | 1.01 us | 368 |
+| stage cell | 2.0 us | 239 |
+| comparators, three passes | 3.5 us | 155 |
+| noise (.noise of both amplify-phase loops) | | 6 |
+| sampling network, 9 cycles | 0.96 us | 127 |
+| all block runs (block_cpu_s) | | 2069 |
 
-That is 1858 CPU s against 2723 in the clean-clone run, and still far above the 8 CPU minutes a
-corner that the model bench must fit. Stage 1 on the extracted core alone costs 972 CPU s in
-three runs, and two of its runs take more than 5 CPU minutes. At 375 to 390 CPU s a simulated
-microsecond, the short trim-gain run alone takes half of the 8 minutes, so the budget leaves no
-room for a stage-1 curve at the corner. This stays open (signoff/pending, model_block_cost).
+That is 2069 CPU s against 2723 in the clean-clone run, and still far above the 8 CPU minutes a
+corner that the model bench must fit. Stage 1 on the extracted core costs 1148 CPU s in three
+runs, each over 5 CPU minutes. At 350 to 380 CPU s a simulated microsecond, the trim-gain run
+alone takes 5 of the 8 minutes, so the budget leaves no room for a stage-1 curve at the corner.
+The longest run (475 CPU s) now starts at the beginning instead of after the trim set. This stays
+open (signoff/pending, model_block_cost).
 
