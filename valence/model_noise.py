@@ -2,14 +2,13 @@
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import decks, thresh_bench
+from . import decks
 
 BOLTZMANN = 1.380649e-23
 NOISE_DECK = decks.ROOT / "benches" / "model_noise.spice"
@@ -23,12 +22,13 @@ CMIM_PERIMETER = 40e-18
 FLIP_GAIN = 2.0
 NOISE_SPAN = 10.0
 
-# sine near Nyquist: at 9/20 of the sample rate ten samples land 18 degrees apart around the cycle
+# Sine near Nyquist: at 9/20 of the sample rate the samples step 162 degrees around the cycle.
+# Seven samples are the fewest that can fit the quadratic term with two to spare.
 SAMPLE_RATE = 1 / decks.PERIOD
 SINE_HZ = 9 / 20 * SAMPLE_RATE
 SINE_PEAK = 0.4
 FIRST_SAMPLE = 2
-SAMPLES = 10
+SAMPLES = 7
 
 
 class MeasureError(ValueError):
@@ -189,21 +189,10 @@ def read_value(log_text, name):
         raise MeasureError(f"{name} reads {found[0]}, not a number") from None
 
 
-def child_cpu():
-    """CPU seconds of this process's finished children so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def timed_run(deck_text, folder, name):
-    """decks.run, with the CPU seconds of its ngspice.
-
-    The figure is this process's child time, so two runs must not overlap in one process
-    (main gives each set a process of its own).
-    """
-    start = child_cpu()
+    """decks.run, with the CPU seconds of its ngspice."""
     log = decks.run(deck_text, folder, name)
-    return log, child_cpu() - start
+    return log, decks.run_cpu(folder, [name])
 
 
 def amplifier_noise(frequency, gain, spectrum_frequency, density):
@@ -216,7 +205,7 @@ def amplifier_noise(frequency, gain, spectrum_frequency, density):
 
 def noise_deck(header_text, netlist):
     """The closed-loop noise deck; a KLU option from anywhere fails, as .noise must run without it."""
-    deck = thresh_bench.deck_text(NOISE_DECK, header_text, netlist)
+    deck = decks.fill(NOISE_DECK, header_text, netlist)
     if re.search(r"^\.options?\b.*\bklu\b", deck, re.MULTILINE | re.IGNORECASE):
         raise MeasureError("the noise deck would run with .option klu")
     return deck
@@ -356,7 +345,7 @@ def sampling_params(header_text, netlist, folder, name):
     """Signal-dependent tracking and aperture error of the stage-1 sampling network, as a dict."""
     folder = Path(folder)
     params = {"fin": f"{SINE_HZ:.8g}", "amplitude": f"{SINE_PEAK / 2:g}", "first": FIRST_SAMPLE, "count": SAMPLES}
-    log, cpu = timed_run(thresh_bench.deck_text(SAMPLING_DECK, header_text, netlist, params), folder, name)
+    log, cpu = timed_run(decks.fill(SAMPLING_DECK, header_text, netlist, params), folder, name)
     samples = read_samples(log, FIRST_SAMPLE, SAMPLES)
     points = sample_errors(samples)
     result = fit_samples(points)

@@ -745,6 +745,34 @@ stage subtracts less than its reference step or amplifies by more than 2. The ca
 found yet: neither the reference and vcm switches of stages 2 to 6 nor the slewing of ota2, which
 still runs at 10 uA and so at 5.6 uA at slow, has been simulated on its own.
 
+**The gain deck reads what stage 2 holds.** The stage-1 gain deck read the residue at 97 ns of each
+cycle for inputs of +-50 mV. At slow the residue is still rising there, so any instant other than
+stage 2's own hides or invents error. The deck (`benches/stage1_gain.spice`) now reads the residue
+where ph2e falls, at pairs of inputs at D = -1, 0 and +1, and takes the slope farthest from 2 as
+the stage gain (design, Error model). It also reads the residue 5 ns earlier, and `tail_pct` is the
+largest difference in percent of the residue. We ran the deck by hand on the extracted core with
+the bench's planted ratio error of each corner, at the word the trimmed bench last chose there
+(ngspice with signoff's `.spiceinit`, 2026-12-24; the tt header from `signoff sim signoff/adc.toml
+model --corner tt`, the slow one written as signoff writes it for ss, wcs passives, -40 C and 1.08 V):
+
+| Corner, word | Slope at D = -1, 0, +1 | stage_gain | gain_error_pct | tail_pct | CPU s |
+|---|---|---|---|---|---|
+| tt, 18 | 1.99975, 1.99975, 1.99970 | 1.99970 | -0.015 | 0.029 | 379 |
+| slow, 9 | 1.99631, 1.98776, 1.99309 | 1.98776 | -0.612 | 0.391 | 447 |
+
+At slow the worst pair is the one at D = 0, against -0.832% read at 97 ns with +-50 mV, and the
+largest tail is on the residue of +0.1 V at D = -1 (0.39 mV in the last 5 ns). The design must hold
+the tail within 0.1%, and it does not yet at slow (gain_trimmed in signoff/pending).
+
+**Two warm-up samples are not enough for stage 1 at slow.** With the CMFB preset we tried two
+warm-up samples instead of four in the stage and gain decks. At tt the stage cell's curve did not
+move by more than 0.01 mV, stage 1's by 0.2 mV, and the gain deck's D = -1 slope at word 18 read
+2.00030 against 1.99975. At slow the gain deck's first judged sample
+(-0.35 V in, D = -1) read -0.2956 V after two warm-up samples and -0.2999 V after four, still
+moving by 1.9 mV in its last 5 ns, so the D = -1 slope read 1.9744 instead of 1.9963 and the gain
+error -1.283% instead of -0.612% (same deck and word, by hand as above, 380 and 447 CPU s). The
+stage and gain decks keep four warm-up samples.
+
 ## Common-mode start-up
 
 **The output common mode took eight cycles to settle.** The switched-capacitor CMFB powers up
@@ -1041,4 +1069,72 @@ left out of one side of the stage cell, the kT/C estimate refused the unequal si
 The stage-cell run of that fault at tt read a gain of 2.380 and a DAC step of 0.539 V, and the model
 with those two parameters in place of the cell's, and the rest of the tt parameters, reads an SNDR of
 27.4 dB and a DNL of 2.37 LSB (computed from the run's stage log, not a bench run).
+
+**The block runs start at once and stage 1 no longer waits for the word.** The model bench used to
+run the trim set first and then a serial stage-1 run of 2.3 us at the chosen word. Every block run
+now starts at the beginning. Stage 1 of the corner runs at word 16 and is moved to the chosen word
+by the trim set's gain per word, because the bank is linear in the word. The trim gains at words 8
+and 24 come from one gain run that switches the trim pins 10 ns into a sample phase, after stage 2
+has taken the residue before. The stage-1, cell and flash comparators share one deck of three
+passes at each condition, so the trim set now has stage 1's own thresholds instead of the cell's.
+The stage runs have a ramp of 13 points instead of 15 (the points at +-0.47 V are gone). The DAC step comes from the two step samples at +-0.39 V, each
+taken back through the D = 0 curve, so the separate DAC points are gone too. The sampling run
+judges 7 samples instead of 10, the fewest that still fit the quadratic term with two to spare.
+Stage 1 runs in two parts side by side, each with its own warm-up.
+
+The table compares the model bench at tt before and after (before: the parameters of
+`tests/cases/model_params_tt.json`, from `signoff sim signoff/adc.toml model --corner tt` of
+2026-12-23, whose cell runs a partial rerun on the current design matched to the last digit;
+after: the same command on 2026-12-24, both with the extracted stage-1 core and the rest schematic).
+Stage 1 was measured at word 15 before, and at word 16 and moved to word 15 after.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| trim gain at word 8, word 24 (27 C, 1.2 V) | 2.00852, 1.98705 (read at 97 ns) | 2.00826, 1.98667 (read where ph2e falls) |
+| word | 15 | 15 |
+| stage-1 gain at word 15 | 1.99800 | 1.99881 |
+| stage-1 DAC step (V), at the word run | 0.39949 (word 15) | 0.39937 (word 16) |
+| stage-1 offset (mV), settle error | +0.086, -1.8e-5 | +0.066, -1.1e-5 |
+| stage-1 1% window (V) | 0.682 | 0.725 |
+| cell gain, DAC step (V) | 1.99831, 0.39949 | 1.99830, 0.39963 |
+| cell 1% window (V), settle error | 0.725, -3.2e-5 | 0.741, -2.9e-5 |
+| thresholds: stage 1, cell, flash (mV) | +-85, +-63, -135/0/+135 | the same |
+| aperture (ps), fit residual (uV) | 560.3, 6.3 | 562.2, 4.4 |
+| SNDR (dB), DNL (LSB) | 47.23, 0.430 | 47.34, 0.403 |
+
+The stage-1 gain at word 15 differs by 0.04%. The run at word 16 read 1.99746, and the trim set
+gives -0.00135 a word, while the old run at word 15 read 1.99800 directly. The hold of the last
+sample went from 100 to 50 ns, and the residue halfway through it equals the settled one to six
+digits. The windows moved because the large residues remember the sample before them: the +0.43 V
+point read 0.8438 V after +0.47 V in the old ramp and 0.8483 V after +0.39 V in the new one (stage
+1), 0.8484 and 0.8519 V in the cell. Residues in operation stay within +-0.5 V, so the SNDR and DNL
+hardly see it, but the window is now read without a saturated sample before it.
+
+With the planted fault `mdac2_cf_unit_missing` the same command read a cell gain of 2.3808 and a
+DAC step of 0.5489 V (the step now comes from the step samples), word 0, and an SNDR of 27.34 dB,
+so model_sndr still fails (2133 CPU s of block runs, with two warm-up samples).
+
+**The stage-1 runs still dominate, at about 380 CPU seconds a simulated microsecond.** The CPU
+seconds of each block run at tt after the change, from each ngspice child's own rusage (every run
+on two cores shared by up to nine simulations, so somewhat above a quiet machine):
+
+| Block run (tt) | Simulated | CPU s |
+|---|---|---|
+| stage-1 gain, words 8 and 24 (27 C, 1.2 V) | 0.81 us | 305 |
+| stage cell (27 C, 1.2 V) | 2.0 us | 240 |
+| comparators, three passes (27 C, 1.2 V) | 3.5 us | 155 |
+| stage 1 at word 16, part with the step | 1.35 us | 475 |
+| stage 1 at word 16, other part | 1.01 us | 368 |
+| stage cell | 2.0 us | 239 |
+| comparators, three passes | 3.5 us | 155 |
+| noise (.noise of both amplify-phase loops) | | 6 |
+| sampling network, 9 cycles | 0.96 us | 127 |
+| all block runs (block_cpu_s) | | 2069 |
+
+That is 2069 CPU s against 2723 in the clean-clone run, and still far above the 8 CPU minutes a
+corner that the model bench must fit. Stage 1 on the extracted core costs 1148 CPU s in three
+runs, each over 5 CPU minutes. At 350 to 380 CPU s a simulated microsecond, the trim-gain run
+alone takes 5 of the 8 minutes, so the budget leaves no room for a stage-1 curve at the corner.
+The longest run (475 CPU s) now starts at the beginning instead of after the trim set. This stays
+open (signoff/pending, model_block_cost).
 
