@@ -548,6 +548,15 @@ def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+    # with --gain, the stage-1 gain deck alone at word 16, for the crossings
+    if arguments == ["--gain"]:
+        reading = gain_params(header_text, netlist, folder, "gain")["words"][trim_condition.MIDDLE_WORD]
+        print("stage_slopes " + " ".join(f"{slope:.5f}" for slope in reading["slopes"]))
+        print(f"stage_gain = {reading['gain']:.5f}")
+        print(f"gain_error_pct = {(reading['gain'] / 2 - 1) * 100:.3f}")
+        print(f"tail_pct = {reading['tail_pct']:.3f}")
+        return 0
     if arguments:
         raise BlockError(f"unknown arguments {arguments}")
 
