@@ -88,15 +88,15 @@ DEVICES = {
         "cc": ("cmim", 8.09, 8.09, 1, "out vss"),
     },
     "ota1_boostp": {
-        "mt": ("nmos", 40, 2, 4, "tail vbn vss vss"),
-        "ma": ("nmos", 20, 1, 2, "da in tail vss"),
-        "mb": ("nmos", 20, 1, 2, "db ref tail vss"),
-        "pa": ("pmos", 40, 1, 4, "da da vdd vdd"),
-        "pb": ("pmos", 40, 1, 4, "db db vdd vdd"),
-        "pao": ("pmos", 40, 1, 4, "mid da vdd vdd"),
-        "pbo": ("pmos", 40, 1, 4, "out db vdd vdd"),
-        "na": ("nmos", 20, 2, 2, "mid mid vss vss"),
-        "nb": ("nmos", 20, 2, 2, "out mid vss vss"),
+        "mt": ("nmos", 80, 2, 8, "tail vbn vss vss"),
+        "ma": ("nmos", 40, 1, 4, "da in tail vss"),
+        "mb": ("nmos", 40, 1, 4, "db ref tail vss"),
+        "pa": ("pmos", 80, 1, 8, "da da vdd vdd"),
+        "pb": ("pmos", 80, 1, 8, "db db vdd vdd"),
+        "pao": ("pmos", 80, 1, 8, "mid da vdd vdd"),
+        "pbo": ("pmos", 80, 1, 8, "out db vdd vdd"),
+        "na": ("nmos", 40, 2, 4, "mid mid vss vss"),
+        "nb": ("nmos", 40, 2, 4, "out mid vss vss"),
         "cc": ("cmim", 11.46, 11.46, 1, "out vss"),
     },
     "cmfb1": {
@@ -140,8 +140,8 @@ DEVICES = {
 UNIT = ("cmim", 8.11, 8.11, 1)
 BRIDGE = ("cmim", 4.42, 4.42, 1)
 TRIM_UNIT = ("cmim", 1.15, 1.15, 1)
-TRIM_N = ("nmos", 0.5, 0.13, 1)
-TRIM_P = ("pmos", 1, 0.13, 1)
+TRIM_N = ("nmos", 5, 0.13, 1)
+TRIM_P = ("pmos", 10, 0.13, 2)
 
 PORTS = {
     "bootstrap": "vdd vss clk clkb in out",

@@ -20,21 +20,23 @@ XCc out vss cap_cmim w=8.09u l=8.09u
 .ends
 
 .subckt ota1_boostp vdd vss in ref out vbn
-* tail, 20 uA at 0.5 uA/um on the L 2u vbn mirror
-XMt tail vbn vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
-* pair at 0.7 uA/um and L 1u, 20 um2 each for mismatch
+* tail, 40 uA at 0.5 uA/um on the L 2u vbn mirror
+* At 20 uA this booster crossed at 11 MHz at slow, a quarter of the main loop's 43 MHz, and left
+* a 7 ns tail on srcp and the residue. Twice the width at the same densities keeps every voltage.
+XMt tail vbn vss vss sg13_lv_nmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+* pair at 0.7 uA/um and L 1u, 40 um2 each for mismatch
 * Its gates sit within 0.1 V of vdd and its drains one diode below, so it runs below saturation
 * (Vds 0.04 V at tt). A denser pair buys no headroom: its Vdsat grows as fast as its Vgs.
-XMa da in tail vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XMb db ref tail vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-* diodes and mirrors at 0.35 uA/um, L 1u: |Vgs| 0.42 V (table) as at L 0.5u, with four times the area
-XPa da da vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
-XPb db db vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
-XPao mid da vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
-XPbo out db vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
-* output mirror at 0.75 uA/um, L 2u, four times the area for mismatch
-XNa mid mid vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
-XNb out mid vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u
+XMa da in tail vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XMb db ref tail vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+* diodes and mirrors at 0.35 uA/um, L 1u: |Vgs| 0.42 V (table) as at L 0.5u, with eight times the area
+XPa da da vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+XPb db db vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+XPao mid da vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+XPbo out db vdd vdd sg13_lv_pmos w=80u l=1u ng=8 ad=27.2p as=27.2p pd=161.36u ps=161.36u
+* output mirror at 0.75 uA/um, L 2u, eight times the area for mismatch
+XNa mid mid vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
+XNb out mid vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=13.6p as=13.6p pd=81.36u ps=81.36u
 * compensation, 200 fF, keeps the crossover under the two mirror poles
 XCc out vss cap_cmim w=11.46u l=11.46u
 .ends
