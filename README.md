@@ -67,8 +67,9 @@ model gap of 0.238 LSB against 0.5 (`signoff sim signoff/adc.toml trimmed --corn
 no failure and no unknown output after reset, and the flow no routed violation, 43.861 ns of setup
 and 0.197 ns of hold slack at the slow and fast corners with a 5% derate (`signoff sim`). The
 datasheet (`doc/datasheet.md`) gathers these figures with their sources. The planted fault
-`ota1_booster_uncompensated` is still not caught (booster1_phase_margin barely moves without its
-200 fF), and the miss stands in `signoff/pending`.
+`ota1_booster_uncompensated` is caught again at fast since the PMOS-side boosters of ota1 were
+doubled (43.3 degrees with its patch, from the stage-1 copies of the ota bench run by hand on
+2026-12-24). A full run has not confirmed it yet.
 
 ## Windows
 

@@ -335,6 +335,70 @@ gave 0.0045 LSB, and the ota bench at slow kept every margin (main 80 degrees, c
 booster 66). ota2 keeps 10 uA: the settle row binds stage 1 only, and stage 2 works at twice the
 LSB size.
 
+**Two slow tails in the stage-1 gain.** The trimmed bench read a stage-1 gain error of -0.832% at
+slow against +-0.3%. Its stage-1 gain deck (valence/trimmed_bench.gain_deck with word 9 and the
+planted -0.8% Cf error, extracted core) read 1.9705, 1.9809 and 1.9837 at 90, 95 and 97 ns of
+each cycle at slow, so the residue was still rising when stage 2 sampled it (ph2e falls 101.2 ns
+into the cycle). We ran that deck by hand with more readings and node traces, and found two tails.
+
+The first was in the trim banks. Every trim switch passes a node near mid-rail (a Cf or Cs bottom
+plate, or vcm), where the 0.5 um NMOS and 1 um PMOS gates gave about 280 kohm at slow. Behind 43 to
+70 fF of extracted wiring on each far plate that is a time constant of 12 to 20 ns. The switches
+are now ten times wider (5 um NMOS, 10 um PMOS in two fingers), which gives about 14 kohm. A far
+plate then carries 25 fF of switch capacitance at slow and 0.55 V instead of 2.6 fF (one bit's
+four switches in a small AC deck), and 48 to 77 fF of extracted wiring instead of 43 to 70 fF.
+The trim step depends on the far-plate capacitance, so the trimstep bench must be run again on
+this extraction.
+
+The second was the PMOS-side booster of ota1. At slow the ota bench (`signoff sim signoff/adc.toml
+ota --corner slow`, schematic, 2026-12-23) put its loop crossover at 11.1 MHz, against 43 MHz for
+the main loop, and its loop gain is only 8.4 at DC because its pair runs below saturation. A booster that is slower than the closed main loop leaves a slow pole-zero pair in the
+step response. With the wide trim switches in place, srcp and gpp were still 2.1, 1.1, 0.55 and
+0.25 mV from their final values at 80, 85, 90 and 95 ns (a time constant of about 7 ns), while the
+trim plates and the NMOS-side nodes were within 0.5 mV. Every width of ota1_boostp is now doubled
+at the same current densities, so each booster draws 40 uA and keeps its voltages, and the
+crossover moves to 19.2 MHz at slow. We stopped there because the booster margin at fast sets the
+limit. It fell from 57.9 to 50.0 degrees, and the same booster with 100 fF of compensation instead
+of 200 fF left 46.9 degrees at fast (the stage-1 copies of the ota bench alone, run by hand).
+
+The gain deck at slow on the extracted core, run by hand on 2026-12-24 with the extraction before
+and after the change, gives these residues. Each is the mean of two cycles, and the last column is the larger
+change over the 5 ns before ph2e falls, as a share of the residue.
+
+| Core | Input (mV) | D | 90 ns (mV) | 95 ns (mV) | 97 ns (mV) | ph2e falls (mV) | Last 5 ns (%) |
+|---|---|---|---|---|---|---|---|
+| Before | -150 | -1 | +97.99 | +98.59 | +98.75 | +98.97 | 0.30 |
+| Before | -50 | 0 | -98.55 | -99.03 | -99.16 | -99.36 | 0.27 |
+| Before | +50 | 0 | +98.50 | +99.06 | +99.21 | +99.39 | 0.25 |
+| Before | +150 | +1 | -98.24 | -98.84 | -99.00 | -99.22 | 0.29 |
+| After | -150 | -1 | +100.51 | +100.84 | +100.90 | +100.98 | 0.11 |
+| After | -50 | 0 | -99.74 | -99.96 | -100.00 | -100.02 | 0.05 |
+| After | +50 | 0 | +100.17 | +100.41 | +100.46 | +100.49 | 0.06 |
+| After | +150 | +1 | -100.02 | -100.39 | -100.46 | -100.51 | 0.07 |
+
+The gain at D = 0 went from 1.9705, 1.9809, 1.9837 and 1.9876 at 90, 95 and 97 ns and at ph2e to
+1.9991, 2.0036, 2.0045 and 2.0051, so word 9 now leaves +0.23% at 97 ns where the trimmed bench
+reads. The D = 0 residues change by at most 0.06% over the last 5 ns. At D = +-1 one cycle still
+moves by 0.11%, with the NMOS-side booster nodes (gnp, gnn, foldp) drifting by 0.2 to 0.3 mV in
+common mode over those 5 ns. The mdac1 bench reads 0.0006, 0.0024 and 0.0003 LSB at tt, slow and
+fast (`signoff run signoff/mdac1.toml`, extracted, 2026-12-24), and the settle bench reads 0.0006
+and 0.0039 LSB at tt and slow (`signoff sim signoff/adc.toml settle --corner X`, extracted core,
+2026-12-24).
+
+The ota bench keeps every row with the new booster (`signoff sim signoff/adc.toml ota --corner X`,
+schematic, 2026-12-24):
+
+| ota1 row | tt | slow | fast |
+|---|---|---|---|
+| Gain (dB) | 75.9 | 74.6 | 71.1 |
+| Main margin (degrees) | 79.4 | 80.4 | 79.5 |
+| Common-mode margin (degrees) | 77.8 | 60.6 | 78.4 |
+| Booster margin (degrees) | 55.7 | 56.7 | 50.0 |
+
+The offset bench at tt without mismatch reads 0.146 mV (0.120 mV from stage 1), and the convert
+bench at tt reads a worst error of 0 LSB with 4.95 mW (`signoff sim signoff/adc.toml offset
+--corner tt --samples 0` and `convert --corner tt`, extracted core, 2026-12-24).
+
 ## Benches
 
 **Comparator kickback moved the thresholds of the stage-level benches.** The gain run of the
@@ -434,12 +498,16 @@ degrees (68.1 dB and 84.7 degrees at ff, 125 C, 1.08 V, and 73.1 dB and 84.5 deg
 cascodes load the output and the fold nodes. The mdac2 window, the offset run and the converter
 benches (convert, thresh, trimmed) have not been run with this change.
 
-**The planted booster fault no longer bites (open).** The planted fault leaves out the 200 fF
+**The planted booster fault stopped biting.** The planted fault leaves out the 200 fF
 compensation of ota1's PMOS-side boosters. After the swing repair the full run read
 booster1_phase_margin at 66.7, 67.6 and 67.7 degrees at tt, slow and fast with the patch applied,
 within 0.1 degree of the figures without it: the 240 um PMOS cascodes put enough gate load on the
 booster outputs to hold that loop alone, and the worst booster loop is now the NMOS side. The fault
 stays as it is and stands as a miss in signoff/pending.
+With ota1_boostp at twice its width (Two slow tails in the stage-1 gain) the cascode gate load no
+longer holds that loop alone. The stage-1 copies of the ota bench, run by hand at fast with the
+patch applied on 2026-12-24, give the PMOS-side booster 43.3 degrees against 50.0 without it, so
+the fault is caught at fast and its pending row is gone.
 
 **The swing repair costs offset.** Three seeds of the offset bench at tt (`signoff sim
 signoff/adc.toml offset --corner tt --samples 3`, schematic, judged at sample 3) read +4.62, -7.56
@@ -619,7 +687,8 @@ same window bench run on the amplifiers before the change.
 The booster margins are lower, because the larger booster devices put their mirror poles closer
 to the crossover, and they stay above 45 degrees. The planted booster fault is still not caught
 (55.7, 56.6 and 57.9 degrees at tt, slow and fast with its patch, the same as without), because the
-worst loop is the NMOS side. The mdac2 window at fast lost 8 mV, which stands in signoff/pending
+worst loop is the NMOS side (it is caught again since the booster change under Two slow tails in
+the stage-1 gain). The mdac2 window at fast lost 8 mV, which stands in signoff/pending
 with the other crossings. The thresh bench at fast (`signoff sim signoff/adc.toml thresh --corner
 fast`) reads no code error for either dth and a window margin of 61.6 mV, against 70.5 mV in the
 full run, and the convert bench at tt reads a worst error of 0 LSB. The stage-cell error at tt
@@ -892,14 +961,17 @@ out those to ota1's nets left it at -1.23 mV. Only supplies, references, biases 
 count as quiet now, a switching net never lies beside a signal net, and the same run reads
 +0.09 mV.
 
-**The slow tail that remains (open).** After that change the mdac1 bench reads 0.105 LSB at slow
+**The slow tail that remained.** After that change the mdac1 bench reads 0.105 LSB at slow
 again, against 0.011 LSB on the schematic. Node traces of the mdac1 deck at slow show side b alone
 still moving after 45 ns (sb 0.17 mV and outn 0.5 mV from their final values) with a time constant
 of 15 to 20 ns, while ota1's booster outputs and the trim plates have settled. The sb spine now
 runs beside the vbcm spine over 159 um (8.8 fF), but taking that coupling out of the extraction
 only brought the error to 0.092 LSB. Keeping every net but vss, vdd and vcm away from the summing
 nodes gave 0.108 LSB, and the booster compensation capacitors beside ota1 (now in the layout) made
-no difference either. The row holds with more than twice its margin, and the node is not found yet.
+no difference either. The row held with more than twice its margin.
+The tail came from the trim switches and from the PMOS-side booster of ota1 (Two slow tails in the
+stage-1 gain, under Stage-1 settling at slow). With both changed, the same bench reads 0.0024 LSB
+at slow (`signoff run signoff/mdac1.toml`, extracted, 2026-12-24).
 
 **Wire estimates of the undrawn bootstraps.** The drawn core's LVS takes no ideal capacitor, so the
 bootstrap cell lost its 11 fF of estimated wiring. Its gate, top and bottom plate are now ports,
