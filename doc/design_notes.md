@@ -385,6 +385,14 @@ fast (`signoff run signoff/mdac1.toml`, extracted, 2026-12-24), and the settle b
 and 0.0039 LSB at tt and slow (`signoff sim signoff/adc.toml settle --corner X`, extracted core,
 2026-12-24).
 
+Note that the change moves the gain at a held word. On the slow process at 27 C and 1.2 V (wcs
+passives), where the procedure picks its word, word 9 reads 1.9990 at 97 ns on the old extraction
+and 2.0049 on the new one, so the procedure should now land about three words higher. Word 12
+reads 2.0007 there and 2.0004 at slow (+0.02%), and 2.0009 at slow when ph2e falls. At tt word
+18 reads 2.0008, and at fast words 22 and 27 read 1.9961 and 1.9897. These words were picked by
+hand from the step of 0.0785% a word and not by the procedure, so the trimmed bench must be run
+again for the row (same deck run by hand, extracted core, 2026-12-24).
+
 The ota bench keeps every row with the new booster (`signoff sim signoff/adc.toml ota --corner X`,
 schematic, 2026-12-24):
 
