@@ -25,8 +25,10 @@ def fake_comparators(header_text, netlist, folder, name):
 def fake_gains(header_text, netlist, folder, name, words=(16,), pairs=model_blocks.GAIN_PAIRS, extra=()):
     assert ".temp 27" in header_text or name == "gain"
     table = {8: 2.0095, 24: 1.9868}
+    rows = [(1e-7, 1.9990 * vin - decision * 0.3996, 1.9990 * vin - decision * 0.3996, decision)
+            for low, high, decision in pairs for vin in (low, high)]
     return {"cpu_s": 50.0, "words": {word: {"gain": table.get(word, 1.9990), "slopes": [1.9990] * len(pairs),
-                                            "tail_pct": 0.03} for word in words}}
+                                            "tail_pct": 0.03, "rows": rows} for word in words}}
 
 
 @pytest.fixture
@@ -74,4 +76,4 @@ def test_trimmed_bench_prints_the_gain_reading_at_its_word(bench, monkeypatch, c
     assert float(found["stage_gain"]) == pytest.approx(1.9990)
     assert float(found["gain_error_pct"]) == pytest.approx(-0.05)
     assert float(found["tail_pct"]) == pytest.approx(0.03)
-    assert float(found["block_cpu_s"]) == pytest.approx(410)
+    assert float(found["block_cpu_s"]) == pytest.approx(360)

@@ -291,3 +291,28 @@ def test_comparator_results_of_the_merged_deck():
     assert result["flash_mid"] == pytest.approx(-0.005)
     with pytest.raises(blocks.BlockError):
         blocks.comparator_results(log.replace("strobe 1 1.2", "strobe 1 0.6"), reads, 1.2)
+
+
+def line_rows(gain, offset, step, pairs=blocks.GAIN_PAIRS):
+    return [(1e-7, gain * vin - decision * step + offset, 0.0, decision)
+            for low, high, decision in pairs for vin in (low, high)]
+
+
+def test_line_from_gain_gives_back_gain_offset_and_step():
+    line = blocks.line_from_gain(line_rows(1.987, 0.002, 0.3985))
+    assert line["gain"] == pytest.approx(1.987, abs=1e-9)
+    assert line["offset_v"] == pytest.approx(0.002, abs=1e-9)
+    assert line["dac_step_v"] == pytest.approx(0.3985, abs=1e-9)
+
+
+def test_line_from_gain_keeps_the_sign_of_the_step():
+    rows = line_rows(2.0, 0.0, -0.4)
+    assert blocks.line_from_gain(rows)["dac_step_v"] == pytest.approx(-0.4)
+
+
+def test_line_from_gain_needs_a_centre_pair_and_whole_rows():
+    pairs = ((-0.35, -0.15, -1), (0.15, 0.35, 1))
+    with pytest.raises(blocks.BlockError):
+        blocks.line_from_gain(line_rows(2.0, 0.0, 0.4, pairs), pairs)
+    with pytest.raises(blocks.BlockError):
+        blocks.line_from_gain(line_rows(2.0, 0.0, 0.4)[:-1])

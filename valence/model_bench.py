@@ -49,7 +49,7 @@ def trim_set(jobs):
             "runs_cpu_s": [gains["cpu_s"]] + cell["runs_cpu_s"] + comparators["runs_cpu_s"]}
 
 
-def corner_set(first, cell, comparators, trim_gains, noise=None, sampling=None):
+def corner_set(first, cell, comparators, trim_gains, noise=None, sampling=None, word=MIDDLE_WORD):
     """The model's parameters at this corner, from the stage-1 run at word 16 and the cell.
 
     Stage 1 reaches the other words with the trim gain per word of the trim set, since the bank
@@ -59,7 +59,7 @@ def corner_set(first, cell, comparators, trim_gains, noise=None, sampling=None):
     first.update(comparators["first"])
     cell.update(comparators["cell"])
     params = {"first": first, "cell": cell, "flash_v": flash(cell),
-              "trim_gains": model_blocks.moved_gains(first["gain"], trim_gains, MIDDLE_WORD),
+              "trim_gains": model_blocks.moved_gains(first["gain"], trim_gains, word),
               "cpu": {"corner_first": first["cpu_s"], "corner_cell": cell["cpu_s"],
                       "corner_comparators": comparators["cpu_s"]},
               "runs_cpu_s": first["runs_cpu_s"] + cell["runs_cpu_s"] + comparators["runs_cpu_s"]}
@@ -69,6 +69,20 @@ def corner_set(first, cell, comparators, trim_gains, noise=None, sampling=None):
         params["cpu"].update({"corner_noise": noise["cpu_s"], "corner_sampling": sampling["cpu_s"]})
         params["runs_cpu_s"] += [noise["cpu_s"], sampling["cpu_s"]]
     return params
+
+
+def first_from_gain(gain, word, cell):
+    """Stage 1 at `word` from the corner's gain run, with the bend of the corner's stage cell.
+
+    The gain run reads the residue where stage 2 samples it, so its gain already holds the
+    settling that is left then, and the settling error is zero.
+    """
+    line = model_blocks.line_from_gain(gain["words"][word]["rows"])
+    first = {"gain": line["gain"], "dac_step_v": line["dac_step_v"], "offset_v": line["offset_v"],
+             "settle_error": 0.0, "curve_in_v": cell["curve_in_v"], "curve_out_v": cell["curve_out_v"],
+             "curve_gain": cell["gain"], "curve_offset_v": cell["offset_v"],
+             "curve_settle_error": cell["settle_error"], "cpu_s": gain["cpu_s"], "runs_cpu_s": [gain["cpu_s"]]}
+    return first
 
 
 def print_cpu(*sets):

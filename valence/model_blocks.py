@@ -540,8 +540,32 @@ def gain_params(header_text, netlist, folder, name, words=(trim_condition.MIDDLE
     for number, word in enumerate(words):
         part = rows[number * size:(number + 1) * size]
         slopes = segment_slopes(part, pairs)
-        result["words"][word] = {"gain": worst_slope(slopes), "slopes": slopes, "tail_pct": tail_pct(part)}
+        result["words"][word] = {"gain": worst_slope(slopes), "slopes": slopes, "tail_pct": tail_pct(part),
+                                 "rows": part}
     return result
+
+
+def line_from_gain(rows, pairs=GAIN_PAIRS):
+    """Gain, offset and DAC step of stage 1 from the gain run, read where stage 2 samples.
+
+    The D = 0 pair gives the gain and the offset. Each point at D = +1 or -1 then gives the DAC
+    step as its distance from that line, and the step is their mean.
+    """
+    slopes = segment_slopes(rows, pairs)
+    centre = [index for index, (_, _, decision) in enumerate(pairs) if decision == 0]
+    if len(centre) != 1 or len(pairs) < 2:
+        raise BlockError("the gain run needs one D = 0 pair and at least one other")
+    index = centre[0]
+    low, high, _ = pairs[index]
+    gain = slopes[index]
+    offset = rows[2 * index][1] - gain * low
+    offset = (offset + rows[2 * index + 1][1] - gain * high) / 2
+    points = []
+    for number, (first, second, decision) in enumerate(pairs):
+        if decision:
+            for vin, row in ((first, rows[2 * number]), (second, rows[2 * number + 1])):
+                points.append((gain * vin + offset, row[1], decision))
+    return {"gain": gain, "offset_v": offset, "dac_step_v": dac_step(points)}
 
 
 def main(arguments):

@@ -29,12 +29,11 @@ def main():
     stage_extra = trim_condition.planted_error(corner, prefix="")
 
     # The production procedure on the model of this process at 27 C and 1.2 V, from its own block
-    # runs. The stage-1 and cell runs of this corner for the model's agreement start beside them,
-    # stage 1 at word 16, so that nothing waits for the word.
+    # runs. The cell and comparator runs of this corner for the model's agreement start beside
+    # them. Stage 1 of this corner comes from the gain run at the chosen word, which the gain row
+    # needs anyway.
     with ThreadPoolExecutor(max_workers=8) as pool:
         trim_jobs = model_bench.start_trim_set(pool, header_text, netlist, folder, stage_extra)
-        first_job = pool.submit(model_blocks.stage_params, "first", header_text, netlist, folder, "corner_first",
-                                extra=stage_extra)
         cell_job = pool.submit(model_blocks.stage_params, "cell", header_text, netlist, folder, "corner_cell")
         comparator_job = pool.submit(model_blocks.comparator_params, header_text, netlist, folder,
                                      "corner_comparators")
@@ -65,8 +64,10 @@ def main():
                                model_blocks.GAIN_PAIRS, stage_extra)
         ramp_codes = [code for job in parts for code in job.result()]
         gain = gain_job.result()
-        corner_params = model_bench.corner_set(first_job.result(), cell_job.result(), comparator_job.result(),
-                                               trim_params["trim_gains"])
+        cell = cell_job.result()
+        first = model_bench.first_from_gain(gain, result.word, cell)
+        corner_params = model_bench.corner_set(first, cell, comparator_job.result(), trim_params["trim_gains"],
+                                               word=result.word)
     worst = ramp_worst(ramp_codes)
     print("ramp_codes " + " ".join(str(code) for code in ramp_codes))
     print(f"ramp_worst_lsb = {worst:.3f}")
