@@ -60,7 +60,7 @@ def test_model_bench_prints_its_figures_and_the_block_cost(bench, monkeypatch, c
     assert model_bench.main() == 0
     found = figures(capsys.readouterr().out)
     # trim set 50 + 100 + 30, corner set 100 + 100 + 30 + 8 + 130
-    assert float(found["block_cpu_s"]) == pytest.approx(548)
+    assert float(found["block_cpu_s"]) == pytest.approx(498)
     assert 0 <= int(found["word"]) < 32 and float(found["sndr_db"]) > 40
     assert float(found["trim_gain_word8"]) == pytest.approx(2.0095)
 

@@ -108,7 +108,7 @@ def main():
     # moves stage 1 of this corner from word 16 afterwards
     with ThreadPoolExecutor(max_workers=8) as pool:
         trim_jobs = start_trim_set(pool, header_text, netlist, folder)
-        first_job = pool.submit(model_blocks.stage_params, "first", header_text, netlist, folder, "corner_first")
+        gain_job = pool.submit(model_blocks.gain_params, header_text, netlist, folder, "corner_gain")
         cell_job = pool.submit(model_blocks.stage_params, "cell", header_text, netlist, folder, "corner_cell")
         comparator_job = pool.submit(model_blocks.comparator_params, header_text, netlist, folder,
                                      "corner_comparators")
@@ -116,8 +116,10 @@ def main():
         sampling_job = pool.submit(model_noise.sampling_params, header_text, netlist, folder, "corner_sampling")
         trim_params = trim_set(trim_jobs)
         word = model.find_word(model.Converter.from_params(trim_params, noise=False)).word
-        corner_params = corner_set(first_job.result(), cell_job.result(), comparator_job.result(),
-                                   trim_params["trim_gains"], noise_job.result(), sampling_job.result())
+        cell = cell_job.result()
+        first = first_from_gain(gain_job.result(), MIDDLE_WORD, cell)
+        corner_params = corner_set(first, cell, comparator_job.result(), trim_params["trim_gains"],
+                                   noise_job.result(), sampling_job.result())
     converter = model.Converter.from_params(corner_params, word=word)
 
     figures = model.figures(converter)
@@ -131,11 +133,12 @@ def main():
     print(f"cell_gain = {converter.cells[0].gain:.5f}")
     for prefix, stage in (("stage1", corner_params["first"]), ("cell", corner_params["cell"])):
         print(f"{prefix}_dac_step_v = {stage['dac_step_v']:.5f}")
-        print(f"{prefix}_window_v = {stage['window_v']:.4f}")
-        print(f"{prefix}_settle_error = {stage['settle_error']:.3g}")
-        print(f"{prefix}_hold_drift = {stage['hold_drift']:.3g}")
         print(f"{prefix}_threshold_high_v = {stage['threshold_high_v']:.4f}")
         print(f"{prefix}_threshold_low_v = {stage['threshold_low_v']:.4f}")
+    cell = corner_params["cell"]
+    print(f"cell_window_v = {cell['window_v']:.4f}")
+    print(f"cell_settle_error = {cell['settle_error']:.3g}")
+    print(f"cell_hold_drift = {cell['hold_drift']:.3g}")
     print("flash_thresholds_v = " + " ".join(f"{value:.4f}" for value in corner_params["flash_v"]))
     print(f"input_noise_uv = {1e6 * model_noise.input_noise({'stage1': corner_params['noise']['first'], 'stage': corner_params['noise']['cell']}):.1f}")
     print(f"aperture_ps = {1e12 * corner_params['sampling']['aperture_s']:.1f}")
