@@ -115,10 +115,10 @@ XCfa4u12 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XCfa4u13 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XCfa4u14 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XCfa4u15 tfa xfa4 cap_cmim w=1.15u l=1.15u
-XMfa4n xfa4 trim4 cfa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfa4p xfa4 trimb4 cfa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMfa4cn xfa4 trimb4 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfa4cp xfa4 trim4 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfa4n xfa4 trim4 cfa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMfa4p xfa4 trimb4 cfa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa4cn xfa4 trimb4 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMfa4cp xfa4 trim4 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XCbsa tsa sa cap_cmim w=4.28u l=4.28u
 XCsa0u0 tsa xsa0 cap_cmim w=1.15u l=1.15u
 XMsa0n xsa0 vss csa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -167,10 +167,10 @@ XCsa4u12 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XCsa4u13 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XCsa4u14 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XCsa4u15 tsa xsa4 cap_cmim w=1.15u l=1.15u
-XMsa4n xsa4 vdd csa vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsa4p xsa4 vss csa vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsa4cn xsa4 vss vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMsa4cp xsa4 vdd vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsa4n xsa4 vdd csa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMsa4p xsa4 vss csa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa4cn xsa4 vss vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMsa4cp xsa4 vdd vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XCbfb tfb sb cap_cmim w=4.28u l=4.28u
 XCfb0u0 tfb xfb0 cap_cmim w=1.15u l=1.15u
 XMfb0n xfb0 trim0 cfb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -219,10 +219,10 @@ XCfb4u12 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XCfb4u13 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XCfb4u14 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XCfb4u15 tfb xfb4 cap_cmim w=1.15u l=1.15u
-XMfb4n xfb4 trim4 cfb vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfb4p xfb4 trimb4 cfb vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMfb4cn xfb4 trimb4 vcm vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfb4cp xfb4 trim4 vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfb4n xfb4 trim4 cfb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMfb4p xfb4 trimb4 cfb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb4cn xfb4 trimb4 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMfb4cp xfb4 trim4 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
 XCbsb tsb sb cap_cmim w=4.28u l=4.28u
 XCsb0u0 tsb xsb0 cap_cmim w=1.15u l=1.15u
 XMsb0n xsb0 vss csb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
