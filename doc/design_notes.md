@@ -1218,3 +1218,17 @@ alone takes 5 of the 8 minutes, so the budget leaves no room for a stage-1 curve
 The longest run (475 CPU s) now starts at the beginning instead of after the trim set. This stays
 open (signoff/pending, model_block_cost).
 
+
+**Stage 1 of the corner from the gain run.** The stage-1 curve at the corner cost 843 CPU s in two
+runs, and what the model takes from it near the residues of normal operation is a gain, an offset
+and a DAC step. The gain deck already reads those at D = -1, 0 and +1 where stage 2 samples, so
+the model bench (at word 16) and the trimmed bench (at its chosen word, the run that gives
+gain_trimmed) now take stage 1 from the gain run: the D = 0 pair gives the gain and the offset,
+and each point at D = +1 or -1 gives the DAC step as its distance from that line. The bend beyond
+comes from the corner's stage cell, as in the trim set. The gain run reads the residue at the
+instant that stage 2 samples it, so the settling that is left then is already in the gain and the
+settling error is zero. The stage-1 curve's own 1% window is no longer printed by the model bench
+(the thresh bench measures it in closed loop). At fast the model bench then read word 16, an SNDR
+of 47.13 dB and a DNL of 0.443 LSB with 1644 CPU s of block runs, the gain run 382 CPU s of them
+(`signoff sim signoff/adc.toml model --corner fast`, 2026-12-24, extracted stage-1 core, the
+machine shared with three other benches).
