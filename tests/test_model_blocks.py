@@ -316,3 +316,11 @@ def test_line_from_gain_needs_a_centre_pair_and_whole_rows():
         blocks.line_from_gain(line_rows(2.0, 0.0, 0.4, pairs), pairs)
     with pytest.raises(blocks.BlockError):
         blocks.line_from_gain(line_rows(2.0, 0.0, 0.4)[:-1])
+
+
+def test_stage_results_leave_the_window_unset_when_the_curve_never_bends():
+    inputs = [-0.43, -0.39, -0.35, -0.31, -0.2, -0.1, 0.0, 0.1, 0.2, 0.31, 0.35, 0.39, 0.43]
+    rows = [(vin, 0, 2 * vin) for vin in inputs] + [(-0.39, -1, -0.38), (0.39, 1, 0.38)]
+    result = blocks.stage_results(rows, 0.38)
+    assert result["window_v"] is None and "limit" in result["window_note"]
+    assert result["gain"] == pytest.approx(2.0)

@@ -136,7 +136,10 @@ def main():
         print(f"{prefix}_threshold_high_v = {stage['threshold_high_v']:.4f}")
         print(f"{prefix}_threshold_low_v = {stage['threshold_low_v']:.4f}")
     cell = corner_params["cell"]
-    print(f"cell_window_v = {cell['window_v']:.4f}")
+    if cell["window_v"] is None:
+        print(f"note: no cell window at this corner: {cell['window_note']}", file=sys.stderr)
+    else:
+        print(f"cell_window_v = {cell['window_v']:.4f}")
     print(f"cell_settle_error = {cell['settle_error']:.3g}")
     print(f"cell_hold_drift = {cell['hold_drift']:.3g}")
     print("flash_thresholds_v = " + " ".join(f"{value:.4f}" for value in corner_params["flash_v"]))

@@ -387,9 +387,16 @@ def stage_results(rows, settled, halfway=None):
         "offset_v": offset,
         "curve_in_v": curve_in,
         "curve_out_v": curve_out,
-        "window_v": gain_window(curve_in, curve_out),
         "settle_error": settle,
     }
+
+    # At slow the cell's gain can stay within 1% up to the last ramp point on one side. The window
+    # then lies beyond the curve and is left unset with the reason, since the model does not use it.
+    try:
+        result["window_v"] = gain_window(curve_in, curve_out)
+    except BlockError as error:
+        result["window_v"] = None
+        result["window_note"] = str(error)
     if halfway is not None:
         result["hold_drift"] = settle_fraction(halfway, settled)
     return result

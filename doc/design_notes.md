@@ -850,6 +850,22 @@ moving by 1.9 mV in its last 5 ns, so the D = -1 slope read 1.9744 instead of 1.
 error -1.283% instead of -0.612% (same deck and word, by hand as above, 380 and 447 CPU s). The
 stage and gain decks keep four warm-up samples.
 
+**The ramp at tt reads a tenth of an LSB of offset as a whole LSB.** In the clean-clone run of
+2026-12-24 the trimmed bench at tt read 1.270 LSB on the 64-sample ramp (word 18, extracted core
+with the redrawn trim banks), against 0.921 LSB in the run of 2026-12-23, and the model of the same
+corner read exactly the same codes. The codes are one high at samples 16 to 20 and one low at
+samples 30, 31, 39 to 47 and 61 to 63, and the last code is 251 where an ideal quantizer gives 252.
+The first and last samples of the ramp fall at 3.949 and 252.012 LSB, within 0.05 LSB of a code
+edge, so a small offset moves an end code, and the endpoint line then tilts by one code over the
+ramp. We replayed the model from that run's block logs (no new simulation) with only stage 1's
+output-referred offset changed: -0.90, -0.66 and -0.40 mV give 1.270, 1.270 and 1.333 LSB, -0.20 to
++0.40 mV give 0.921 LSB, and +0.66 mV gives 1.333 LSB. The run's gain deck put that offset at
+-0.66 mV, against +0.09 mV before the banks were redrawn, and its DAC step at 0.4009 V. The
+redrawn core is not wired alike on both sides (sa 88.7 against sb 84.3 fF, cfa 126.9 against
+cfb 148.0 fF of extracted capacitance), which is the first suspect. The row stays in
+signoff/pending (ramp_inl at tt) until the offset is found. At slow and fast the same run read
+0.921 LSB.
+
 ## Common-mode start-up
 
 **The output common mode took eight cycles to settle.** The switched-capacitor CMFB powers up
