@@ -356,7 +356,14 @@ Rows X1 to X7 follow. Where the repair has not landed yet, the last column says 
      - Trim switches that conduct at mid-rail at slow, the second tail found and removed, and a
        gain deck that reads the residue where stage 2 samples it, at D = -1, 0 and +1, with the
        residue 5 ns earlier within 0.1%.
-     - X1_COVER
+     - trimmed bench (rows gain_trimmed and stage1_tail) at every corner on the extracted
+       core. The trim switches are ten times wider (14 kohm at slow) and the PMOS-side boosters of
+       ota1 twice as strong (crossover 19.2 MHz at slow against 11.1 MHz), and the gain deck reads
+       the residue where ph2e falls at D = -1, 0 and +1. gain_trimmed reads +0.068, -0.117 and
+       -0.094% at tt, slow and fast (clean-clone run of 2026-12-24, slow from `signoff sim` after
+       the cell-window fix). The tail is 0.030, 0.133 and 0.054%, so the slow corner is still
+       0.033% over and stands in signoff/pending (stage1_tail). The gain deck joins `make
+       crossings` as the stagegain bench, not run there yet
    * - X2
      - The trim_step row judged a copy of the trim bank with wire estimates. On the extracted core
        the trim gaps at words 8 and 24 give about 0.106% of Cf a step against 0.15%, because the
@@ -365,7 +372,12 @@ Rows X1 to X7 follow. Where the repair has not landed yet, the last column says 
      - The trimstep bench instantiates the stage-1 core, so that it is judged on the extraction
        with its 20-sample mismatch run, and the banks are drawn compact beside their bridges, which
        are sized for 0.15% extracted.
-     - X2_COVER
+     - trimstep bench (row trim_step) on the extracted stage-1 core, 20 samples: 0.127 to
+       0.173% (clean-clone run of 2026-12-24). The banks now carry their far node on one TopMetal1
+       strip beside the bridge (14.9 fF of wiring against 49.2 fF), with 28.2 fF bridges. The
+       step below word 16 reads lower than the one above (0.141 against 0.161% without mismatch),
+       because the two sides are not wired alike, and the redrawn core's stage-1 offset moved the
+       ramp at tt to 1.270 LSB (signoff/pending, ramp_inl)
    * - X3
      - The sign-off run does not fit CI: 110 minutes and 619 CPU minutes on 8 cores for
        `.ci/run` (74 for the specification rows, 36 for the planted faults), 117.9 minutes in an
@@ -375,7 +387,11 @@ Rows X1 to X7 follow. Where the repair has not landed yet, the last column says 
      - `.ci/run` within 60 minutes on 8 cores on a quiet machine, 45 minutes the target and 200
        CPU minutes the aim. The model bench's block runs and those of the trimmed bench at most 8
        CPU minutes a corner, with no serial run over 5 CPU minutes.
-     - X3_COVER
+     - not met. The clean-clone run of 2026-12-24 took 93.2 minutes and about 633 CPU minutes
+       (README time table). Every block run of the model and trimmed benches now starts at once,
+       and stage 1 of the corner comes from the gain run, so no run waits for the word, but the
+       model bench still costs 24 to 26 CPU minutes a corner and the stage-1 gain runs about 320
+       to 380 CPU s each. Listed in signoff/pending (simulation_speed, model_block_cost)
    * - X4
      - Comparator kickback moves the threshold pins: the model's comparator runs put stage 1 at
        +-85 mV, the stage cell at +-63 mV and the flash at +-135 mV, against +-100 and +-200 mV

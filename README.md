@@ -20,56 +20,59 @@ findings of its design review in `doc/design_review.rst`, and the failures met o
 
 ## Results
 
-Figures from the full sign-off run of 2026-12-23 on a clean clone (`.ci/run` with an empty HOME),
-with the stage-1 core extracted from its layout in every converter bench and every other block
-as a schematic with junction areas and estimated wire loads, at tt, slow and fast. Power is judged
-at tt only. The margin is the worst corner's distance from the limit, in percent of the limit.
-Every row marked no stands in `signoff/pending` with its reason. That run ended SIGNOFF FAIL on
-one row that was not yet listed, gain_trimmed at slow, which now stands in `signoff/pending`.
+Figures from the full sign-off run of 2026-12-24 on a clean clone of commit b101302 (`.ci/run`
+with an empty HOME), with the stage-1 core extracted from its layout in every converter bench and
+every other block as a schematic with junction areas and estimated wire loads, at tt, slow and fast.
+Power is judged at tt only. The margin is the worst corner's distance from the limit, in percent of
+the limit. That run ended SIGNOFF FAIL: the trimmed and model benches stopped at slow on a stage
+cell whose curve stayed within 1% on one side, which no longer stops them, and ramp_inl missed at
+tt. The slow figures of those two benches come from `signoff sim signoff/adc.toml BENCH --corner
+slow` on the commit with that fix (marked s). Every row marked no stands in `signoff/pending`.
 
 | Row | Bench | Limit | tt | slow | fast | Margin | Met |
 |---|---|---|---|---|---|---|---|
-| function_tt, function (worst code error, LSB) | convert | <= 1 | 0 | 1 | 1 | 0% | yes |
-| power (mW) | convert | <= 6 at tt | 4.81 | | | 20% | yes |
-| settle (input-referred, LSB, extracted core) | settle | <= 0.25 | 0.0016 | 0.133 | 0.0041 | 47% | yes |
+| function_tt, function (worst code error, LSB) | convert | <= 1 | 1 | 1 | 1 | 0% | yes |
+| power (mW) | convert | <= 6 at tt | 4.95 | | | 18% | yes |
+| settle (input-referred, LSB, extracted core) | settle | <= 0.25 | 0.0014 | 0.0093 | 0.0081 | 96% | yes |
 | amplify_window (ns) | settle | >= 45 | 48.1 | 47.3 | 48.3 | 5% | yes |
-| ramp_inl (LSB) | trimmed | <= 1 | 0.921 | 0.841 | 0.841 | 8% | yes |
-| gain_trimmed (%) | trimmed | +-0.3 | +0.005 (word 18) | -0.832 (word 9) | -0.162 | -177% | no |
+| ramp_inl (LSB) | trimmed | <= 1 | 1.270 | 1.079 (s) | 0.921 | -27% | no |
+| gain_trimmed (%) | trimmed | +-0.3 | +0.068 (word 18) | -0.117 (word 11, s) | -0.094 (word 21) | 61% | yes |
+| stage1_tail (%) | trimmed | <= 0.1 | 0.030 | 0.133 (s) | 0.054 | -33% | no |
+| model_agreement (LSB) | trimmed | <= 0.5 | 0.000 | 0.063 (s) | 0.000 | 87% | yes |
+| model_sndr (dB, stretch 47) | model | >= 45 | 47.26 | 47.65 (s) | 47.13 | 5% | yes |
+| model_dnl_stretch (LSB) | model | stretch <= 0.3 | 0.461 | 0.397 (s) | 0.443 | | no |
 | threshold_code (LSB, dth = +-70 mV) | thresh | <= 1 | 0 | 0 | 0 | 100% | yes |
-| threshold_window (mV) | thresh | >= 50 | 168.8 | 168.2 | 61.6 | 23% | yes |
-| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -5.67 to +6.14 | | | 23% | yes |
+| threshold_window (mV) | thresh | >= 50 | 169.8 | 168.4 | 59.6 | 19% | yes |
+| offset (mV, mean +- 3 sigma, 20 samples) | offset | +-8 | -6.29 to +7.73 | | | 3% | yes |
 | stagecell_error (LSB) | stagecell | <= 0.25 | 0.027 | 0.035 | 0.080 | 68% | yes |
-| cm_start (mV) | cmstart | <= 10 | 8.37 | 29.89 | 12.56 | -199% | no |
+| cm_start (mV) | cmstart | <= 10 | 7.84 | 28.13 | 14.21 | -181% | no |
 | ota1_gain, ota2_gain (dB) | ota | >= 66 | 75.9, 75.5 | 74.6, 73.8 | 71.1, 69.9 | 6% | yes |
-| ota1/ota2_phase_margin (deg) | ota | >= 60 | 81.0, 83.5 | 81.1, 85.1 | 82.4, 83.9 | 35% | yes |
-| cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 82.3, 81.8 | 63.8, 63.6 | 85.0, 83.4 | 41% | yes |
-| booster1/booster2_phase_margin (deg) | ota | >= 45 | 55.7, 62.8 | 56.5, 61.3 | 57.9, 60.6 | 24% | yes |
+| ota1/ota2_phase_margin (deg) | ota | >= 60 | 79.4, 83.5 | 80.4, 85.1 | 79.5, 83.9 | 32% | yes |
+| cmfb1/cmfb2_phase_margin (deg) | ota | >= 45 | 77.8, 81.8 | 60.6, 63.6 | 78.4, 83.4 | 35% | yes |
+| booster1/booster2_phase_margin (deg) | ota | >= 45 | 55.7, 62.8 | 56.7, 61.3 | 50.0, 60.6 | 11% | yes |
 | bias_startup (us, both ramps) | startup | <= 10 | 0 | 0 | 0 | 100% | yes |
 | comparator_decision (ns) | comparator | <= 2 | 0.53 | 1.11 | 0.35 | 44% | yes |
 | comparator_offset (mV, mean +- 3 sigma, 20 samples) | compoffset | +-25 | -19.77 to +23.99 | | | 4% | yes |
-| trim_step (%, 20 samples) | trimstep | 0.075 to 0.225 | 0.144 to 0.171 | | | 24% | yes |
+| trim_step (%, 20 samples, extracted core) | trimstep | 0.075 to 0.225 | 0.127 to 0.173 | | | 23% | yes |
 | bootstrap_ron (ohm) | bootstrap | <= 100 | 37.9 | 65.1 | 31.7 | 35% | yes |
 | bootstrap_stress (V) | bootstrap | >= 0 | -0.111 | -0.227 | -0.083 | | no |
 | bootstrap_junctions (V) | bootstrap | >= 0 | -0.297 | -0.255 | -0.327 | | no |
 | clock_nonoverlap (ns) | clockgen | >= 0.8 | 1.46 | 2.15 | 1.16 | 45% | yes |
 | clock_lead (ns) | clockgen | >= 0.5 | 0.73 | 0.95 | 0.67 | 34% | yes |
+| logic_bench, logic_reset (failures) | logic | 0 | 0, 0 | | | | yes |
+| flow_routed, flow_setup, flow_hold | flow | 0, >= 0, >= 0 ns | 0, 43.861, 0.197 | | | | yes |
 
 In the same run `signoff run signoff/mdac1.toml` checked the drawn core beside it and ended
-SIGNOFF PASS: DRC, LVS and extraction passed, settle_drawn read 0.0016, 0.134 and 0.0044 LSB at tt,
-slow and fast on the extracted core (at most 0.25), and LVS caught the planted trim-wiring fault.
-
-That run predates the error model, the logic bench and the flow, and its trimmed bench still
-searched the trim word on transistors. With the word from the model the trimmed bench read, at
-slow, word 9 (as the transistor search), a ramp error of 0.841 LSB, a gain error of -0.832% and a
-model gap of 0.238 LSB against 0.5 (`signoff sim signoff/adc.toml trimmed --corner slow`,
-2026-12-23, extracted core). The model bench read an SNDR of 47.23 dB near Nyquist and a DNL of
-0.430 LSB at tt (`signoff sim`, model from block runs on the extracted core). The logic bench read
-no failure and no unknown output after reset, and the flow no routed violation, 43.861 ns of setup
-and 0.197 ns of hold slack at the slow and fast corners with a 5% derate (`signoff sim`). The
-datasheet (`doc/datasheet.md`) gathers these figures with their sources. The planted fault
-`ota1_booster_uncompensated` is caught again at fast since the PMOS-side boosters of ota1 were
-doubled (43.3 degrees with its patch, from the stage-1 copies of the ota bench run by hand on
-2026-12-24). A full run has not confirmed it yet.
+SIGNOFF PASS: DRC, LVS and extraction passed, settle_drawn passed at every corner, and LVS caught
+the planted trim-wiring fault. Of the planted faults of the converter, `ota1_booster_uncompensated`
+and `correction_short_alignment` were caught. `mdac2_cf_unit_missing` could not be judged in that
+run, because model_sndr had no value at slow without it. With the stage-1 trim switches ten times
+wider and the PMOS-side boosters of ota1 twice as strong, the stage-1 gain after trim is met at
+every corner, and the stage-1 residue moves by 0.133% at slow over the last 5 ns before stage 2
+samples it (0.27 to 0.30% before the repair, design notes, Stage-1 settling at slow). The ramp at
+tt reads a stage-1 offset of -0.66 mV at the output as a whole LSB, because the ramp's first and
+last samples sit within 0.05 LSB of a code edge (design notes, Where the trim lands). The datasheet
+(`doc/datasheet.md`) still carries the figures of the runs of 2026-12-23.
 
 ## Windows
 
@@ -122,28 +125,26 @@ figure, and every part not built yet.
 
 ## Simulation time
 
-The table gives the CPU minutes of each bench in the full run of the Results section, read from
-each ngspice process under /proc every 5 s (so runs shorter than a few seconds read low), with the
-machine's 8 cores shared by up to 20 simulations. The whole run took 68.5 minutes on 8 cores
-(`time .ci/run`) and about 500 CPU minutes of ngspice, against 45 minutes and the aim of 200 CPU minutes, so the
-speed bar is not met (signoff/pending, simulation_speed). Three short runs of our own (3 CPU
-minutes) shared the machine for three minutes.
+The table gives the CPU minutes of each bench in the clean-clone run of the Results section, read
+from each ngspice process under /proc every 5 s, with signoff running up to eight benches at once
+on the 8 cores. That run took 93.2 minutes (`time .ci/run`): 70.8 for the specification rows,
+22.2 for the planted faults, and about 633 CPU minutes of ngspice. Two benches of our own shared
+the machine in its last 25 minutes. The ceiling is 60 minutes, with 45 as the target and 200 CPU
+minutes as the aim, so the speed bar is not met (signoff/pending, simulation_speed).
 
 | Bench | tt | slow | fast | Notes |
 |---|---|---|---|---|
-| trimmed | 88.3 | 115.9 | 93.6 | trim search, four ramp parts and stage gain; at slow all four search runs stopped at 103.9 ns and ran again with gear, at fast one ramp part did |
-| thresh | 20.0 | 20.5 | 18.7 | both dth values, converter and window sweep |
-| convert | 15.0 | 16.5 | 15.5 | 4.0 us of the whole converter with the extracted core |
-| offset | 33.1 | | | 20 samples on gear |
-| settle | 4.9 | 5.5 | 4.6 | extracted core |
-| mdac1 (drawn core's sign-off) | 5.6 | 6.0 | 5.3 | extracted core |
-| stagecell, cmstart, ota, comparator, clockgen, bootstrap, startup, compoffset, trimstep | about 9 in all | | | |
+| trimmed | 60.8 | 65.6 | 58.3 | trim set at 27 C and 1.2 V, four ramp parts of 2 us (about 7.3 CPU minutes each), gain run and the corner's cell and comparators |
+| model | 24.1 | 25.5 | 23.5 | every block run starts at once; at slow it stopped at the end on the cell window |
+| trimstep | 68.4 | | | 20 samples of the extracted stage-1 core, about 205 CPU s each |
+| thresh | 60.3 in all | | | both dth values, converter and window sweep |
+| convert | 23.5 | 16.7 | 16.4 | 4.0 us with the extracted core; at tt it stopped on a too-small timestep and ran again with gear |
+| offset | 39.1 | | | 20 samples on gear |
+| settle | 5.9 | 6.3 | 5.7 | extracted core |
+| mdac1 (drawn core's sign-off) | 6.7 | 7.2 | 6.5 | extracted core |
+| cmstart, stagecell, ota, compoffset, clockgen, comparator, startup, bootstrap | 25.6 in all | | | |
+| planted faults | 72.2 in all | | | mdac2_cf_unit_missing reruns the model bench at every corner (67.2) |
 
-The whole converter with the extracted core ran at 3.7 to 4.1 CPU minutes a simulated microsecond
-in this run (the convert bench, 4.0 us in 15.0 to 16.5 CPU minutes, with the machine full) and at
-3.0 with at most five other simulations (722 CPU s at tt, `signoff sim`), against 2.5 on the
-schematic. The design notes (Simulation time) give ngspice's own accounting, the tolerances that
-were tried, and what stops a transient: a Newton run to NaN on a step that is long against a fast
-change. The converter decks damp the trapezoidal rule (xmu 0.4) and ramp the supplies with a point
-every nanosecond, and a command-bench run that stops is run again with gear at reltol 1e-3, about
-1.4 times the cost, before reltol 1e-4. The retries at slow set the end of this run.
+The whole converter with the extracted core runs at about 3.7 CPU minutes a simulated microsecond
+with the machine full. The design notes (Simulation time) give ngspice's own accounting, the
+tolerances that were tried, and what stops a transient.

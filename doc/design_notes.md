@@ -863,8 +863,9 @@ output-referred offset changed: -0.90, -0.66 and -0.40 mV give 1.270, 1.270 and 
 -0.66 mV, against +0.09 mV before the banks were redrawn, and its DAC step at 0.4009 V. The
 redrawn core is not wired alike on both sides (sa 88.7 against sb 84.3 fF, cfa 126.9 against
 cfb 148.0 fF of extracted capacitance), which is the first suspect. The row stays in
-signoff/pending (ramp_inl at tt) until the offset is found. At slow and fast the same run read
-0.921 LSB.
+signoff/pending (ramp_inl) until the offset is found. At fast the same run read 0.921 LSB, and at
+slow `signoff sim signoff/adc.toml trimmed --corner slow` read 1.079 LSB at word 11 (the run's
+own slow corner stopped on the cell window, fixed since).
 
 ## Common-mode start-up
 
