@@ -199,11 +199,14 @@ samples: kT/C at each stage input and the amplifier's sampled noise at each outp
 `.noise` because ngspice has no periodic noise analysis.
 
 The model bench (`valence/model_bench.py`) starts every block run at once. At the corner it runs
-stage 1 at word 16, the stage cell, the comparators, the noise loops and the sampling network, and
-beside them the trim set at 27 C and 1.2 V: one stage-1 gain run that switches the trim pins from
-word 8 to word 24, the stage cell and the comparators. The production procedure on the trim set
-gives the word, and stage 1 of the corner is moved from word 16 to that word by the trim set's gain
-per word. The bench prints the SNDR of a 4096-sample coherent sine at 2047/4096 of the sample rate
+the stage-1 gain deck at word 16, the stage cell, the comparators, the noise loops and the sampling
+network, and beside them the trim set at 27 C and 1.2 V: one stage-1 gain run that switches the trim
+pins from word 8 to word 24, the stage cell and the comparators. Stage 1's gain and offset come from
+the gain deck's D = 0 pair and its DAC step from the points at D = +-1, read where stage 2 samples,
+so eps is zero for stage 1, and its bend F comes from the corner's stage cell. The production
+procedure on the trim set gives the word, and stage 1 of the corner is moved from word 16 to that
+word by the trim set's gain per word. The trimmed bench takes stage 1 the same way from its gain
+run at the chosen word. The bench prints the SNDR of a 4096-sample coherent sine at 2047/4096 of the sample rate
 and -0.5 dBFS, and the largest DNL of a code-density ramp of 64 samples a code, both with noise. The
 trimmed bench uses the same sets without noise: its word comes from the model, and the model of the
 corner converts the same 64-sample ramp as the transistors, so that `model_gap_lsb` compares the
