@@ -66,7 +66,9 @@ In the same run `signoff run signoff/mdac1.toml` checked the drawn core beside i
 SIGNOFF PASS: DRC, LVS and extraction passed, settle_drawn passed at every corner, and LVS caught
 the planted trim-wiring fault. Of the planted faults of the converter, `ota1_booster_uncompensated`
 and `correction_short_alignment` were caught. `mdac2_cf_unit_missing` could not be judged in that
-run, because model_sndr had no value at slow without it. With the stage-1 trim switches ten times
+run, because model_sndr had no value at slow without it. On the final code, the model bench of a patched
+clone read 26.68 dB at slow and 29.77 dB at fast (`signoff sim signoff/adc.toml model`), so that
+fault fails model_sndr there. With the stage-1 trim switches ten times
 wider and the PMOS-side boosters of ota1 twice as strong, the stage-1 gain after trim is met at
 every corner, and the stage-1 residue moves by 0.133% at slow over the last 5 ns before stage 2
 samples it (0.27 to 0.30% before the repair, design notes, Stage-1 settling at slow). The ramp at
