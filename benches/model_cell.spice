@@ -2,6 +2,8 @@ model_cell: stage cell with its decision forced, residue read where the next sta
 .include ../spice/stage.spice
 .include ../spice/stageload.spice
 .include ../spice/clockgen.spice
+* gear at reltol 1e-3, as the stage-1 gain deck
+.option reltol=1e-3 method=gear
 .option klu
 
 .param first=4

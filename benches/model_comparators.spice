@@ -1,5 +1,7 @@
 model_comparators: the comparators of stage 1, the stage cell and the flash, each on its own input ramp
 .include ../spice/flash.spice
+* gear at reltol 1e-3, as the stage-1 gain deck
+.option reltol=1e-3 method=gear
 .option klu
 
 .param first=2

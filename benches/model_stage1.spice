@@ -3,6 +3,8 @@ model_stage1: stage 1 on its core with its decision forced, residue read where s
 .include ../spice/stage.spice
 .include ../spice/stageload.spice
 .include ../spice/clockgen.spice
+* gear at reltol 1e-3, as the stage-1 gain deck
+.option reltol=1e-3 method=gear
 .option klu
 
 .param first=4

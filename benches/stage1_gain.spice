@@ -4,7 +4,9 @@ stage1_gain: stage 1 on its core with stage 2 as load, residue read where stage 
 .include ../spice/stageload.spice
 .include ../spice/clockgen.spice
 
-* reads fractions of a millivolt, so it keeps the header's reltol 1e-4 and gear
+* Gear at reltol 1e-3 read the slopes and the tail within 0.004% of the header's 1e-4 at tt and
+* slow, in half the time. The trapezoidal rule moved the tail by 0.02%.
+.option reltol=1e-3 method=gear
 .option klu
 
 .param first=4
