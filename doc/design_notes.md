@@ -1249,3 +1249,30 @@ settling error is zero. The stage-1 curve's own 1% window is no longer printed b
 of 47.13 dB and a DNL of 0.443 LSB with 1644 CPU s of block runs, the gain run 382 CPU s of them
 (`signoff sim signoff/adc.toml model --corner fast`, 2026-12-24, extracted stage-1 core, the
 machine shared with three other benches).
+
+**Block decks at reltol 1e-3 with gear.** The stage-1 gain deck ran at the header's reltol 1e-4
+with gear, about 350 CPU s for its ten cycles. We ran it at word 16 three ways side by side
+(`signoff sim sweeps/crossings.toml stagegain --corner X`, extracted stage-1 core, 2026-12-24,
+the machine shared with four to six other simulations, so the times are only comparable within a
+corner):
+
+| Gain deck, word 16 | tt gain error (%) | tt tail (%) | tt analysis (s) | slow gain error (%) | slow tail (%) | slow analysis (s) |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-4 (before) | -0.039 | 0.031 | 440 | -0.089 | 0.088 | 552 |
+| gear, reltol 1e-3 | -0.036 | 0.027 | 190 | -0.088 | 0.089 | 279 |
+| trapezoidal, xmu 0.4, reltol 1e-3 | -0.034 | 0.017 | 133 | -0.092 | 0.111 | 221 |
+
+Every residue of the gear run at 1e-3 lies within 26 uV of the run at 1e-4. The trapezoidal rule
+is faster, but it moves the tail by 0.02%, a fifth of the stage1_tail limit, so it is not used.
+The stage cell at 1e-3 with gear gave a gain of 1.9984 against 1.9983, a DAC step of 0.39965 V
+against 0.39963 V, a window of 0.742 V against 0.741 V and the same comparator thresholds, in
+145 against 304 CPU s for the cell and 116 against 169 for the three comparator passes (a probe
+of `model_blocks.stage_params` and `comparator_params` at tt, extracted core, same date). The gain,
+stage and comparator decks of the model and trimmed benches now run gear at reltol 1e-3, and a run
+that stops on a too-small timestep is run again at 1e-4. With that, `signoff sim signoff/adc.toml
+model --corner tt` read 47.27 dB and 0.461 LSB (47.26 dB and 0.461 LSB before) with 1264 CPU s of
+block runs, and `signoff sim signoff/adc.toml trimmed --corner tt` read word 18, a ramp of
+1.270 LSB, a gain error of +0.070% (+0.068% before) and a tail of 0.026% (0.030% before) with
+1064 CPU s of block runs and 265 for the gain run (extracted core, 2026-12-24, with the machine
+loaded to between 8 and 16 runnable processes on 8 cores, which raised the CPU seconds of the
+unchanged sampling run from 121 to 201).
