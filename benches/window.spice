@@ -3,6 +3,8 @@ window: closed-loop gain sweep of the stage-1 and stage-2 cores, for the 1% gain
 .include ../spice/stage.spice
 .include ../spice/stageload.spice
 
+* gear at reltol 1e-3 gave the same windows as 1e-4 at slow (559.7 and 559.5 mV) in 55% of the time
+.option reltol=1e-3 method=gear
 .option klu
 
 * the supplies ramp up in 30 ns and the transient starts from zero

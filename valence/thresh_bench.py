@@ -42,7 +42,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     dth = float(os.environ["SIGNOFF_DTH"])
 
-    # the converter at reltol 1e-3 and the window sweep at the header's 1e-4, side by side
+    # the converter and the window sweep side by side
     converter = deck_text(CONVERTER, header, netlist, {"dth": f"{dth:g}"})
     window = deck_text(WINDOW, header, netlist)
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -168,6 +168,9 @@ judges the residue peaks against the windows as before. At tt a converter run to
 sweep 92 s, with the same codes, windows (562.1 and 560.4 mV) and margin (171.6 mV) as the single
 deck gave. The sweep's summing-node reset level (vcmi) was left floating in the single deck,
 because its bias block's output had another name. It is now driven, and the windows did not move.
+The sweep now runs gear at reltol 1e-3. At slow it gave the same windows as at 1e-4, 559.7 and
+559.5 mV, in 131 s of wall time against 238 s, side by side (`signoff sim sweeps/crossings.toml
+window --corner slow`, extracted stage-1 core, 2026-12-24).
 
 **Both input sets in one convert run.** The convert bench now converts the 16 fixed code centres
 and then 16 centres drawn with seed 11 (`tools/convert_inputs.py`), 4.0 us in one run instead of
