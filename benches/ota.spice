@@ -7,6 +7,11 @@ XCfn sumn outp cap_cmim w=16.28u l=16.28u
 XCsp sump vcm cap_cmim w=16.28u l=16.28u
 XCsn sumn vcm cap_cmim w=16.28u l=16.28u
 Xcmfb vdd vss outp outn vcm vbcm cmfb samp sampb amp ampb cmfb1
+* preset timer at vdd, through the 20 fF step capacitor's switched-capacitor path at 10 MHz
+* Held in the amplify phase the timer has no DC path, and at -40 C its leakage is too small for
+* Newton to converge (the operating point then fell back to a transient). In the converter the
+* step capacitor tops it up to vdd every cycle. The node is reached by its flattened name.
+Rtimer vdd xcmfb.timer 5e6
 Xrest vss outp outn sump sumn cmfb vbcm vcm vcmi rest
 .ends
 
@@ -17,6 +22,8 @@ XCfn sumn outp cap_cmim w=11.5u l=11.5u
 XCsp sump vcm cap_cmim w=11.5u l=11.5u
 XCsn sumn vcm cap_cmim w=11.5u l=11.5u
 Xcmfb vdd vss outp outn vcm vbcm cmfb samp sampb amp ampb cmfb2
+* preset timer at vdd, through the 40 fF step capacitor at 10 MHz, as in loop1
+Rtimer vdd xcmfb.timer 2.5e6
 Xrest vss outp outn sump sumn cmfb vbcm vcm vcmi rest
 .ends
 
