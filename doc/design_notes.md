@@ -491,6 +491,57 @@ shared by about a dozen simulations), against an aim of 60 s. The 20 mismatch sa
 0.163% below word 16 and 0.152 to 0.173% above it, all inside the row's 0.075 to 0.225%, and took
 22 minutes of wall time with eight samples running at once on the shared machine.
 
+**The ota bench found its operating point only through a transient at slow.** In the amplify phase
+every switch around a CMFB's preset timer is off, so the timer and its step capacitor are left with
+nothing but leakage and the 1 Tohm of rshunt. At -40 C that leakage is so small that Newton cannot
+settle the node. At slow the operating point failed direct Newton, gmin stepping and source
+stepping, and ngspice found it with its transient fallback, once for `op` and again for `ac`. Even
+a nodeset of every node at its converged value did not converge until the timer had a DC path, so
+the bias core, its start-up device and the DC servos are not the cause. In the converter the step
+capacitor tops the timer up to vdd once a cycle, a switched-capacitor path of 1/(f C): 5 Mohm for
+the 20 fF of cmfb1 and 2.5 Mohm for the 40 fF of cmfb2 at 10 MHz. The bench now places those
+resistors from vdd to each timer, which it reaches by its flattened name (`xcmfb.timer`). The timer
+only drives the preset NOR, whose other input (sampb) keeps the preset off in the amplify phase
+(pre stays within 3 uV of ground), so the loops see the same circuit. Before the change the timers
+sat wherever the transient left them, 0.03 to 0.25 V at slow. Every corner now converges by Newton
+with ngspice's dynamic gmin stepping and no transient, and so do the five crossings (`signoff sim
+sweeps/crossings.toml ota --corner X`).
+
+The figures come from `signoff sim signoff/adc.toml ota --corner X --out DIR` on 2026-12-24,
+schematic of bias, ota1, ota2, cmfb1 and cmfb2, before and after the change. The two runs agree
+to within 0.001 deg.
+
+| Figure | tt | slow | fast | Largest change |
+|---|---|---|---|---|
+| gain1_db, gain2_db (dB) | 75.90, 75.51 | 74.59, 73.83 | 71.10, 69.91 | 1e-5 dB |
+| margin1_deg, margin2_deg | 79.42, 83.51 | 80.44, 85.05 | 79.55, 83.92 | 3e-5 deg |
+| cm_margin1_deg, cm_margin2_deg | 77.76, 81.78 | 60.57, 63.56 | 78.41, 83.36 | 0.001 deg |
+| booster_margin1_deg, booster_margin2_deg | 55.74, 62.83 | 56.75, 61.35 | 49.98, 60.59 | 1e-4 deg |
+| ugf1_mhz, ugf2_mhz | 147.6, 121.3 | 118.0, 98.06 | 186.6, 154.8 | 1e-4 MHz |
+| power1_mw, power2_mw | 1.162, 0.903 | 0.602, 0.466 | 2.153, 1.683 | 3e-7 mW |
+
+The operating points agree as well. Dumped with `op` and `print all` from the bench's circuit,
+every node apart from the timers, their step capacitors and the NOR's inner node moved by at most
+0.014 mV at slow and less at tt and fast, and all 17 bias cores sit at their working point (nb at
+0.371, 0.321 and 0.278 V at slow, tt and fast). The bench's time, measured around the same commands
+with `/usr/bin/time` on the shared 8-core machine, is given below. The planted fault
+ota1_booster_uncompensated still misses booster1_phase_margin at fast (43.3 deg), and its three
+corners now take about 1.9 CPU minutes.
+
+| Corner | Before, wall (s) | Before, CPU (s) | After, wall (s) | After, CPU (s) |
+|---|---|---|---|---|
+| tt | 53.9 | 53.6 | 46.4 | 46.4 |
+| slow | 291.5 | 289.7 | 55.9 | 55.7 |
+| fast | 42.7 | 41.6 | 38.7 | 38.7 |
+
+Most of what is left at slow is the two operating points, each about 23 s of dynamic gmin stepping,
+against 2.3 s for the AC sweep. A nodeset gets Newton through without gmin stepping only when its
+values are close to the corner's own solution. With the slow values of the cascode, booster and
+bias nodes of each copy (13 a copy) it converged at slow in 59 iterations, but the same nodes at
+their tt values, and even every node at its tt value, needed gmin stepping again at slow. The bench
+also runs at the crossings, so it keeps no nodeset. The OSDI warnings that the rppd resistors
+exceed vmax come from Newton's intermediate steps, and a run started at the solution gives none.
+
 ## Output swing at fast
 
 **Codes compress near both ends at fast.** The convert bench gave 3 LSB at fast (codes 3, 251,
