@@ -413,8 +413,12 @@ Rows X1 to X7 follow. Where the repair has not landed yet, the last column says 
      - Hold the bias core at zero current through the ramp and judge the start-up from its
        release, with a planted fault that removes the start-up device; a loop-gain and
        phase-margin row for the vcmi buffer; an operating point that converges in the ota bench.
-     - not repaired yet. Listed in signoff/pending (startup_release, vcmi_stability,
-       ota_operating_point)
+     - The ota bench's operating point is repaired: each CMFB's preset timer, which has no DC
+       path in the held amplify phase, is tied to vdd through the resistance of its step
+       capacitor at 10 MHz, and every corner converges by Newton with gmin stepping, with every
+       printed figure unchanged (ota bench, `signoff sim signoff/adc.toml ota --corner X`,
+       2026-12-24). The start-up release and the vcmi stability row are not repaired yet and are
+       listed in signoff/pending (startup_release, vcmi_stability)
    * - X6
      - Figures disagree between the documents (the review table's S2 and S4, V4 against V9, the
        datasheet's runs against the README's), and the datasheet's curves were never drawn.

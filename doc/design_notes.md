@@ -68,7 +68,8 @@ raised the OTA gain to 73 to 76 dB.
 
 **Booster instability.** The PMOS booster had 37 degrees of margin, with its two mirror poles near
 its crossover. 100 fF on the PMOS booster outputs and 50 fF on the NMOS booster outputs lifted the
-booster margins to 59 to 64 degrees without slowing the settling.
+booster margins to 59 to 64 degrees without slowing the settling. Both values were doubled later,
+to 200 fF on the PMOS boosters and 100 fF on the NMOS ones (Stage-1 settling at slow).
 
 **Common-mode offset from the bias replicas.** Replica diodes at Vgs (about 0.28 V) against fold
 sinks at 0.2 V gave 6 to 11 mV of output common-mode offset. Cascoding the replicas down to 0.2 V
