@@ -68,7 +68,7 @@ plots:
 
 # recorded sweep outside CI: the shortest bench of each block at the crossings of the corner box
 CROSSINGS ?= fast_low fast_low_bcs slow_high slow_hot fast_cold
-CROSS_BENCHES ?= ota comparator bootstrap clockgen startup window settle stagecell stagegain
+CROSS_BENCHES ?= ota comparator bootstrap clockgen startup vcmi window settle stagecell stagegain
 crossings: rtl
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \

@@ -3,7 +3,7 @@
 * The buffer's feedback gate is tied to its output inside the bias cell, so the loop has no net
 * of its own to break. We drive a current into its other input (vt), read the closed-loop gain
 * H = vcmi/vt, and take T = H/(1 - H) as the loop gain of this unity-gain loop. Against Tian's
-* method on a copy of the cell with the feedback gate on a net of its own, T reads about 6 degrees
+* method on a copy of the cell with the feedback gate on a net of its own, T reads 5 to 7 degrees
 * more margin and up to 0.9 dB less gain (design notes, Bias generator).
 
 Vdd vdd 0 {vdd}

@@ -417,8 +417,15 @@ Rows X1 to X7 follow. Where the repair has not landed yet, the last column says 
        path in the held amplify phase, is tied to vdd through the resistance of its step
        capacitor at 10 MHz, and every corner converges by Newton with gmin stepping, with every
        printed figure unchanged (ota bench, `signoff sim signoff/adc.toml ota --corner X`,
-       2026-12-24). The start-up release and the vcmi stability row are not repaired yet and are
-       listed in signoff/pending (startup_release, vcmi_stability)
+       2026-12-24). The startup bench now holds the core at zero current through the ramp and
+       judges the start-up from the release at its end: 0.072 to 0.083 us at tt, slow and fast
+       on the schematic (`signoff sim signoff/adc.toml startup --corner X`, 2026-12-24). The
+       planted fault bias_startup_missing (start-up injector left out) reads 1000 us at slow, so
+       bias_startup fails there, while at tt and fast leakage starts the core within 7.6 us
+       (design notes, Bias generator). The vcmi bench gives the new row vcmi_phase_margin: 92.9,
+       93.0 and 92.8 degrees at tt, slow and fast with a DC loop gain of 24.0 to 24.5 dB, read
+       from the closed-loop gain because the loop has no net of its own to break
+       (`signoff sim signoff/adc.toml vcmi --corner X`, 2026-12-24, schematic)
    * - X6
      - Figures disagree between the documents (the review table's S2 and S4, V4 against V9, the
        datasheet's runs against the README's), and the datasheet's curves were never drawn.

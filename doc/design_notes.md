@@ -91,10 +91,72 @@ the replica level and 0.16 of an NMOS diode level that moves the other way, whic
 too weak with nb at 0.37 V. The pull-down was widened to 4 um and the injector lengthened to 1 um,
 which cut the start-up current left in the core to 39 nA at fast.
 
-**The supply ramp hides a dead start-up.** A supply ramp couples into the PMOS gates and starts
-the core even with the start-up device removed, so the startup bench alone does not show that the
-start-up is needed. A hold-and-release run (core held at zero, released at 2 us) showed that the
-core stays at 6.6 pA without it at slow and reaches 5.6 uA with it.
+**The supply ramp hid a dead start-up.** A supply ramp couples into the PMOS gates and starts
+the core even with the start-up injector (XMS3) removed, so the startup bench read 0 us at every
+corner and crossing and bias_startup could not fail. The bench now holds the core in its
+zero-current state through the ramp. Two bench clamps pull nb to ground and pb to vdd, reached by
+their flattened names, and let go in 10 ns at the end of the ramp. settle_us is counted from that
+release. A core that has no steady current of at least 2 uA by the end of the 40 us run, or that
+the clamps held above a quarter of its final current, reads 1000 us. The bench also prints the
+current left at the release (held_na). That is the off-state leakage of the output mirror with nb
+at ground, and it reaches 0.49 uA at fast.
+
+With the injector the core starts from zero within 0.1 us at every corner. These figures are
+from `signoff sim signoff/adc.toml startup --corner X` on 2026-12-24, on the schematic.
+
+| Corner | settle_us, 1 us ramp | settle_us, 100 us ramp | ib1 (uA) | held_na |
+|---|---|---|---|---|
+| tt | 0.072 | 0.073 | 19.72 | 11.5, 4.5 |
+| slow | 0.080 | 0.083 | 11.24 | 5.2, 0.08 |
+| fast | 0.065 | 0.065 | 33.71 | 491, 484 |
+
+**Without its injector the core starts from leakage when warm.** The planted fault
+bias_startup_missing leaves XMS3 out. At slow the released core stays at 15 to 19 pA for the
+whole run and reads 1000 us, so bias_startup fails there, and the fault is caught. At tt and fast
+it is not caught. In weak inversion the resistor drop is negligible, so the loop gain of the core
+is its width ratio K = 4 and zero current is an unstable state. The subthreshold leakage of the
+core devices then starts the core within the 10 us limit (the output mirror alone leaks 5 to
+11 nA at tt and 0.5 uA at fast). The
+same bench on a patched copy of the project read 7.10 and 7.65 us at tt, 0.206 and 0.207 us at
+fast, and 1000 us at slow, for the 1 and 100 us ramps (`signoff sim signoff/adc.toml startup
+--corner X`, 2026-12-24, schematic). At two crossings of the corner box (`signoff sim
+sweeps/crossings.toml startup --corner X`) the patched copy read 33.8 and 37.8 us at fast_cold
+(ff, 1.32 V, -40 C) and 0.84 us at slow_hot (ss, 1.08 V, 125 C), and the intact core 0.067 and
+0.078 us. The injector is what starts the core when it is cold, and the fault entry asks for
+no more than a failed row at one corner.
+
+**The vcmi buffer loop.** The buffer is a five-transistor OTA whose feedback gate (XMB3) is tied
+to its output inside the bias cell, so its loop has no net of its own to break without a copy of
+the cell. The vcmi bench drives an AC current into the other input (vt), reads the closed-loop
+gain H = vcmi/vt, and takes T = H/(1 - H). The load is what the buffer drives in the converter:
+the 4 pF of decoupling in the cell, the bench's 1 pF (XCL) and twelve 4 um reset switches onto
+100 fF summing nodes, as in the startup bench. One copy runs with the switches closed and one
+with them open, and the row vcmi_phase_margin (at least 45 degrees) takes the lower margin. The
+decoupling sets a single dominant pole, and the other poles lie far above the crossover, so the
+margin is close to 90 degrees.
+
+To check the method, we ran Tian's method by hand in ngspice on a copy of the cell with XMB3's
+gate on a net of its own, broken between vcmi and that gate. The bench reads 5 to 7 degrees more
+margin and up to 0.9 dB less gain than that, because T = H/(1 - H) is exact only where both
+inputs of the OTA reach the output with the same gain. The copy is not a bench. Bringing XMB3's gate out to a pin of
+its own would let a bench break the loop in the cell that ships. All figures are from the
+schematic on 2026-12-24 (`signoff sim signoff/adc.toml vcmi --corner X` for the bench).
+
+| Corner | Loop gain at 1 Hz (dB) | Margin, switches closed / open (deg) | Crossover, closed / open (MHz) | Tian on the copy: gain (dB), margin closed / open (deg) |
+|---|---|---|---|---|
+| tt | 24.4 | 93.0 / 92.9 | 7.18 / 8.95 | 24.8, 87.4 / 86.7 |
+| slow | 24.5 | 93.1 / 93.0 | 5.39 / 6.72 | 25.3, 88.1 / 87.4 |
+| fast | 24.0 | 93.0 / 92.8 | 9.50 / 11.87 | 24.0, 86.7 / 86.2 |
+
+At the crossings fast_cold and slow_hot the bench read 92.4 and 93.9 degrees with 25.3 and
+22.2 dB (`signoff sim sweeps/crossings.toml vcmi --corner X`). The loop gain is printed
+(gain_db) and gates nothing. The design needs vcmi between 0.25 and 0.40 V, and the level the
+benches read at the output already carries the finite gain (0.263, 0.304 and 0.349 V at slow, tt
+and fast).
+
+Both benches together cost about 7 CPU s of ngspice a corner (startup 6.7, 7.0 and 5.1 s for
+its two ramps at tt, slow and fast, vcmi 0.3 to 0.5 s), timed with `/usr/bin/time` on the decks
+that `signoff sim` wrote.
 
 ## Clock generator
 
