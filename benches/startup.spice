@@ -3,8 +3,9 @@
 .param tstop={trise+40u}
 
 Vdd vdd 0 pwl(0 0 {trise} {vdd})
-* release time for the measures
+* release and stop times for the measures
 Vrel trel 0 {trise}
+Vstop tstop 0 {tstop}
 
 Xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
 
@@ -62,11 +63,12 @@ XCL vcmi 0 cap_cmim w=25.5u l=25.5u
 
 .control
 set num_threads=1
-save vdd vcmi trel i(vsense) i(vdd)
+save vdd vcmi trel tstop i(vsense) i(vdd)
 run
 
 * final values over the last 2 us
 let trel = v(trel)[0]
+let tstop = v(tstop)[0]
 let tend = time[length(time)-1]
 let tfrom = tend - 2u
 meas tran ib_final avg i(vsense) from=$&tfrom to=$&tend
@@ -81,13 +83,13 @@ let power_mw = -idd*v(vdd)[length(time)-1]*1e3
 meas tran ib_held find i(vsense) at=$&trel
 let held_na = ib_held*1e9
 
-* A core that never leaves zero, one still moving at the end, or one that the clamps did not
-* hold has no settling time to give, so it reads 1 ms. At fast the output mirror leaks about
-* 0.5 uA with nb held at ground, which the held current allows for.
+* A core that never leaves zero, one still moving at the end, one that the clamps did not hold,
+* or a transient that stopped early has no settling time to give, so it reads 1 ms. At fast the
+* output mirror leaks about 0.5 uA with nb held at ground, which the held current allows for.
 let band = 0.02*abs(ib_final)
 let err = abs(i(vsense) - ib_final) - band
 let settle_us = 1e3
-let started = (ib_final gt 2e-6) and (ib_high - ib_low lt band) and (abs(ib_held) lt 0.25*ib_final)
+let started = (ib_final gt 2e-6) and (ib_high - ib_low lt band) and (abs(ib_held) lt 0.25*ib_final) and (tend gt tstop - 1n)
 if started
   let tlast = 1
   meas tran tlast when err=0 cross=last
