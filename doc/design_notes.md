@@ -138,7 +138,10 @@ margin is close to 90 degrees.
 To check the method, we ran Tian's method by hand in ngspice on a copy of the cell with XMB3's
 gate on a net of its own, broken between vcmi and that gate. The bench reads 5 to 7 degrees more
 margin and up to 0.9 dB less gain than that, because T = H/(1 - H) is exact only where both
-inputs of the OTA reach the output with the same gain. The copy is not a bench. Bringing XMB3's gate out to a pin of
+inputs of the OTA reach the output with the same gain. The gap grows with the crossover. With
+the 4 pF of decoupling and XCL also taken out of the copy, the crossover with the switches open
+moved to 0.44 GHz at tt and 0.50 GHz at fast, where the closed-loop reading gave 77.2 and 77.9 degrees
+and Tian's 65.5 and 64.5 degrees. The copy is not a bench. Bringing XMB3's gate out to a pin of
 its own would let a bench break the loop in the cell that ships. All figures are from the
 schematic on 2026-12-24 (`signoff sim signoff/adc.toml vcmi --corner X` for the bench).
 
