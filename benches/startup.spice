@@ -12,7 +12,7 @@ Xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
 * core held at zero current
 * A ramp couples into the PMOS gates and starts the core on its own, which would hide a dead
 * start-up device. Two bench clamps hold nb at ground and pb at vdd through the ramp and let go
-* in 10 ns at its end, so the core must leave its zero-current state by its own start-up device.
+* in 10 ns at its end, so the core must leave its zero-current state on its own.
 * The clamps are tied to the core by its flattened net names.
 Vhold holds 0 pwl(0 0 {trise} {vdd} {trise+10n} 0)
 Rhold holds hold 1k
