@@ -24,7 +24,7 @@ DEVICES = {
         "mnb": ("nmos", 4, 0.13, 1, "csb up vrefn vss"),
     },
     "bootstrap": {
-        "msw": ("nmos", 40, 0.13, 8, "out gate in vss"),
+        "msw": ("nmos", 40, 0.13, 2, "out gate in vss"),
         "cb": ("cmim", 14, 14, 1, "top bottom"),
         "mbot": ("nmos", 8, 0.13, 1, "bottom clkb vss vss"),
         "mtop": ("pmos", 2, 0.13, 1, "vdd gate top top"),
@@ -43,60 +43,60 @@ DEVICES = {
     },
     "ota1_core": {
         "mdiode": ("pmos", 20, 1, 2, "ibias ibias vdd vdd"),
-        "mtail": ("pmos", 200, 1, 20, "tail ibias vdd vdd"),
+        "mtail": ("pmos", 200, 1, 16, "tail ibias vdd vdd"),
         "mbiasn": ("pmos", 100, 1, 10, "vbn ibias vdd vdd"),
         "mrefn": ("pmos", 10, 1, 2, "vbc ibias vdd vdd"),
         "mrefr": ("pmos", 10, 1, 2, "vbr ibias vdd vdd"),
         "mbcm": ("pmos", 20, 1, 2, "vbcm ibias vdd vdd"),
         "mtopd": ("pmos", 30, 1, 3, "vtop vtop vdd vdd"),
-        "mtopp": ("pmos", 240, 1, 24, "srcp vtop vdd vdd"),
-        "mtopn": ("pmos", 240, 1, 24, "srcn vtop vdd vdd"),
-        "minp": ("pmos", 100, 0.5, 10, "foldn inp tail vdd"),
-        "minn": ("pmos", 100, 0.5, 10, "foldp inn tail vdd"),
-        "mnref": ("nmos", 200, 2, 20, "nd vbn vss vss"),
-        "mnrefc": ("nmos", 400, 0.5, 40, "vbn vbr nd vss"),
-        "mtopr": ("nmos", 16.5, 2, 2, "vtop vbn vss vss"),
-        "mrefp": ("nmos", 16.5, 2, 2, "vgp vbn vss vss"),
-        "msinkp": ("nmos", 180, 2, 18, "foldp vbn vss vss"),
-        "msinkn": ("nmos", 180, 2, 18, "foldn vbn vss vss"),
-        "mcmp": ("nmos", 90, 1, 10, "foldp cmfb vss vss"),
-        "mcmn": ("nmos", 90, 1, 10, "foldn cmfb vss vss"),
-        "mvbcm": ("nmos", 20, 1, 2, "vd vbcm vss vss"),
-        "mvbcmc": ("nmos", 80, 0.5, 8, "vbcm vbr vd vss"),
-        "mncp": ("nmos", 160, 0.5, 16, "outp gnp foldp vss"),
-        "mncn": ("nmos", 160, 0.5, 16, "outn gnn foldn vss"),
-        "mpcp": ("pmos", 240, 0.5, 24, "outp gpp srcp vdd"),
-        "mpcn": ("pmos", 240, 0.5, 24, "outn gpn srcn vdd"),
+        "mtopp": ("pmos", 240, 1, 20, "srcp vtop vdd vdd"),
+        "mtopn": ("pmos", 240, 1, 20, "srcn vtop vdd vdd"),
+        "minp": ("pmos", 100, 0.5, 8, "foldn inp tail vdd"),
+        "minn": ("pmos", 100, 0.5, 8, "foldp inn tail vdd"),
+        "mnref": ("nmos", 200, 2, 10, "nd vbn vss vss"),
+        "mnrefc": ("nmos", 400, 0.5, 20, "vbn vbr nd vss"),
+        "mtopr": ("nmos", 16.5, 2, 1, "vtop vbn vss vss"),
+        "mrefp": ("nmos", 16.5, 2, 1, "vgp vbn vss vss"),
+        "msinkp": ("nmos", 180, 2, 9, "foldp vbn vss vss"),
+        "msinkn": ("nmos", 180, 2, 9, "foldn vbn vss vss"),
+        "mcmp": ("nmos", 90, 1, 5, "foldp cmfb vss vss"),
+        "mcmn": ("nmos", 90, 1, 5, "foldn cmfb vss vss"),
+        "mvbcm": ("nmos", 20, 1, 1, "vd vbcm vss vss"),
+        "mvbcmc": ("nmos", 80, 0.5, 4, "vbcm vbr vd vss"),
+        "mncp": ("nmos", 160, 0.5, 8, "outp gnp foldp vss"),
+        "mncn": ("nmos", 160, 0.5, 8, "outn gnn foldn vss"),
+        "mpcp": ("pmos", 240, 0.5, 20, "outp gpp srcp vdd"),
+        "mpcn": ("pmos", 240, 0.5, 20, "outn gpn srcn vdd"),
         "mgn": ("pmos", 10, 1, 2, "vgn ibias vdd vdd"),
-        "mrnt": ("nmos", 40, 0.5, 4, "vgn vgn vrn vss"),
+        "mrnt": ("nmos", 40, 0.5, 2, "vgn vgn vrn vss"),
         "mrnb": ("nmos", 5, 1.5, 1, "vrn vgn vss vss"),
-        "mrpt": ("pmos", 120, 0.5, 12, "vgp vgp vrp vdd"),
+        "mrpt": ("pmos", 120, 0.5, 10, "vgp vgp vrp vdd"),
         "mrpb": ("pmos", 50, 1, 5, "vrp vgp vdd vdd"),
         "rrefc": ("rppd", 0.5, 38, 1, "vrc vss vss"),
         "mvbc": ("nmos", 20, 1, 2, "vbc vbc vrc vss"),
-        "mvbr": ("nmos", 40, 0.5, 4, "vbr vbr vrr vss"),
+        "mvbr": ("nmos", 40, 0.5, 2, "vbr vbr vrr vss"),
         "mrrb": ("nmos", 5, 1.5, 1, "vrr vbr vss vss"),
     },
     "ota1_boostn": {
         "mt": ("pmos", 20, 1, 2, "tail vbp vdd vdd"),
         "ma": ("pmos", 20, 1, 2, "m ref tail vdd"),
         "mb": ("pmos", 20, 1, 2, "out in tail vdd"),
-        "mna": ("nmos", 20, 2, 2, "ma m vss vss"),
-        "mnb": ("nmos", 20, 2, 2, "mb m vss vss"),
-        "mca": ("nmos", 10, 0.5, 2, "m vbc ma vss"),
-        "mcb": ("nmos", 10, 0.5, 2, "out vbc mb vss"),
+        "mna": ("nmos", 20, 2, 1, "ma m vss vss"),
+        "mnb": ("nmos", 20, 2, 1, "mb m vss vss"),
+        "mca": ("nmos", 10, 0.5, 1, "m vbc ma vss"),
+        "mcb": ("nmos", 10, 0.5, 1, "out vbc mb vss"),
         "cc": ("cmim", 8.09, 8.09, 1, "out vss"),
     },
     "ota1_boostp": {
-        "mt": ("nmos", 80, 2, 8, "tail vbn vss vss"),
-        "ma": ("nmos", 40, 1, 4, "da in tail vss"),
-        "mb": ("nmos", 40, 1, 4, "db ref tail vss"),
+        "mt": ("nmos", 80, 2, 4, "tail vbn vss vss"),
+        "ma": ("nmos", 40, 1, 2, "da in tail vss"),
+        "mb": ("nmos", 40, 1, 2, "db ref tail vss"),
         "pa": ("pmos", 80, 1, 8, "da da vdd vdd"),
         "pb": ("pmos", 80, 1, 8, "db db vdd vdd"),
         "pao": ("pmos", 80, 1, 8, "mid da vdd vdd"),
         "pbo": ("pmos", 80, 1, 8, "out db vdd vdd"),
-        "na": ("nmos", 40, 2, 4, "mid mid vss vss"),
-        "nb": ("nmos", 40, 2, 4, "out mid vss vss"),
+        "na": ("nmos", 40, 2, 2, "mid mid vss vss"),
+        "nb": ("nmos", 40, 2, 2, "out mid vss vss"),
         "cc": ("cmim", 11.46, 11.46, 1, "out vss"),
     },
     "cmfb1": {
@@ -141,7 +141,7 @@ UNIT = ("cmim", 8.11, 8.11, 1)
 BRIDGE = ("cmim", 4.28, 4.28, 1)
 TRIM_UNIT = ("cmim", 1.15, 1.15, 1)
 TRIM_N = ("nmos", 5, 0.13, 1)
-TRIM_P = ("pmos", 10, 0.13, 2)
+TRIM_P = ("pmos", 10, 0.13, 1)
 
 PORTS = {
     "bootstrap": "vdd vss clk clkb in out",
@@ -198,6 +198,11 @@ QUIET = {"vdd", "vss", "vcm", "vcmi", "vrefp", "vrefn", "ibias", "vbcm"}
 # Both summing-node spines stand at the left edge, beside the trim bridges. From the middle of its
 # pins the sb spine stood 70 um into the banks, and its bank tracks picked up 2.6 fF of bit 4.
 SUMMING = {"sa": -1.2, "sb": -3.6}
+# Only supplies and references take a spine column within CLEAR columns of a summing-node spine.
+# Once the wider fingers narrowed the block, the vrn and vgn spines moved in beside sa and sb and
+# added 7 fF to each.
+STEADY = {"vdd", "vss", "vcm", "vrefp", "vrefn"}
+CLEAR = 3
 
 
 def quiet(net):
@@ -615,12 +620,16 @@ class Core:
         blocked = {column for x in straps for column in range(round((x - 0.8) / SPINE), round((x + 0.8) / SPINE) + 1)
                    if abs(column * SPINE - x) < 0.8}
         taken, near_signal, found = set(), set(), {}
+        summing_columns = [round(x / SPINE) for x in SUMMING.values()]
         for net in sorted(spined, key=lambda net: (net not in SIGNAL, -len(xs[net]), net)):
             middle = sorted(xs[net])[len(xs[net]) // 2]
             target = round(self.targets.get(net, middle) / SPINE)
             for step in range(10000):
                 column = target + (step + 1) // 2 * (1 if step % 2 else -1)
                 if column in blocked or column in taken or (not quiet(net) and column in near_signal):
+                    continue
+                near_summing = any(abs(column - summing) <= CLEAR for summing in summing_columns)
+                if near_summing and net not in SUMMING and net not in STEADY:
                     continue
                 break
             taken.add(column)

@@ -5,7 +5,7 @@
 
 * main switch
 * 40u gives 72 ohm at 0.8 V in with the body effect, slow (bench), against 100 ohm allowed
-XMsw out gate in vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.7u ps=53.4u
+XMsw out gate in vss sg13_lv_nmos w=40u l=0.13u ng=2 ad=6.8p as=13.6p pd=40.68u ps=81.36u
 
 * boost capacitor, top plate on the boosted node
 * 300 fF against the gate-side parasitics gives vgs 0.80 V at slow and 0.87 V at tt

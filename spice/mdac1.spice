@@ -70,23 +70,23 @@ Xtinv4 trimb4 trim4 vdd vss sg13g2_inv_1
 XCbfa tfa sa cap_cmim w=4.28u l=4.28u
 XCfa0u0 tfa xfa0 cap_cmim w=1.15u l=1.15u
 XMfa0n xfa0 trim0 cfa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa0p xfa0 trimb0 cfa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa0p xfa0 trimb0 cfa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfa0cn xfa0 trimb0 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa0cp xfa0 trim0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa0cp xfa0 trim0 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfa1u0 tfa xfa1 cap_cmim w=1.15u l=1.15u
 XCfa1u1 tfa xfa1 cap_cmim w=1.15u l=1.15u
 XMfa1n xfa1 trim1 cfa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa1p xfa1 trimb1 cfa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa1p xfa1 trimb1 cfa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfa1cn xfa1 trimb1 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa1cp xfa1 trim1 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa1cp xfa1 trim1 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfa2u0 tfa xfa2 cap_cmim w=1.15u l=1.15u
 XCfa2u1 tfa xfa2 cap_cmim w=1.15u l=1.15u
 XCfa2u2 tfa xfa2 cap_cmim w=1.15u l=1.15u
 XCfa2u3 tfa xfa2 cap_cmim w=1.15u l=1.15u
 XMfa2n xfa2 trim2 cfa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa2p xfa2 trimb2 cfa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa2p xfa2 trimb2 cfa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfa2cn xfa2 trimb2 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa2cp xfa2 trim2 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa2cp xfa2 trim2 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfa3u0 tfa xfa3 cap_cmim w=1.15u l=1.15u
 XCfa3u1 tfa xfa3 cap_cmim w=1.15u l=1.15u
 XCfa3u2 tfa xfa3 cap_cmim w=1.15u l=1.15u
@@ -96,9 +96,9 @@ XCfa3u5 tfa xfa3 cap_cmim w=1.15u l=1.15u
 XCfa3u6 tfa xfa3 cap_cmim w=1.15u l=1.15u
 XCfa3u7 tfa xfa3 cap_cmim w=1.15u l=1.15u
 XMfa3n xfa3 trim3 cfa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa3p xfa3 trimb3 cfa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa3p xfa3 trimb3 cfa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfa3cn xfa3 trimb3 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa3cp xfa3 trim3 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa3cp xfa3 trim3 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfa4u0 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XCfa4u1 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XCfa4u2 tfa xfa4 cap_cmim w=1.15u l=1.15u
@@ -116,29 +116,29 @@ XCfa4u13 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XCfa4u14 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XCfa4u15 tfa xfa4 cap_cmim w=1.15u l=1.15u
 XMfa4n xfa4 trim4 cfa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa4p xfa4 trimb4 cfa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa4p xfa4 trimb4 cfa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfa4cn xfa4 trimb4 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfa4cp xfa4 trim4 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfa4cp xfa4 trim4 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCbsa tsa sa cap_cmim w=4.28u l=4.28u
 XCsa0u0 tsa xsa0 cap_cmim w=1.15u l=1.15u
 XMsa0n xsa0 vss csa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa0p xsa0 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa0p xsa0 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsa0cn xsa0 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa0cp xsa0 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa0cp xsa0 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsa1u0 tsa xsa1 cap_cmim w=1.15u l=1.15u
 XCsa1u1 tsa xsa1 cap_cmim w=1.15u l=1.15u
 XMsa1n xsa1 vss csa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa1p xsa1 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa1p xsa1 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsa1cn xsa1 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa1cp xsa1 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa1cp xsa1 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsa2u0 tsa xsa2 cap_cmim w=1.15u l=1.15u
 XCsa2u1 tsa xsa2 cap_cmim w=1.15u l=1.15u
 XCsa2u2 tsa xsa2 cap_cmim w=1.15u l=1.15u
 XCsa2u3 tsa xsa2 cap_cmim w=1.15u l=1.15u
 XMsa2n xsa2 vss csa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa2p xsa2 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa2p xsa2 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsa2cn xsa2 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa2cp xsa2 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa2cp xsa2 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsa3u0 tsa xsa3 cap_cmim w=1.15u l=1.15u
 XCsa3u1 tsa xsa3 cap_cmim w=1.15u l=1.15u
 XCsa3u2 tsa xsa3 cap_cmim w=1.15u l=1.15u
@@ -148,9 +148,9 @@ XCsa3u5 tsa xsa3 cap_cmim w=1.15u l=1.15u
 XCsa3u6 tsa xsa3 cap_cmim w=1.15u l=1.15u
 XCsa3u7 tsa xsa3 cap_cmim w=1.15u l=1.15u
 XMsa3n xsa3 vss csa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa3p xsa3 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa3p xsa3 vdd csa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsa3cn xsa3 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa3cp xsa3 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa3cp xsa3 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsa4u0 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XCsa4u1 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XCsa4u2 tsa xsa4 cap_cmim w=1.15u l=1.15u
@@ -168,29 +168,29 @@ XCsa4u13 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XCsa4u14 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XCsa4u15 tsa xsa4 cap_cmim w=1.15u l=1.15u
 XMsa4n xsa4 vdd csa vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa4p xsa4 vss csa vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa4p xsa4 vss csa vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsa4cn xsa4 vss vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsa4cp xsa4 vdd vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsa4cp xsa4 vdd vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCbfb tfb sb cap_cmim w=4.28u l=4.28u
 XCfb0u0 tfb xfb0 cap_cmim w=1.15u l=1.15u
 XMfb0n xfb0 trim0 cfb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb0p xfb0 trimb0 cfb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb0p xfb0 trimb0 cfb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfb0cn xfb0 trimb0 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb0cp xfb0 trim0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb0cp xfb0 trim0 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfb1u0 tfb xfb1 cap_cmim w=1.15u l=1.15u
 XCfb1u1 tfb xfb1 cap_cmim w=1.15u l=1.15u
 XMfb1n xfb1 trim1 cfb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb1p xfb1 trimb1 cfb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb1p xfb1 trimb1 cfb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfb1cn xfb1 trimb1 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb1cp xfb1 trim1 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb1cp xfb1 trim1 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfb2u0 tfb xfb2 cap_cmim w=1.15u l=1.15u
 XCfb2u1 tfb xfb2 cap_cmim w=1.15u l=1.15u
 XCfb2u2 tfb xfb2 cap_cmim w=1.15u l=1.15u
 XCfb2u3 tfb xfb2 cap_cmim w=1.15u l=1.15u
 XMfb2n xfb2 trim2 cfb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb2p xfb2 trimb2 cfb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb2p xfb2 trimb2 cfb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfb2cn xfb2 trimb2 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb2cp xfb2 trim2 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb2cp xfb2 trim2 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfb3u0 tfb xfb3 cap_cmim w=1.15u l=1.15u
 XCfb3u1 tfb xfb3 cap_cmim w=1.15u l=1.15u
 XCfb3u2 tfb xfb3 cap_cmim w=1.15u l=1.15u
@@ -200,9 +200,9 @@ XCfb3u5 tfb xfb3 cap_cmim w=1.15u l=1.15u
 XCfb3u6 tfb xfb3 cap_cmim w=1.15u l=1.15u
 XCfb3u7 tfb xfb3 cap_cmim w=1.15u l=1.15u
 XMfb3n xfb3 trim3 cfb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb3p xfb3 trimb3 cfb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb3p xfb3 trimb3 cfb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfb3cn xfb3 trimb3 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb3cp xfb3 trim3 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb3cp xfb3 trim3 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCfb4u0 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XCfb4u1 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XCfb4u2 tfb xfb4 cap_cmim w=1.15u l=1.15u
@@ -220,29 +220,29 @@ XCfb4u13 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XCfb4u14 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XCfb4u15 tfb xfb4 cap_cmim w=1.15u l=1.15u
 XMfb4n xfb4 trim4 cfb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb4p xfb4 trimb4 cfb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb4p xfb4 trimb4 cfb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMfb4cn xfb4 trimb4 vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMfb4cp xfb4 trim4 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMfb4cp xfb4 trim4 vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCbsb tsb sb cap_cmim w=4.28u l=4.28u
 XCsb0u0 tsb xsb0 cap_cmim w=1.15u l=1.15u
 XMsb0n xsb0 vss csb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb0p xsb0 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb0p xsb0 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsb0cn xsb0 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb0cp xsb0 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb0cp xsb0 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsb1u0 tsb xsb1 cap_cmim w=1.15u l=1.15u
 XCsb1u1 tsb xsb1 cap_cmim w=1.15u l=1.15u
 XMsb1n xsb1 vss csb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb1p xsb1 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb1p xsb1 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsb1cn xsb1 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb1cp xsb1 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb1cp xsb1 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsb2u0 tsb xsb2 cap_cmim w=1.15u l=1.15u
 XCsb2u1 tsb xsb2 cap_cmim w=1.15u l=1.15u
 XCsb2u2 tsb xsb2 cap_cmim w=1.15u l=1.15u
 XCsb2u3 tsb xsb2 cap_cmim w=1.15u l=1.15u
 XMsb2n xsb2 vss csb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb2p xsb2 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb2p xsb2 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsb2cn xsb2 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb2cp xsb2 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb2cp xsb2 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsb3u0 tsb xsb3 cap_cmim w=1.15u l=1.15u
 XCsb3u1 tsb xsb3 cap_cmim w=1.15u l=1.15u
 XCsb3u2 tsb xsb3 cap_cmim w=1.15u l=1.15u
@@ -252,9 +252,9 @@ XCsb3u5 tsb xsb3 cap_cmim w=1.15u l=1.15u
 XCsb3u6 tsb xsb3 cap_cmim w=1.15u l=1.15u
 XCsb3u7 tsb xsb3 cap_cmim w=1.15u l=1.15u
 XMsb3n xsb3 vss csb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb3p xsb3 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb3p xsb3 vdd csb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsb3cn xsb3 vdd vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb3cp xsb3 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb3cp xsb3 vss vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XCsb4u0 tsb xsb4 cap_cmim w=1.15u l=1.15u
 XCsb4u1 tsb xsb4 cap_cmim w=1.15u l=1.15u
 XCsb4u2 tsb xsb4 cap_cmim w=1.15u l=1.15u
@@ -272,8 +272,8 @@ XCsb4u13 tsb xsb4 cap_cmim w=1.15u l=1.15u
 XCsb4u14 tsb xsb4 cap_cmim w=1.15u l=1.15u
 XCsb4u15 tsb xsb4 cap_cmim w=1.15u l=1.15u
 XMsb4n xsb4 vdd csb vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb4p xsb4 vss csb vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb4p xsb4 vss csb vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsb4cn xsb4 vss vcm vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMsb4cp xsb4 vdd vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XMsb4cp xsb4 vdd vcm vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 .ends mdac1
