@@ -203,6 +203,10 @@ SUMMING = {"sa": -1.2, "sb": -3.6}
 # added 7 fF to each.
 STEADY = {"vdd", "vss", "vcm", "vrefp", "vrefn"}
 CLEAR = 3
+# The plate spines stay where the 10 um fingers put them. Placed from the middle of their pins in
+# the narrower block, csb crossed the sa tracks of the array and gave sa 0.6 fF from the other
+# side's plate, which moved the settled residue by 0.7 mV (settle bench, extracted).
+PLATES = {"cfa": 28.8, "csa": 31.2, "csb": 63.6, "cfb": 84.0}
 
 
 def quiet(net):
@@ -415,7 +419,7 @@ class Core:
         self.pins = {}            # channel: [(net, x, y, layer of the strap)]
         self.channels = {}        # channel: (bottom y, track count set later)
         self.used = set()
-        self.targets = dict(SUMMING)   # spine x wanted by net, where not the middle of its pins
+        self.targets = {**SUMMING, **PLATES}   # spine x wanted by net, where not the middle of its pins
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
@@ -621,7 +625,8 @@ class Core:
                    if abs(column * SPINE - x) < 0.8}
         taken, near_signal, found = set(), set(), {}
         summing_columns = [round(x / SPINE) for x in SUMMING.values()]
-        for net in sorted(spined, key=lambda net: (net not in SIGNAL, -len(xs[net]), net)):
+        fixed = set(SUMMING) | set(PLATES)
+        for net in sorted(spined, key=lambda net: (net not in fixed, net not in SIGNAL, -len(xs[net]), net)):
             middle = sorted(xs[net])[len(xs[net]) // 2]
             target = round(self.targets.get(net, middle) / SPINE)
             for step in range(10000):
@@ -630,6 +635,8 @@ class Core:
                     continue
                 near_summing = any(abs(column - summing) <= CLEAR for summing in summing_columns)
                 if near_summing and net not in SUMMING and net not in STEADY:
+                    continue
+                if net in SIGNAL and net not in SUMMING and column < min(summing_columns) < target:
                     continue
                 break
             taken.add(column)
