@@ -100,7 +100,9 @@ is never trimmed.
 
 The stage-1 core mdac1 is the one drawn block. `layout/mdac1.py` places the kit's PCells in rows
 with gdstk and wires them on fixed tracks, and `make layout` writes build/gds/mdac1.gds. The block
-is 326 by 722 um (doc/mdac1_layout.png shows an earlier cut of 350 by 726 um). Every device size sits in the device table at the top of
+is 270 by 762 um (doc/mdac1_layout.png shows an earlier cut of 350 by 726 um). Large NMOS devices
+are drawn in 20 um fingers and PMOS in fingers of 12.5 um at most, because the kit model gives
+wider PMOS fingers far less current per um. Every device size sits in the device table at the top of
 the script, so a resize is one edit there beside the one in the schematic, and the rows then move
 by themselves. The offset resize of ota1 (input pair, booster devices, fixed sinks and the vbn
 mirror) changed 20 entries and redrew with DRC, LVS and extraction passing in under half a minute.
@@ -155,10 +157,11 @@ the schematic (`signoff sim signoff/adc.toml offset --corner tt --samples 0`, wi
 `--schematic`).
 
 The extracted netlist keeps the drain and source areas and perimeters of every transistor. Magic
-splits the 314 schematic transistors into their 645 fingers, none with a zero area, and the drain
-areas add up to 431 pm² (NMOS) and 479 pm² (PMOS) against 560 and 709 pm² in the schematic,
-because neighbouring fingers share their diffusion. The extraction also adds 3,059 wiring
-capacitors, the 28 dummy MIM units and a 1e15 ohm resistor that ties one floating piece to ground.
+splits the 298 schematic transistors and the 7 standard cells into 612 transistors, one for each
+finger, none with a zero area, and the drain areas add up to 778 pm² (NMOS) and 730 pm² (PMOS)
+against 997 and 1,052 pm² in the schematic, because neighbouring fingers share their diffusion. The
+extraction also adds 2,863 wiring capacitors, the 28 dummy MIM units and a 1e15 ohm resistor that
+ties one floating piece to ground.
 
 All benches of the converter now simulate this extraction (`layout` key of mdac1 in
 signoff/adc.toml), and signoff/mdac1.toml checks the drawing with its own row, settle_drawn, on the

@@ -1121,6 +1121,69 @@ the bench's deck at tt, extracted). The trim word now counts as a switching net,
 couplings left are 5.6 fF from trimb4 to an inner node of a booster and 2.6 fF from trim0 to a
 CMFB reference plate, which is reset every cycle.
 
+**Fewer, wider fingers.** Every converter bench simulates the extracted core, and Magic lists each
+finger as a transistor of its own, so the 10 um fingers of the first drawing gave 843 transistors
+(433 NMOS, 410 PMOS), each one PSP evaluation per iteration. The large NMOS devices of ota1 and
+its boosters are now drawn in 20 um fingers (mnrefc 400 um in 20, the sinks 180 um in 9, the
+cascodes 160 um in 8, mcmp and mcmn in 18 um fingers), the bootstrap switches in two 20 um
+fingers and the PMOS trim switches in one 10 um finger. The NMOS current per um rises smoothly with
+the finger width, 12 to 16% from 10 to 20 um at every corner (an operating point of single fingers
+at Vgs 0.55 V and Vds 0.6 V, L 0.5 to 2 um), so every device of the vbn mirror moved together
+(mtopr and mrefp to one 16.5 um finger) and each mirror keeps its ratio.
+
+The PMOS devices cannot follow. At |Vgs| 0.65 V, L 0.5 um and tt the kit model gives a 15 um
+finger 3% less current per um than a 10 um one, a 20 um finger 30% less and a 40 um finger 93%
+less. mtail, the input pair, mtopp, mtopn, mpcp, mpcn and mrpt went to 12 or 12.5 um fingers (under
+1% less), and the bias mirror and the PMOS of the boosters stay at 10 um. The PMOS then still hold
+344 of the 612 transistors, so the core cannot come down to about 450 this way.
+
+The narrower block moved the spines. Placed from the middle of their pins, the vrn and vgn spines
+stood beside sa and sb (7 fF on each), and the csb spine crossed the sa tracks in the array, which
+gave sa 0.6 fF from the other side's plate and moved the settled residue of the settle bench by
+0.73 mV at tt. Only supplies and references now take a column within three columns of a
+summing-node spine (CLEAR), no other signal spine stands left of them, and the four plate spines
+keep their places (PLATES). The settled residue is then 0.32 mV from its old value, and sb carries
+0.7 fF more to vss because the taller ota1 and trim rows lengthen its spine.
+
+| Extraction | 10 um fingers | Wider fingers |
+|---|---|---|
+| Transistors (NMOS, PMOS) | 843 (433, 410) | 612 (268, 344) |
+| Wiring capacitors | 2,713 | 2,863 |
+| Wiring in all (fF) | 6,023 | 6,045 |
+| sa, sb (fF) | 88.5, 83.0 | 87.4, 83.7 |
+| outp, outn (fF) | 148.6, 175.6 | 124.9, 139.4 |
+| foldp, foldn (fF) | 89.7, 78.7 | 77.2, 81.7 |
+| srcp, srcn (fF) | 66.6, 62.7 | 63.6, 60.7 |
+| Block (um) | 323 by 730 | 270 by 762 |
+
+The extraction figures come from `signoff extract signoff/mdac1.toml mdac1` on commit fe7a62c and
+on the wider fingers (2026-12-24). The settle bench ran at both (`signoff sim signoff/adc.toml
+settle --corner tt` and `--corner slow`, extracted core, 2026-12-24). Its analysis times come from
+the deck that each run wrote, run again by hand with `rusage all`, the two versions side by side
+on the shared machine.
+
+| Settle bench | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| settle (LSB, at most 0.25) | 0.00138 | 0.00086 | 0.00928 | 0.00530 |
+| amplify_window (ns) | 48.064 | 48.065 | 47.344 | 47.342 |
+| settled residue (V) | 0.37878 | 0.37910 | 0.37900 | 0.37930 |
+| analysis time (s) | 363.8 | 299.8 | 392.2 | 323.1 |
+| timepoints, iterations | 8,849, 30,282 | 8,823, 30,099 | 9,200, 32,676 | 9,219, 32,672 |
+
+The deck holds 1,019 transistors before and 788 after, and its analysis time fell by 18% at both
+corners with the same number of steps. The stage-1 gain deck (`signoff sim sweeps/crossings.toml
+stagegain --corner tt`, extracted core, 2026-12-24) read a stage gain of 1.9992 before and 1.9993
+after, with a tail of 0.031 and 0.023%, and its analysis time fell from 456.9 to 375.3 s (1,065 and
+834 transistors in the deck). The gain did not move, so the 0.3 mV of the settled residue is an
+offset at the output.
+
+With the wider fingers `signoff run signoff/mdac1.toml` ended SIGNOFF PASS (2026-12-24): DRC, LVS
+and extraction passed, LVS caught the planted trim-wiring fault, and settle_drawn read 0.0009,
+0.0036 and 0.0057 LSB at tt, slow and fast (extracted). The ota bench at fast (`signoff sim
+signoff/adc.toml ota --corner fast`, schematic, 2026-12-24) read booster margins of 53.1 and 60.6
+degrees for ota1 and ota2 (50.0 and 60.6 at fast in the clean-clone run of README.md), and 80.1 degrees
+of phase margin and 71.7 dB of gain for ota1.
+
 ## Error model
 
 **The stage-1 runs dominate the model's cost.** A transient of stage 1 with the extracted core,
