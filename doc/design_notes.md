@@ -1127,7 +1127,7 @@ finger as a transistor of its own, so the 10 um fingers of the first drawing gav
 its boosters are now drawn in 20 um fingers (mnrefc 400 um in 20, the sinks 180 um in 9, the
 cascodes 160 um in 8, mcmp and mcmn in 18 um fingers), the bootstrap switches in two 20 um
 fingers and the PMOS trim switches in one 10 um finger. The NMOS current per um rises smoothly with
-the finger width, 12 to 16% from 10 to 20 um at every corner (an operating point of single fingers
+the finger width, 10 to 16% from 10 to 20 um over the corners (an operating point of single fingers
 at Vgs 0.55 V and Vds 0.6 V, L 0.5 to 2 um), so every device of the vbn mirror moved together
 (mtopr and mrefp to one 16.5 um finger) and each mirror keeps its ratio.
 
@@ -1179,10 +1179,18 @@ offset at the output.
 
 With the wider fingers `signoff run signoff/mdac1.toml` ended SIGNOFF PASS (2026-12-24): DRC, LVS
 and extraction passed, LVS caught the planted trim-wiring fault, and settle_drawn read 0.0009,
-0.0036 and 0.0057 LSB at tt, slow and fast (extracted). The ota bench at fast (`signoff sim
-signoff/adc.toml ota --corner fast`, schematic, 2026-12-24) read booster margins of 53.1 and 60.6
-degrees for ota1 and ota2 (50.0 and 60.6 at fast in the clean-clone run of README.md), and 80.1 degrees
-of phase margin and 71.7 dB of gain for ota1.
+0.0036 and 0.0057 LSB at tt, slow and fast (extracted), against 0.0078 LSB at fast on commit
+fe7a62c (`signoff sim signoff/mdac1.toml mdac1 --corner fast`). The trim bits keep their weights.
+From the extracted capacitances the charge of each bit into its summing node moved by less than
+0.01 fF (bit 0 of side a from 0.662 to 0.669 fF), although the one-finger PMOS trim switches add
+3 pm² of drain to each far plate (1.5 pm² for each of its two PMOS switches). The trimstep bench
+was not run.
+
+The ota bench at fast (`signoff sim signoff/adc.toml ota --corner fast`, schematic, 2026-12-24)
+read booster margins of 53.1 and 60.6 degrees for ota1 and ota2, against 50.0 and 60.6 on commit
+fe7a62c. The PMOS-side booster of ota1 is the one that gained, with its NMOS pair and mirror now
+in 20 um fingers. For ota1 the same runs read 71.7 dB of gain against 71.1 dB, 80.1 degrees of
+phase margin against 79.5, and 2.153 mW in both.
 
 ## Error model
 
