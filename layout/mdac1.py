@@ -636,6 +636,7 @@ class Core:
                 near_summing = any(abs(column - summing) <= CLEAR for summing in summing_columns)
                 if near_summing and net not in SUMMING and net not in STEADY:
                     continue
+                # a signal spine left of the summing spines would cross them with every track
                 if net in SIGNAL and net not in SUMMING and column < min(summing_columns) < target:
                     continue
                 break
