@@ -440,4 +440,7 @@ Rows X1 to X7 follow. Where the repair has not landed yet, the last column says 
      - note
      - A floor plan that keeps every matched pair and the common centroid and shortens the
        wires, with its area as a figure of the drawn core.
-     - not repaired yet. Listed in signoff/pending (core_floorplan)
+     - not repaired yet. The large devices now use wider fingers, which cut the extracted
+       transistors from 843 to 612 and the stage-1 settle deck's analysis time by 18%, and the
+       block is 270 by 762 um (`signoff extract signoff/mdac1.toml mdac1` and the settle bench,
+       2026-12-24). The floor plan itself is listed in signoff/pending (core_floorplan)
