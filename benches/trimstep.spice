@@ -5,6 +5,12 @@ trimstep: stage-1 residue at trim words 15, 16 and 17, the input held inside D =
 
 .option klu
 
+* Both residues of a step come from one run, so reltol 1e-3 moves them alike: the steps of two
+* samples stayed within 0.0013% of Cf of reltol 1e-4 in half the iterations. Keep the charge
+* tolerance and the 0.5 ns step, because loosening either moved single residues by microvolts
+* during their settling (design notes, Benches).
+.option reltol=1e-3
+
 * supplies and references ramp up in 30 ns with a point every nanosecond, as in the mdac1 deck
 Vavdd avdd 0 pwl(0 0 1n 0 2n {1*vdd/30} 3n {2*vdd/30} 4n {3*vdd/30} 5n {4*vdd/30} 6n {5*vdd/30} 7n
 + {6*vdd/30} 8n {7*vdd/30} 9n {8*vdd/30} 10n {9*vdd/30} 11n {10*vdd/30} 12n {11*vdd/30} 13n
@@ -83,7 +89,7 @@ XMl6 ib6 ib6 avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68
 set num_threads=1
 save r1p r1n ph2
 tran 0.2n 900n 0 0.5n uic
-rusage totaltime
+rusage time totiter accept rejected
 
 * residue 45 ns into the amplify phases of cycles 5 to 8, in mV to 0.1 uV
 let r1 = v(r1p) - v(r1n)
