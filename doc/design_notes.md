@@ -491,6 +491,64 @@ shared by about a dozen simulations), against an aim of 60 s. The 20 mismatch sa
 0.163% below word 16 and 0.152 to 0.173% above it, all inside the row's 0.075 to 0.225%, and took
 22 minutes of wall time with eight samples running at once on the shared machine.
 
+**The trim-step bench at half its cost.** A sample took 205 CPU seconds in the clean-clone run of
+2026-12-24, nearly 30,000 Newton iterations for 900 ns, and device evaluation took 90% of the time.
+We tried one change at a time on the decks that signoff wrote for samples 1 to 3 (seeds 1 to 3, tt,
+extracted mdac1, `signoff sim signoff/adc.toml trimstep --corner tt --samples 3 --out DIR`, then
+each deck by hand with `ngspice -b` and signoff's `.spiceinit`, 2026-12-24). Every run kept the nine
+cycles and the word sequence. The iterations are given for sample 1, because the analysis time of
+one run moved by up to a quarter with the load on the machine.
+
+| Deck | Step below word 16 (%) | Step above word 16 (%) | Iterations |
+|---|---|---|---|
+| as before (reltol 1e-4, gear, 0.5 ns maximum step) | 0.1388, 0.1395, 0.1463 | 0.1513, 0.1592, 0.1729 | 29,968 |
+| maximum step 1 ns | 0.1386, 0.1391 | 0.1511, 0.1601 | 28,450 |
+| reltol 1e-3 (taken) | 0.1375, 0.1406 | 0.1526, 0.1592 | 14,974 |
+| reltol 1e-3, 1 ns | 0.1388 | 0.1471 | 13,183 |
+| the same with a 1 ns print step | 0.1388 | 0.1471 | 13,177 |
+| reltol 1e-3, 2 ns | 0.1395 | 0.1506 | 12,346 |
+| trtol 70 at reltol 1e-4, 1 ns | 0.1388 | 0.1494 | 14,019 |
+| chgtol 1e-13 at reltol 1e-4, 1 ns | 0.1388 | 0.1509 | 14,693 |
+| chgtol 1e-13 at reltol 1e-3, 1 ns | 0.1404, 0.1406, 0.1489 | 0.1520, 0.1574, 0.1736 | 8,331 |
+| the same with 1.5 ns | stopped at 452.5 ns, 0.1801 | stopped, 0.1738 | |
+| the same with 1 ns and a plain 30 ns supply ramp | 0.1408 | 0.1516 | 8,238 |
+| chgtol 5e-14 at reltol 1e-3, 1 ns | 0.1396, 0.1425, 0.1459 | 0.1494, 0.1554, 0.1711 | 8,732 |
+| trapezoidal, xmu 0.4, reltol 1e-3, 1 ns | 0.1397 | 0.1517 | 8,860 |
+
+The charge tolerance would pay most, because the step of this deck is set by the small logic and
+wiring nodes, but it does not hold. At 0.1 fC the whole bench (`signoff sim signoff/adc.toml
+trimstep --corner tt`, 2026-12-24, extracted) lost samples 11, 17 and 20 to too-small timesteps at
+152.5 and 552.6 ns, each about 2.5 ns after the clock fell, where ph2 rises. With extra points in
+the clock's waveform 1 to 3 ns after each edge they ran through, but sample 1 then read 0.1439 and
+0.1473%. At 0.05 fC all 20 ran, in 8,530 to 9,204 iterations, and samples 1 to 3 and 17 read within
+0.0038% of the deck as before (sample 17 0.1625 and 0.1693% against 0.1613 and 0.1706%). Sample 14,
+however, read 0.1811 and 0.1337% against 0.1497 and 0.1596% at 0.1 fC and 0.1492 and 0.1625% in the
+taken deck below. Its residue in cycle 6 (word 16) fell 30 uV behind the neighbouring cycles between
+30 and 45 ns into the amplify phase, so the error builds up in the settling and is not in the read.
+A 1 ns maximum step at reltol 1e-3 moved the step above word 16 of sample 1 by 0.0042%. We therefore
+took reltol 1e-3 alone, which halves the iterations and kept samples 1 and 2 within 0.0013%. The
+print step changes nothing, and the plain ramp saves 1%. We kept gear, because the trapezoidal rule
+was only tried with the 1 ns step and lost offset samples to too-small timesteps (Residue amplifier
+offset). The deck's `rusage totaltime` printed nothing, because ngspice has no such key, and the log
+now carries the analysis time, the iterations and the accepted and rejected timepoints.
+
+The cycles stay as they are. With word 16 held in sample 1, the residue read 159.423, 154.438,
+154.155 and 154.069 mV in cycles 1 to 4. Each CMFB refresh leaves about a third of the common-mode
+error (Common-mode start-up), so one warm-up cycle less would put about 25 uV, or 0.02%, onto the
+step below word 16. Taking the word 16 sample at -80 mV in warm-up cycle 2 or 3 instead of cycle 8
+would save a cycle. In sample 1 the read cycles then moved by 2 uV at most, but in sample 2 the
+cycle after the return to +80 mV read 36 uV high and word 15 in cycle 5 read 11 uV high, so the step
+below word 16 read 0.1507% against 0.1406% at the same tolerances (0.1 fC, 1 ns). A change of the
+input sign disturbs the common mode like the start, and it dies away at the same rate.
+
+The whole bench with reltol 1e-3 (`signoff sim signoff/adc.toml trimstep --corner tt`, 2026-12-24,
+extracted mdac1, two samples at a time) read 0.1265 to 0.1607% below word 16 and 0.1410 to 0.1715%
+above it. Samples 3 and 17 read 0.1479 and 0.1711%, and 0.1607 and 0.1715%, against 0.1463 and
+0.1729%, and 0.1613 and 0.1706% from the deck as before. A sample took 14,832 to 15,164 iterations
+and 130 to 190 s of analysis time with other simulations on the machine, where the deck as before
+took 29,849 iterations and 268 s for sample 17 (by hand, the same day). That puts a sample near 100
+CPU seconds on the machine of the clean-clone run, about twice the 50 s we aimed at.
+
 ## Output swing at fast
 
 **Codes compress near both ends at fast.** The convert bench gave 3 LSB at fast (codes 3, 251,
