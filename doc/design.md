@@ -142,16 +142,17 @@ all others (`signoff extract signoff/mdac1.toml mdac1`, extracted, 2026-12-24) a
 
 | Nets (a, b) | a (fF) | b (fF) |
 |---|---|---|
-| sa, sb | 88.7 | 84.3 |
-| outp, outn | 149.1 | 175.5 |
-| csa, csb | 137.7 | 148.6 |
-| cfa, cfb | 126.9 | 148.0 |
+| sa, sb | 87.4 | 83.7 |
+| outp, outn | 124.9 | 139.4 |
+| csa, csb | 136.8 | 156.4 |
+| cfa, cfb | 124.0 | 132.6 |
 | tfa, tfb | 14.9 | 14.9 |
-| inp, inn | 36.6 | 26.5 |
+| inp, inn | 24.2 | 21.1 |
 
-The core carries 5.80 pF of wiring in all (figure mdac1.wiring_fF). The difference between the sides
-costs little so far. Most of the 21 fF between cfa and cfb is 30 fF from cfb to the vdd spine beside
-it, which loads outn but moves no charge on the summing node. Before the trim banks were redrawn,
+The extraction holds 6.04 pF of capacitance between nets in all (the figure mdac1.wiring_fF
+counts wiring alone). The sides still differ by 4 to 20 fF on every signal pair, and the stage-1
+offset at the output moved with each redraw, so wiring both sides alike is still open (design
+notes, Where the trim lands). Before the trim banks were redrawn,
 with no mismatch, the offset bench read +0.09 mV at stage 1 on the extracted core and 0.0001 mV on
 the schematic (`signoff sim signoff/adc.toml offset --corner tt --samples 0`, with and without
 `--schematic`).
