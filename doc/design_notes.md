@@ -423,8 +423,9 @@ plate, or vcm), where the 0.5 um NMOS and 1 um PMOS gates gave about 280 kohm at
 are now ten times wider (5 um NMOS, 10 um PMOS in two fingers), which gives about 14 kohm. A far
 plate then carries 25 fF of switch capacitance at slow and 0.55 V instead of 2.6 fF (one bit's
 four switches in a small AC deck), and 48 to 77 fF of extracted wiring instead of 43 to 70 fF.
-The trim step depends on the far-plate capacitance, so the trimstep bench must be run again on
-this extraction.
+The switches drive these plates, so their capacitance moves the trim step only through wiring next
+to the bridge's far node. The trimstep bench, which now runs the extracted core, reads the step
+(Stage-1 MDAC layout).
 
 The second was the PMOS-side booster of ota1. At slow the ota bench (`signoff sim signoff/adc.toml
 ota --corner slow`, schematic, 2026-12-23) put its loop crossover at 11.1 MHz, against 43 MHz for
