@@ -85,6 +85,19 @@ def first_from_gain(gain, word, cell):
     return first
 
 
+def trim_word(converter):
+    """The word of the procedure on the model, or the middle word and the reason when it fails.
+
+    A back end broken badly enough hides the trim bank's action in the code gaps. The converter
+    is then judged at the middle word, so that its SNDR is still printed; the trimmed bench runs
+    the same procedure and fails on such a part.
+    """
+    try:
+        return model.find_word(converter).word, None
+    except trim.TrimError as error:
+        return MIDDLE_WORD, str(error)
+
+
 def print_cpu(*sets):
     """CPU seconds of every block run, their total, and a note for any run over its limit."""
     total = 0.0
@@ -115,7 +128,10 @@ def main():
         noise_job = pool.submit(model_noise.noise_params, header_text, netlist, folder, "corner_noise")
         sampling_job = pool.submit(model_noise.sampling_params, header_text, netlist, folder, "corner_sampling")
         trim_params = trim_set(trim_jobs)
-        word = model.find_word(model.Converter.from_params(trim_params, noise=False)).word
+        word, failure = trim_word(model.Converter.from_params(trim_params, noise=False))
+        if failure:
+            print(f"note: the trim procedure failed on the model ({failure}); judged at word {word}",
+                  file=sys.stderr)
         cell = cell_job.result()
         first = first_from_gain(gain_job.result(), MIDDLE_WORD, cell)
         corner_params = corner_set(first, cell, comparator_job.result(), trim_params["trim_gains"],
