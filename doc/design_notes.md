@@ -1526,3 +1526,15 @@ block runs, and `signoff sim signoff/adc.toml trimmed --corner tt` read word 18,
 1064 CPU s of block runs and 265 for the gain run (extracted core, 2026-12-24, with the machine
 loaded to between 8 and 16 runnable processes on 8 cores, which raised the CPU seconds of the
 unchanged sampling run from 121 to 201).
+
+The gain deck keeps its four warm-up cycles. With two, at slow and gear at reltol 1e-3, the first
+judged residue (-0.35 V in, D = -1) read -0.29909 V against -0.30031 V after four, and the worst
+slope moved the gain error from -0.088% to -0.329% (`signoff sim sweeps/crossings.toml stagegain
+--corner slow` with the warm-up changed in a scratch clone, extracted core, 2026-12-24). The
+residues still move by about 40 uV from the fifth to the seventh cycle, so the first judged pair
+carries some start-up error even after four.
+
+In the clean-clone run of 1bd8102 (2026-12-24) the model bench's block runs took 737 to 797 CPU s
+a corner (12.3 to 13.3 CPU minutes, after 24 to 26), the longest run being the corner's gain run at
+139 to 150 CPU s. That is still above the 8 CPU minutes a corner (signoff/pending,
+model_block_cost).
