@@ -387,11 +387,12 @@ Rows X1 to X7 follow. Where the repair has not landed yet, the last column says 
      - `.ci/run` within 60 minutes on 8 cores on a quiet machine, 45 minutes the target and 200
        CPU minutes the aim. The model bench's block runs and those of the trimmed bench at most 8
        CPU minutes a corner, with no serial run over 5 CPU minutes.
-     - not met. The clean-clone run of 2026-12-24 took 93.2 minutes and about 633 CPU minutes
-       (README time table). Every block run of the model and trimmed benches now starts at once,
-       and stage 1 of the corner comes from the gain run, so no run waits for the word, but the
-       model bench still costs 24 to 26 CPU minutes a corner and the stage-1 gain runs about 320
-       to 380 CPU s each. Listed in signoff/pending (simulation_speed, model_block_cost)
+     - not met. The clean-clone run of 1bd8102 (2026-12-24) took 68.3 minutes and 512 CPU
+       minutes (62.4 for the specification rows, 5.9 for the planted faults; README time table),
+       after 93.2 minutes and 633 CPU minutes. The block decks run gear at reltol 1e-3, every
+       block run starts at once, the stage-1 core has 612 extracted transistors instead of 843,
+       and the model bench costs 12.0 to 13.1 CPU minutes a corner with no run over 150 CPU s.
+       Listed in signoff/pending (simulation_speed, model_block_cost)
    * - X4
      - Comparator kickback moves the threshold pins: the model's comparator runs put stage 1 at
        +-85 mV, the stage cell at +-63 mV and the flash at +-135 mV, against +-100 and +-200 mV

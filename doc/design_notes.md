@@ -365,6 +365,14 @@ decisions. After its retry the trimmed bench gave the figures of the full run ag
 A command-bench run that still stops is run again with gear at reltol 1e-3, which costs about 1.4
 times the run, and only then at reltol 1e-4, about three times (`valence/decks.py`).
 
+**The clean-clone run of 1bd8102.** `time .ci/run` took 68.3 minutes and 512 CPU minutes of ngspice
+on the quiet 8-core machine (2026-12-24). The convert bench at slow stopped at 2.004 us, on a
+comparator decision after a clock edge as before, and its run again with gear cost 34 CPU minutes
+against 18 at the other corners. The cmstart deck at slow stopped at 252 ns with the trapezoidal
+rule. It is now a command (`valence/cmstart_bench.py`) that runs the same deck through the deck
+runner, and at slow the run again with gear read 25.7 mV (`signoff sim signoff/adc.toml cmstart
+--corner slow`, extracted core, same day).
+
 **The trim search at slow stops in its first cycle.** With the amplifiers sized for offset, all four
 trim-search transients of the trimmed bench at slow (ss at 27 C and 1.2 V) stopped at 103.9 ns,
 3.9 ns after the first rising clock edge, in the clean-clone run of 2026-12-23, and each was run
