@@ -61,6 +61,11 @@ planted faults, which the commits after it answer (see below).
 | logic_bench, logic_reset (failures) | logic | 0 | 0, 0 | | | | yes |
 | flow_routed, flow_setup, flow_hold | flow | 0, >= 0, >= 0 ns | 0, 43.861, 0.197 | | | | yes |
 
+The trimmed bench plants a Cs/Cf error on both sides of the stage-1 core, +0.5% at tt, -0.8% at
+slow and +0.9% at fast (`valence/trim_condition.py`), so that its search must leave word 16. The
+words and figures of ramp_inl, gain_trimmed, stage1_tail and model_agreement are those of such
+parts. On a part without that error, word 16 balances Cs and Cf.
+
 In the same run `signoff run signoff/mdac1.toml` checked the drawn core beside it and ended
 SIGNOFF PASS: DRC, LVS and extraction passed, settle_drawn passed at every corner, and LVS caught
 the planted trim-wiring fault. The drawn core is 270 by 762 um with 612 extracted transistors,
@@ -87,7 +92,8 @@ The stage-1 gain after trim is met at every corner, and the stage-1 residue move
 slow over the last 5 ns before stage 2 samples it (design notes, Stage-1 settling at slow). The
 ramp at tt reads a stage-1 offset at the output as a whole LSB, because the ramp's first and last
 samples sit within 0.05 LSB of a code edge (design notes, Where the trim lands). The datasheet
-(`doc/datasheet.md`) still carries the figures of the runs of 2026-12-23.
+(`doc/datasheet.md`) takes its ramp and trim-gain rows from this run, and its other figures from
+the runs of 2026-12-23.
 
 ## Windows
 

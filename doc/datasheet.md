@@ -68,9 +68,11 @@ wire loads), or the extracted layout of the stage-1 core, which every converter 
 The figures come from the clean-clone sign-off run of 2026-12-23 on the design before the error
 model went in (run 1, `.ci/run`), and from `signoff sim signoff/adc.toml BENCH --corner X` runs
 of the same day for the benches that came with the model (run 2), and from the clean-clone run of
-commit dc24051 (run 3, `.ci/run`, its trimmed and model benches). The circuits are the same in all
-three. The margin is the worst corner's distance from the limit in percent of the limit, and a
-row that misses stands in `signoff/pending`.
+commit dc24051 (run 3, `.ci/run`, its trimmed and model benches). The circuits are the same in
+these three. The ramp and trim-gain rows come from the clean-clone run of commit 1bd8102 of
+2026-12-24 (run 4, `.ci/run`), the run of the README's Results table, on the current circuits.
+The margin is the worst corner's distance from the limit in percent of the limit, and a row that
+misses stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Margin | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -78,8 +80,8 @@ row that misses stands in `signoff/pending`.
 | power (mW) | <= 6 at tt | 4.81 | | | 20% | extracted | 1 |
 | stage-1 settling after a full-scale step (LSB) | <= 0.25 | 0.0016 | 0.133 | 0.0041 | 47% | extracted | 1 |
 | amplify window (ns) | >= 45 | 48.1 | 47.3 | 48.3 | 5% | extracted | 1 |
-| 64-sample ramp, worst code error after trim (LSB) | <= 1 | 0.921 | 0.841 | 0.841 | 8% | extracted | 3 |
-| stage-1 gain error after trim (%) | +-0.3 | +0.005 (word 18) | -0.832 (word 9) | -0.162 (word 21) | -177% | extracted | 3 |
+| 64-sample ramp, worst code error after trim (LSB) | <= 1 | 1.333 (fails) | 0.921 | 0.841 | -33% | extracted | 4 |
+| stage-1 gain error after trim, on parts with a planted Cs/Cf error of +0.5, -0.8 and +0.9% at tt, slow and fast (%) | +-0.3 | +0.072 (word 18) | -0.163 (word 12) | -0.172 (word 22) | 43% | extracted | 4 |
 | model against transistors on the ramp (LSB) | <= 0.5 | 0.000 | 0.238 | 0.238 | 52% | model, extracted | 3 |
 | code error with the thresholds moved 70 mV (LSB) | <= 1 | 0 | 0 | 0 | 100% | extracted | 1 |
 | residue peak inside the 1% window (mV) | >= 50 | 168.8 | 168.2 | 61.6 | 23% | extracted | 1 |
@@ -120,7 +122,11 @@ The trim is a production step run once per part at 27 C and 1.2 V, and the word 
    lower and once with the higher stage-1 decision.
 2. The code gap of a point is the mean code with the lower decision less the mean code with the
    higher one. Average the two points.
-3. Repeat at word 24. The gap moves about -0.07 LSB a step.
+3. Repeat at word 24. In the trimmed bench the gap moves -0.073, -0.078 and -0.073 LSB a step
+   at tt, slow and fast (error model, `signoff sim signoff/adc.toml trimmed --corner X`,
+   2026-12-24). An ideal back end would read 64 times the trim step of 0.15%, -0.096 LSB; the
+   model reads less because its flash thresholds, at +-131 to +-140 mV against +-200 mV from the
+   pins, make the back end's codes unequal in width.
 4. The word is where the gap crosses zero, rounded. A word at 0 or 31 is reported as out of
    range. Offset is never trimmed.
 
