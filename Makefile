@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all setup rtl layout picture tables test pytest signoff convert sim trimwords trimsearch crossings offsets plots clean
+.PHONY: all setup rtl layout ties picture tables test pytest signoff convert sim trimwords trimsearch crossings offsets plots clean
 
 all: rtl
 
@@ -25,6 +25,11 @@ build/gds/mdac1.gds: layout/mdac1.py
 	$(LAYOUT_PYTHON) -m pip install --quiet -r requirements.txt
 	$(LAYOUT_PYTHON) layout/mdac1.py $@
 
+# each part of the drawn core's n-channel active within 20 um of a substrate tie (LU.b), which
+# the kit's deck judges by whole devices only
+ties: layout
+	$(LAYOUT_PYTHON) layout/ties.py build/gds/mdac1.gds
+
 # sizing tables under doc/tables, made from ngspice sweeps
 tables:
 	$(PYTHON) tools/gmid_tables.py --out doc/tables
@@ -39,7 +44,7 @@ signoff: rtl layout
 	wait $$core; drawn=$$?; cat build/mdac1.signoff.log; \
 	test $$converter = 0 && test $$drawn = 0
 
-test: setup rtl pytest signoff
+test: setup rtl pytest ties signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

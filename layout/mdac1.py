@@ -465,10 +465,10 @@ class Core:
         self.pin(above, gate, centres[0], y + width + 0.335)
         return max(b[2] for b in shapes[ACTIV])
 
-    def tap(self, well, x, y, below):
+    def tap(self, well, x, y, below, tall=1.0):
         kind = "ptap1" if well is None else "ntap1"
-        self.kit.pcell(kind, 1, 1, 1)
-        self.places.append(((kind, 1, 1, 1), x, y))
+        self.kit.pcell(kind, 1, tall, 1)
+        self.places.append(((kind, 1, tall, 1), x, y))
         self.pin(below, "vss" if well is None else well, x + 0.5, y + 0.5)
         return 1.0
 
@@ -488,18 +488,24 @@ class Core:
         x = 0.0
         for well, keys in groups:
             start = x
-            x += self.tap(well, x, y, below) + GAP
+            # A substrate tap stands as tall as the row's tallest n-channel finger, so that each part
+            # of every finger lies within 20 um of a tie (latch-up rule LU.b, `make ties`).
+            tall = 1.0
+            if well is None:
+                tall = max([1.0] + [self.devices[key][1] / self.devices[key][3] for key in keys
+                                    if self.devices[key][0] == "nmos"])
+            x += self.tap(well, x, y, below, tall) + GAP
             since = 0.0
             for key in keys:
                 if since > TAP_EVERY:
-                    x = snap(x + self.tap(well, x, y, below) + GAP)
+                    x = snap(x + self.tap(well, x, y, below, tall) + GAP)
                     since = 0.0
                 self.used.add(key)
                 kind = self.devices[key][0]
                 size = (self.resistor if kind == "rppd" else self.mos)(key, x, y, below, above)
                 x = snap(x + size + GAP)
                 since += size
-            x += self.tap(well, x, y, below)
+            x += self.tap(well, x, y, below, tall)
             if well is not None:
                 top = y + max(self.height(key) for key in keys) + 0.6
                 self.box(NWELL, start - 0.5, y - 0.5, x + 0.5, top)

@@ -116,7 +116,10 @@ The whole converter on transistors at the typical corner:
 
     make convert
 
-Every test: the Python tests, then `make layout` (the stage-1 core's GDS from `layout/mdac1.py`)
+Every test: the Python tests, then `make layout` (the stage-1 core's GDS from `layout/mdac1.py`),
+`make ties` (each part of the core's n-channel active within 20 um of a substrate tie, the kit's
+latch-up rule LU.b, which the kit's deck judges by whole devices only; a Python test draws the core
+from a copy with the planted `tests/faults/mdac1_short_substrate_taps.patch` and must see it fail)
 and two sign-off runs side by side. `signoff run signoff/adc.toml` runs every bench at the typical,
 slow and fast corners, with a 20-sample mismatch run for the offset and the extracted stage-1 core
 in every converter bench, and holds each figure to the specification. `signoff run

@@ -107,6 +107,13 @@ the script, so a resize is one edit there beside the one in the schematic, and t
 by themselves. The offset resize of ota1 (input pair, booster devices, fixed sinks and the vbn
 mirror) changed 20 entries and redrew with DRC, LVS and extraction passing in under half a minute.
 
+Each MOS row starts and ends with a tap, and takes another one before a device once more than 8 um
+of device width has passed since the last. In the NMOS rows these substrate taps stand as tall as
+the row's tallest finger (20 um in the bootstrap row and the two ota1 NMOS rows), so that each part of every n-channel active lies within the 20 um of the kit's
+latch-up rule LU.b from a tie. The kit's deck judges that rule by whole devices, so `make ties`
+(`layout/ties.py`) measures it part by part on the GDS, and `make test` runs it; on this layout it
+reads 16.94 um at most (drawn layout, `make ties`, 2026-12-25).
+
 From the bottom, the rows hold:
 
 | Rows | Contents |

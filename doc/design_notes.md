@@ -1379,6 +1379,18 @@ fe7a62c. The PMOS-side booster of ota1 is the one that gained, with its NMOS pai
 in 20 um fingers. For ota1 the same runs read 71.7 dB of gain against 71.1 dB, 80.1 degrees of
 phase margin against 79.5, and 2.153 mW in both.
 
+**Substrate taps too far from the tops of the fingers.** Each NMOS row had its substrate taps as
+1 um squares at its foot, so the top of a 20 um finger in the middle of a wide device lay up to
+25.45 um from a tie, against the 20 um of the kit's latch-up rule LU.b (`layout/ties.py` on the
+GDS of commit 5240ae4, 2026-12-25). The kit's deck passed it (`run_drc.py --no_density`, 0 errors),
+because it flags a device only when none of its active lies within 20 um of a tie. The substrate
+taps now stand as tall as the row's tallest n-channel finger, and the farthest part of any
+n-channel active is 16.94 um from a tie (`make ties`, drawn layout, 2026-12-25). The taps' Metal1
+adds 5.8 fF of wiring in all: vss carries 6.4 fF more, and the most on a signal net is 0.81 fF
+on ota.foldp and 0.49 fF on ota.foldn (`signoff extract signoff/mdac1.toml mdac1` on both layouts,
+2026-12-25). `signoff run signoff/mdac1.toml` then ended SIGNOFF PASS, with settle_drawn at 0.0008,
+0.0037 and 0.0058 LSB at tt, slow and fast (extracted, 2026-12-25).
+
 ## Error model
 
 **The stage-1 runs dominate the model's cost.** A transient of stage 1 with the extracted core,
